@@ -1,0 +1,1 @@
+"""Minrect layout primitives"""

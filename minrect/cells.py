@@ -1,0 +1,31 @@
+"""Signed-off primitive cells"""
+
+from minrect.primitives import mos, pair, via
+
+
+# Name, generator and its sizes in um; the large pairs are the first-cut rectifier pairs
+CATALOGUE = {
+    "mos_n_small": lambda: mos("mos_n_small", "n", w=0.5, l=0.13, fingers=1),
+    "mos_n_medium": lambda: mos("mos_n_medium", "n", w=1.0, l=0.5, fingers=4, dummies=True),
+    "mos_n_large": lambda: mos("mos_n_large", "n", w=1.0, l=0.13, fingers=10, dummies=True),
+    "mos_p_small": lambda: mos("mos_p_small", "p", w=1.0, l=0.13, fingers=1),
+    "mos_p_medium": lambda: mos("mos_p_medium", "p", w=2.0, l=0.5, fingers=4, dummies=True),
+    "mos_p_large": lambda: mos("mos_p_large", "p", w=2.0, l=0.13, fingers=10, dummies=True),
+    "pair_n_small": lambda: pair("pair_n_small", "n", w=0.5, l=0.13, fingers=2),
+    "pair_n_medium": lambda: pair("pair_n_medium", "n", w=1.0, l=0.13, fingers=4, driven=True),
+    "pair_n_large": lambda: pair("pair_n_large", "n", w=1.0, l=0.13, fingers=10),
+    "pair_p_small": lambda: pair("pair_p_small", "p", w=1.0, l=0.13, fingers=2),
+    "pair_p_medium": lambda: pair("pair_p_medium", "p", w=2.0, l=0.13, fingers=4, driven=True),
+    "pair_p_large": lambda: pair("pair_p_large", "p", w=2.0, l=0.13, fingers=10),
+    "via_small": lambda: via("via_small", "m1", "m2", width=0.3, length=1.0),
+    "via_medium": lambda: via("via_medium", "m1", "m4", width=0.6, length=2.0),
+    "via_large": lambda: via("via_large", "m1", "m6", width=1.64, length=4.0),
+}
+
+
+def build(name):
+    """Generate one catalogued cell"""
+    try:
+        return CATALOGUE[name]()
+    except KeyError:
+        raise KeyError(f"no cell named {name!r} in the catalogue") from None
