@@ -6,7 +6,7 @@ CELLS := $(shell $(PYTHON) -c "from minrect.cells import CATALOGUE; print(' '.jo
 MAGS := $(CELLS:%=build/mag/%.mag)
 SOURCES := $(wildcard minrect/*.py minrect/primitives/*.py)
 
-.PHONY: all layouts netlists signoff test clean
+.PHONY: all layouts netlists checks signoff test clean gds check-vias
 .SECONDARY:
 
 all: layouts
@@ -30,11 +30,43 @@ build/mag/%.mag: build/tcl/%.tcl
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$*.tcl > $*.log 2>&1 </dev/null
 	@test -f $@ || { echo "magic wrote no $@, see build/mag/$*.log"; exit 1; }
 
-signoff: layouts
-	signoff run signoff/primitives.toml
+# Own checks that stand in where signoff cannot judge a cell
+checks: check-vias
+
+# Sign off every configuration, failing on SIGNOFF FAIL or ERROR
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: layouts checks
+	@status=0; for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -v tests
 
 clean:
 	rm -rf build
+
+# GDS of every built layout
+
+GDSES := $(CELLS:%=build/gds/%.gds)
+
+gds: $(GDSES)
+
+# Write each GDS in a fresh Magic from the saved layout
+build/gds/%.gds: build/mag/%.mag
+	@mkdir -p build/gds
+	rm -f $@
+	printf 'addpath ../mag\nload %s\ngds write %s.gds\nquit -noprompt\n' $* $* > build/gds/$*.tcl
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.log 2>&1 </dev/null
+	@test -f $@ || { echo "magic wrote no $@, see build/gds/$*.log"; exit 1; }
+
+# Own connectivity check of the via stacks, which have no device for LVS
+VIA_STACKS := via_small:m1:m2 via_medium:m1:m4 via_large:m1:m6
+
+check-vias: $(foreach stack,$(VIA_STACKS),build/gds/$(word 1,$(subst :, ,$(stack))).gds)
+	@status=0; for stack in $(VIA_STACKS); do \
+	  set -- $$(echo $$stack | tr ':' ' '); \
+	  $(PYTHON) -m minrect.checks.vias build/gds/$$1.gds $$1 $$2 $$3 || status=1; \
+	done; exit $$status

@@ -1,8 +1,9 @@
 """IHP SG13G2 layout rules"""
 
-# Values are taken from "SG13G2 Layout Rules" (IHP, Rev. 0.4), the section
-# given with each rule, and agree with the kit's sg13g2_tech_default.json.
-# They are held in um as printed and handed out in integer nanometres.
+# Values are taken from "SG13G2 Layout Rules" (IHP, Rev. 0.4), at the section
+# given with each rule, and a test compares them with the kit's KLayout table
+# sg13g2_tech_default.json, which holds all but Mn.c1. They are held in um as
+# printed and handed out in integer nanometres.
 
 from dataclasses import dataclass
 

@@ -62,6 +62,11 @@ def grid_up(value):
     return -(-value // grid) * grid
 
 
+def grid_down(value):
+    """Round down to the drawing grid"""
+    return value // rule("grid") * rule("grid")
+
+
 @dataclass
 class Region:
     net: str
@@ -155,11 +160,11 @@ def draw_dummy_heads(cell, row):
     for index, gate in enumerate(row.gates):
         if not gate.dummy:
             continue
-        centre = (gate.x0 + gate.x1) // 2
-        half = grid_up(rule("Cnt.a") // 2)
-        cell.paint("pc", centre - half, pad_y0, centre + half, pad_y1)
-        head_x0 = min(gate.x0, centre - half - rule("Cnt.d"))
-        head_x1 = max(gate.x1, centre + half + rule("Cnt.d"))
+        pc_x0 = gate.x0 + grid_down((row.length - rule("Cnt.a")) // 2)
+        pc_x1 = pc_x0 + rule("Cnt.a")
+        cell.paint("pc", pc_x0, pad_y0, pc_x1, pad_y1)
+        head_x0 = min(gate.x0, pc_x0 - rule("Cnt.d"))
+        head_x1 = max(gate.x1, pc_x1 + rule("Cnt.d"))
         cell.paint("poly", head_x0, pad_y0 - rule("Cnt.d"), head_x1, -rule("Gat.d"))
         cell.paint("poly", gate.x0, -rule("Gat.d"), gate.x1, 0)
         cell.paint("poly", gate.x0, row.width, gate.x1, row.width + rule("Gat.c"))
@@ -227,6 +232,14 @@ def strip_span(row, up):
     half = rule("V1.a") // 2
     y0 = min(y0, centre - half - rule("V1.c1"))
     y1 = max(y1, centre + half + rule("V1.c1"))
+
+    # Lengthen a short strip away from its via to meet the area rule
+    least = grid_up(-(-area_rule("M1.d") // strip_width()))
+    if y1 - y0 < least:
+        if up:
+            y0 = y1 - least
+        else:
+            y1 = y0 + least
     return y0, y1
 
 

@@ -11,8 +11,9 @@ METAL_NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4",
 VIA_BETWEEN = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3",
                ("m4", "m5"): "via4", ("m5", "m6"): "via5"}
 
-# Magic draws each cut inside its via area with this border; the cut
-# enclosure that a rule asks for is the border plus the metal painted outside
+# Magic draws each cut inside its via area with this border (the squares-grid
+# border of the kit's ihp-sg13g2-cifout.tech); the cut enclosure that a rule
+# asks for is the border plus the metal painted outside
 MAGIC_VIA_BORDER = {"via1": 5, "via2": 5, "via3": 5, "via4": 5, "via5": 100}
 
 
@@ -68,7 +69,7 @@ def paint_stack(cell, bottom, top, x0, y0, x1, y1):
     """Paint metal on every layer from bottom to top, with vias between"""
     layers = _layers(bottom, top)
     side = stack_size(bottom, top)
-    for value, what in ((x1 - x0, "stack width"), (y1 - y0, "stack length")):
+    for value, what in ((x1 - x0, "stack length"), (y1 - y0, "stack width")):
         if value < side:
             raise RuleError(f"{what} = {value / 1000:g} um is below the {side / 1000:g} um that "
                             f"one cut from {METAL_NAMES[bottom]} to {METAL_NAMES[top]} needs "

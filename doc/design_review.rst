@@ -1,0 +1,199 @@
+Design review
+=============
+
+The Minrect plan was reviewed before any design work began. The table below
+lists the findings of that design review. For each finding it gives the case
+that failed, the severity the review assigned, the fix taken into the plan, and
+the test or run that covers it. No limit of the specification was eased by any
+fix.
+
+At the time of writing only the core of the primitive library exists. This
+covers the generators for the multi-finger MOS, the interdigitated cross-coupled
+pair and the via stacks, their 15 cells in the ``primitives`` sign-off
+configuration, and the planted fault ``pair_metal_spacing``. The rectifier, its
+benches, the bias chain, the drivers, the hand models, the bridge stage, the
+state files and the CI time measurements do not exist yet. Where a cover is not
+built yet, the last column says so, and you will find there the row of
+``signoff/pending`` that holds it open. Step numbers refer to the order of work
+in the architecture.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ff_hot, RF off, vdc held at 1.00 V. The four stages alone conduct 386
+       to 398 nA before any chain current, against the 100 nA row.
+     - high
+     - The ``bias_current`` row measures the ``bias_chain`` cell alone, as the
+       power it draws with its ports held at 1.00, 0.75, 0.50 and 0.25 V,
+       divided by 1.00 V. The RF-off current of the whole block is printed as
+       ``block_current`` under the stretch row ``standby_current``.
+     - The quiescent bench at schematic level (step 4) and in sign-off. Not
+       built yet, held open by ``rectifier:spec:bias_current*``.
+   * - R2
+     - tt, VRF 0.40 V, 5 pF, 4 uA, with C1 and C2 on rf_p and rf_n. The
+       switch closed at 2.42 us and vdc settled at 0.787 V, with VBN4 214 mV
+       below VL4.
+     - high
+     - C1 and C2 couple to the X and Y nodes of their own stage. With the same
+       chain the switch closed at 1.82 us and vdc reached 1.22 V by 6 us.
+     - The zero-state startup bench with the real chain, printing every tap.
+       Not built yet, held open by ``minrect:cell:gate_drivers`` and
+       ``minrect:cell:driven_gate_rectifier``.
+   * - R3
+     - One stage at VDC 0.90 V and VRF 0.40 V. At ss_cold Vos = 135 mV gives
+       1.7 to 3.0 uA against the 4 uA needed. At ff_hot Vos = 150 mV lets each
+       stage conduct about 390 nA with RF off.
+     - high
+     - A threshold-tracking bias, with each tap set by a diode-connected
+       replica, designed at ss_cold and ff_hot together.
+     - A schematic run of the Vos window at both corners (step 4). Not built
+       yet, held open by ``minrect:cell:bias_chain``.
+   * - R4
+     - ss_cold, VRF 0.40 V, 5 pF, from the zero state. The block delivers 15
+       to 22 nA, so reaching 0.90 V takes 200 us or more.
+     - high
+     - The zero-state start at ss_cold is the first sizing case. The startup
+       bench in CI is bounded by the 10 us of its stretch row. The other
+       benches begin from the DC operating point with only the four stage
+       outputs set from a committed state file. ``make states`` writes these
+       files from long zero-state runs outside CI and records the start time
+       for the datasheet.
+     - The ``make states`` run at every corner, and the startup bench. Neither
+       is built yet, and the Makefile has no ``states`` target. No row of
+       ``signoff/pending`` names the state files, which are held open with the
+       block under ``minrect:cell:driven_gate_rectifier``.
+   * - R5
+     - 33 zero-state operating runs of about 8 us each, at 38 s of one core per
+       simulated microsecond, need 76 minutes on two cores. The whole
+       rectifier run needs about 13 hours.
+     - high
+     - The warm start of R4 and a sensitivity search of three bracketing
+       points with interpolation instead of bisection. The target is 20 s per
+       simulated microsecond, measured on an extracted netlist before layout,
+       and about 250 us of simulated time in all. The corner list, the 30
+       samples and the faults are never cut.
+     - The cost measurement in step 4, and the CI times recorded in the README
+       at each landing. The README records the sign-off time of the primitives
+       only, and the cost measurement does not exist yet. No row of ``signoff/pending`` names the measurement, which is held open
+       with the block under ``minrect:cell:driven_gate_rectifier``.
+   * - R6
+     - A fault whose target row is not met fails sign-off and asks for a
+       ``rectifier:faults:NAME`` pending row that the locked list did not
+       allow.
+     - high
+     - The locked pending list holds ``rectifier:faults:driver_c1_cut``,
+       ``rectifier:faults:vbn_short_vdc`` and
+       ``rectifier:faults:bias_chain_open``, and ``rectifier:drc:*`` and
+       ``rectifier:lvs:*`` for the first layout. Each row is dropped once
+       nothing fails under it.
+     - ``signoff lock`` in every CI run. This cover exists in part. The locked
+       pending list holds the ``rectifier:faults:*`` rows and the
+       ``rectifier:drc:*`` and ``rectifier:lvs:*`` rows, and ``signoff run``
+       checks the lock. Its lock item passes today.
+   * - R7
+     - A block delivering 3.8 uA at 0.90 V falls only 0.87 mV in the 20 cycles
+       after the switch closes, so it reads as settled while it heads below
+       0.90 V. The remaining error can reach about 50 mV.
+     - medium
+     - A bench takes its figures only after the one-cycle means of vdc and
+       every tap move less than 1 mV across 200 cycles. It then prints the
+       20-cycle drift of the specification.
+     - A test of the settle detector on a synthetic exponential. Not built
+       yet, held open by ``rectifier:spec:settled*``.
+   * - R8
+     - Vin = 0.6 V and Vthp = 0.30 V. The chi of 0.75 fitted at Vout = 0.40 V
+       and reused at Vout = 0.45 V makes the model current 20 % high, the
+       whole tolerance.
+     - medium
+     - Vthp comes from a DC threshold extraction at the corner and R from a
+       fourth load. chi = Vthp/Vout is computed at each compared load.
+     - A unit test of the fit on synthetic data with a known R and Vthp. Not
+       built yet, held open by ``minrect:model:bridge_current_pce``.
+   * - R9
+     - tt, 4 uA. With VBN1 shorted to ground, vdc at 4 us was 1.086 V against
+       1.165 V without the fault, so ``vdc_400`` still passes.
+     - medium
+     - The effect of every planted fault is simulated at every corner at
+       schematic level before layout. If this one stays uncaught it is a
+       listed miss, and the design is not weakened to catch it.
+     - The schematic fault runs in step 4. Not built yet, held open by
+       ``minrect:fault:vbn_short_vdc`` and
+       ``rectifier:faults:vbn_short_vdc``.
+   * - R10
+     - cap_bcs, C1 = 135 fF against a PMOS gate load of 34 to 44 fF gives a
+       swing ratio of 0.75 to 0.80. At ss_cold a 0.28 V swing instead of
+       0.32 V cut the stage current from 3.0 to 1.7 uA.
+     - medium
+     - C1 = C2 = 220 fF for the PMOS driver. The driver model takes the
+       cap_bcs value of C1 and the Miller-doubled gate load.
+     - The driver hand-model test and the leakage and operating benches. Not
+       built yet, held open by ``minrect:model:driver_swing``,
+       ``minrect:bench:leakage`` and ``rectifier:spec:vdc_400*``.
+   * - R11
+     - A chain strong enough to charge the taps needs W/L near 200, about
+       3,500 um2, which brings the estimate near 18,400 um2 against the
+       20,000 um2 row.
+     - medium
+     - The bias network is budgeted at 3,000 um2. The floorplan, with
+       transistors under the MIM capacitors where the rules allow, is settled
+       before the cells are drawn.
+     - The area row in sign-off, and a floorplan sketch in step 5. Not built
+       yet, held open by ``rectifier:spec:area*`` and
+       ``minrect:primitive:mim_array``.
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification and simulated nothing.
+Its three cases are recorded below. None of the parts they concern is built
+yet, so each case stands in ``signoff/pending`` as a listed miss whose reason
+carries the rule that the part must meet when it is built.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Status
+   * - 1
+     - A block that stalls below 0.90 V from the zero state at ss_cold after
+       extraction still passes every binding row, because the operating and
+       sensitivity benches start from a state file written from the
+       schematic, and the startup bench stops at 10 us with a stretch row.
+     - ``make states`` fails unless the extracted block starts from zero at
+       every corner and settles at 0.90 V or more with the 4 uA sink on.
+       Every bench refuses a state file written from another netlist.
+     - Holds for the plan. Not built yet, listed as
+       ``minrect:miss:zero_start_unjudged``.
+   * - 2
+     - At tt the unbiased block reaches 0.90 V in about 2 us while delivering
+       about 2.25 uA on average, so the switch can latch the 4 uA sink before
+       the taps are up (lifting four NMOS taps by 0.2 V takes about 288 fC).
+       t90 is then taken before the switch closes, even if vdc collapses.
+     - The taps are up before vdc reaches 0.90 V. The startup bench runs past
+       switch closure and prints t90 only if loaded vdc then settles at the
+       operating bench's value.
+     - Holds for the plan. Not built yet, listed as
+       ``minrect:miss:latch_before_taps``.
+   * - 3
+     - The plan budgets 33 operating runs, which is 30 mismatch samples at one
+       corner. The locked file makes every binding row hold at each corner.
+     - The rectifier configuration adds mismatch rows at ss_cold and ff_hot,
+       and the CI budget holds 93 operating runs, which needs about 11 s of
+       one core per simulated microsecond of the extracted block for
+       40 minutes on two cores. The cost is shown before layout.
+     - Holds in part. ``signoff help spec`` says that a row with
+       ``samples = 30`` runs at the typical corner or at the row's own
+       corners, and the locked rows name none, so the 33 runs match what
+       sign-off simulates. Mismatch at the extreme corners then goes
+       unjudged. Not built yet, listed as
+       ``minrect:miss:mismatch_extreme_corners``.
