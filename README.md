@@ -80,4 +80,13 @@ Nothing under `build/` is committed.
 
 ## Run times
 
-TIMES
+These times were measured on 2026-12-23 on a fresh clone of this tree, each command held to two cores with `taskset -c 0,1`. Python, klayout and pytest were already installed.
+
+| Command | Time |
+|---|---|
+| `env HOME=$(mktemp -d) bash .ci/run` | 40 s |
+| `make signoff` from a clean tree (`make clean` first) | 29 s |
+| `signoff run signoff/primitives.toml` alone, on a built tree | 25 s |
+| `make test` | 2.4 s |
+
+In the `.ci/run` run, `signoff` reported drc 10 s, lvs 4 s, pex 4 s and faults 13 s for its checks, which run side by side.
