@@ -2,7 +2,6 @@
 """Random primitive sizes"""
 
 import argparse
-import json
 import os
 import random
 import shutil
@@ -43,20 +42,14 @@ RANGES = {
     "via": {
         "bottom": ("m1",),
         "top": ("m2", "m3", "m4", "m5", "m6"),
-        "least": {"m2": 0.29, "m3": 0.29, "m4": 0.29, "m5": 0.29, "m6": 1.64},  # via.stack_size
-        "width": ("least", 3.00),
+        "width": ("least", 3.00),          # least: via.stack_size of the stack
         "length": ("least", 10.00),
     },
 }
 
 RANDOM = ROOT / "build" / "random"
-CONFIG = RANDOM / "random.toml"
-REPORT = ROOT / "build" / "signoff" / "random" / "report.json"
 MAGICRC = os.environ.get(
     "MAGICRC", "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
-
-# Expect this lvs failure of the via alone, whose schematic holds no device
-VIA_LVS_EXPECTED = "the schematic holds no device"
 
 
 def draw_size(rng, low, high):
@@ -91,21 +84,10 @@ def draw_via(rng):
     span = RANGES["via"]
     bottom = rng.choice(span["bottom"])
     top = rng.choice(span["top"])
-    least = span["least"][top]
+    least = stack_size(bottom, top) / 1000
     width = draw_size(rng, least, span["width"][1])
     length = draw_size(rng, least, span["length"][1])
     return {"bottom": bottom, "top": top, "width": width, "length": length}
-
-
-def check_table():
-    """Refuse a via minimum that disagrees with the library's stack size"""
-    span = RANGES["via"]
-    for bottom in span["bottom"]:
-        for top in span["top"]:
-            library = stack_size(bottom, top) / 1000
-            if abs(library - span["least"][top]) > 1e-9:
-                raise SystemExit(f"random_sizes: table gives {span['least'][top]} um as the "
-                                 f"least {bottom}-{top} stack, via.stack_size gives {library:g} um")
 
 
 def draw_all(rng):
@@ -147,12 +129,12 @@ def run_magic(name, mag_dir):
                          f"see {mag_dir.relative_to(ROOT)}/{name}.log")
 
 
-def write_config(names, seed):
+def write_config(path, config_name, names, seed):
     cells = ", ".join(f'"{name}"' for name in names)
-    CONFIG.write_text(
+    path.write_text(
         f"# Random primitive sizes, seed {seed}\n"
         'include = "signoff/primitives.limits.toml"\n'
-        'name = "random"\n'
+        f'name = "{config_name}"\n'
         "\n"
         "[library]\n"
         f"cells = [{cells}]\n"
@@ -161,57 +143,22 @@ def write_config(names, seed):
         'parasitics = "c"\n')
 
 
-def run_signoff():
-    """Run drc and lvs, echoing signoff's output; return its verdict line"""
-    command = ["signoff", "run", str(CONFIG.relative_to(ROOT)), "--only", "drc,lvs"]
+def run(command, cwd=ROOT):
+    """Run one command, echoing its output; return its exit code"""
     print("random_sizes: " + " ".join(command), flush=True)
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    verdict = ""
-    for line in process.stdout:
-        print(line, end="", flush=True)
-        if line.startswith("SIGNOFF "):
-            verdict = line.strip()
-    process.wait()
-    return verdict, process.returncode
+    return subprocess.run(command, cwd=cwd, check=False).returncode
 
 
-def judge(verdict):
-    """Split the failed drc and lvs items into expected and unexpected ones"""
-    expected, unexpected = [], []
-    if not REPORT.is_file():
-        return expected, [f"no report at {REPORT.relative_to(ROOT)}"]
-    report = json.loads(REPORT.read_text())
-    checks = report.get("checks", {})
-    for check in ("drc", "lvs"):
-        if check not in checks:
-            unexpected.append(f"{check}: not in the report")
-            continue
-        entry = checks[check]
-        failed = [item for item in entry.get("items", []) if item.get("status") != "pass"]
-        for item in failed:
-            line = f"{check}:{item.get('name')}: {item.get('status')}: {item.get('text', '')}"
-            if (check == "lvs" and item.get("name") == "random_via"
-                    and VIA_LVS_EXPECTED in item.get("text", "")):
-                expected.append(line)
-            else:
-                unexpected.append(line)
-        if entry.get("status") != "pass" and not failed:
-            unexpected.append(f"{check}: {entry.get('status')} with no failed item")
-    for check, entry in checks.items():
-        if check not in ("drc", "lvs") and entry.get("status") != "pass":
-            unexpected.append(f"{check}: {entry.get('status')}")
-
-    # Accept FAIL only when the expected via lvs failure is all that failed
-    words = verdict.split()
-    outcome = words[1] if len(words) > 1 else ""
-    if outcome == "PARTIAL" and not expected:
-        pass
-    elif outcome == "FAIL" and expected and not unexpected:
-        pass
-    else:
-        unexpected.append(f"verdict: {verdict or 'no verdict line'}")
-    return expected, unexpected
+def write_gds(name, mag_dir):
+    """Write the GDS of one saved layout in a fresh Magic"""
+    script = mag_dir / f"{name}_gds.tcl"
+    script.write_text(f"load {name}\ngds write {name}.gds\nquit -noprompt\n")
+    rcfile = os.path.expandvars(MAGICRC)
+    with open(mag_dir / f"{name}_gds.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script.name],
+                       cwd=mag_dir, stdout=log, stderr=subprocess.STDOUT,
+                       stdin=subprocess.DEVNULL, check=False)
+    return mag_dir / f"{name}.gds"
 
 
 def main(argv=None):
@@ -220,7 +167,6 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED,
                         help=f"seed of the draw (default {DEFAULT_SEED})")
     args = parser.parse_args(argv)
-    check_table()
 
     # Draw the sizes
     print(f"random_sizes: seed {args.seed}", flush=True)
@@ -252,27 +198,35 @@ def main(argv=None):
         run_magic(cell.name, mag_dir)
         print(f"random_sizes: magic saved {cell.name}.mag", flush=True)
 
-    # Run drc and lvs on the cells that were built
-    verdict, expected, unexpected = "", [], []
+    # Run drc on every cell and lvs on those with devices
+    failures = list(refused)
     if cells:
-        write_config([cell.name for cell in cells], args.seed)
-        print(f"random_sizes: wrote {CONFIG.relative_to(ROOT)}", flush=True)
-        verdict, _ = run_signoff()
-        expected, unexpected = judge(verdict)
-    unexpected = refused + unexpected
+        names = [cell.name for cell in cells]
+        devices = [cell.name for cell in cells if cell.devices]
+        write_config(RANDOM / "random.toml", "random", names, args.seed)
+        if run(["signoff", "run", "build/random/random.toml", "--only", "drc"]):
+            failures.append("signoff drc did not end SIGNOFF PARTIAL")
+        if devices:
+            write_config(RANDOM / "random_lvs.toml", "random_lvs", devices, args.seed)
+            if run(["signoff", "run", "build/random/random_lvs.toml", "--only", "lvs"]):
+                failures.append("signoff lvs did not end SIGNOFF PARTIAL")
+
+    # Check the via with the own check that stands in for its lvs
+    drawn = {name: size for name, primitive, size in draws if primitive == "via"}
+    for cell in cells:
+        if cell.name in drawn:
+            gds = write_gds(cell.name, mag_dir)
+            size = drawn[cell.name]
+            if run([sys.executable, "-m", "minrect.checks.vias", str(gds), cell.name,
+                    size["bottom"], size["top"]]):
+                failures.append(f"{cell.name}: the via check failed")
 
     # Report the outcome
-    print(f"random_sizes: seed {args.seed}: {verdict or 'no verdict line'}")
-    for line in expected:
-        print(f"random_sizes: expected: {line}")
-    for line in unexpected:
-        print(f"random_sizes: FAIL: {line}")
-    if unexpected:
+    for line in failures:
+        print(f"random_sizes: seed {args.seed}: FAIL: {line}")
+    if failures:
         return 1
-    if expected:
-        print("random_sizes: drc and lvs passed but for the expected via lvs failure")
-    else:
-        print("random_sizes: drc and lvs passed")
+    print(f"random_sizes: seed {args.seed}: drc, lvs and the via check passed")
     return 0
 
 

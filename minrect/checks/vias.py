@@ -7,10 +7,12 @@ import sys
 import klayout.db as db
 
 
-# Metal stack in Magic names, with the GDS layer number of each metal and of the via above it
-STACK = ("m1", "m2", "m3", "m4", "m5", "m6")
-METALS = {"m1": ("Metal1", 8), "m2": ("Metal2", 10), "m3": ("Metal3", 30),
-          "m4": ("Metal4", 50), "m5": ("Metal5", 67), "m6": ("TopMetal1", 126)}
+from minrect.primitives.via import STACK, METAL_NAMES
+
+
+# GDS layer number of each metal of the stack and of the via above it
+METALS = {layer: (METAL_NAMES[layer], number) for layer, number in
+          zip(STACK, (8, 10, 30, 50, 67, 126))}
 VIAS_ABOVE = {"m1": ("Via1", 19), "m2": ("Via2", 29), "m3": ("Via3", 49),
               "m4": ("Via4", 66), "m5": ("TopVia1", 125)}
 DRAWING = 0
