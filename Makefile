@@ -1,12 +1,13 @@
 # Minrect build
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(shell $(PYTHON) -c "from minrect.cells import CATALOGUE; print(' '.join(CATALOGUE))")
 MAGS := $(CELLS:%=build/mag/%.mag)
 SOURCES := $(wildcard minrect/*.py minrect/primitives/*.py)
 
-.PHONY: all layouts netlists checks signoff test clean gds check-vias
+.PHONY: all layouts netlists checks signoff test clean gds check-vias check-rings
 .SECONDARY:
 
 all: layouts
@@ -31,7 +32,7 @@ build/mag/%.mag: build/tcl/%.tcl
 	@test -f $@ || { echo "magic wrote no $@, see build/mag/$*.log"; exit 1; }
 
 # Own checks that stand in where signoff cannot judge a cell
-checks: check-vias
+checks: check-vias check-rings
 
 # Sign off every configuration, failing on SIGNOFF FAIL or ERROR
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -70,3 +71,13 @@ check-vias: $(foreach stack,$(VIA_STACKS),build/gds/$(word 1,$(subst :, ,$(stack
 	  set -- $$(echo $$stack | tr ':' ' '); \
 	  $(PYTHON) -m minrect.checks.vias build/gds/$$1.gds $$1 $$2 $$3 || status=1; \
 	done; exit $$status
+
+# Own check of the guard rings and isolated wells on every built cell
+PAIRS := $(filter pair_%,$(CELLS))
+WELLS := $(filter nmos_iso_%,$(CELLS))
+RINGS := $(filter ring_%,$(CELLS))
+OTHERS := $(filter-out $(PAIRS) $(WELLS) $(RINGS),$(CELLS))
+
+check-rings: $(GDSES)
+	$(PYTHON_EXE) -m minrect.checks.rings --gds-dir build/gds $(OTHERS) \
+	  --pairs $(PAIRS) --wells $(WELLS) --rings $(RINGS)

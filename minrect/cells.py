@@ -1,9 +1,10 @@
 """Signed-off primitive cells"""
 
-from minrect.primitives import mos, pair, via
+from minrect.primitives import mos, pair, via, ring, nmos_iso
 
 
-# Name, generator and its sizes in um; the large pairs are the first-cut rectifier pairs
+# Name, generator and its sizes in um; the large pairs are the first-cut rectifier pairs,
+# and nmos_iso_large is the first-cut NMOS of stages 2 to 4
 CATALOGUE = {
     "mos_n_small": lambda: mos("mos_n_small", "n", w=0.5, l=0.13, fingers=1),
     "mos_n_medium": lambda: mos("mos_n_medium", "n", w=1.0, l=0.5, fingers=4, dummies=True),
@@ -20,6 +21,15 @@ CATALOGUE = {
     "via_small": lambda: via("via_small", "m1", "m2", width=0.3, length=1.0),
     "via_medium": lambda: via("via_medium", "m1", "m4", width=0.6, length=2.0),
     "via_large": lambda: via("via_large", "m1", "m6", width=1.64, length=4.0),
+    "ring_ptap_small": lambda: ring("ring_ptap_small", "ptap", w=1.0, h=1.0, pitch=0.34),
+    "ring_ptap_medium": lambda: ring("ring_ptap_medium", "ptap", w=6.0, h=4.0, pitch=0.5),
+    "ring_ptap_large": lambda: ring("ring_ptap_large", "ptap", w=20.0, h=12.0, pitch=1.0),
+    "ring_nwell_small": lambda: ring("ring_nwell_small", "nwell", w=1.5, h=1.5, pitch=0.34),
+    "ring_nwell_medium": lambda: ring("ring_nwell_medium", "nwell", w=6.0, h=4.0, pitch=0.5),
+    "ring_nwell_large": lambda: ring("ring_nwell_large", "nwell", w=20.0, h=12.0, pitch=1.0),
+    "nmos_iso_small": lambda: nmos_iso("nmos_iso_small", w=0.5, l=0.13, fingers=1),
+    "nmos_iso_medium": lambda: nmos_iso("nmos_iso_medium", w=1.0, l=0.5, fingers=4, dummies=True),
+    "nmos_iso_large": lambda: nmos_iso("nmos_iso_large", w=1.0, l=0.13, fingers=10, dummies=True),
 }
 
 

@@ -40,6 +40,10 @@ _TABLE = [
     ("NW.e", 0.24, "5.1", "min NWell enclosure of an NWell tie in N+Activ"),
     ("NW.f", 0.24, "5.1", "min NWell space to a substrate tie in P+Activ"),
 
+    # nBuLay
+    ("NBL.a", 1.00, "5.3", "min nBuLay width"),
+    ("NBL.b", 1.50, "5.3", "min nBuLay space or notch, same net"),
+
     # Activ
     ("Act.a", 0.15, "5.5", "min Activ width"),
     ("Act.b", 0.21, "5.5", "min Activ space or notch"),
@@ -101,6 +105,11 @@ _TABLE = [
     ("Vn.b1", 0.29, "5.20", "min Via(n) space in an array of more than 3 by 3"),
     ("Vn.c", 0.005, "5.20", "min Metal(n) enclosure of Via(n)"),
     ("Vn.c1", 0.05, "5.20", "min Metal(n) endcap enclosure of Via(n)"),
+
+    # Isolated NMOS (nmosi)
+    ("nmosi.b", 1.24, "6.5", "min nBuLay enclosure of Activ in the isolated PWell"),
+    ("nmosi.c", 0.39, "6.5", "min NWell space to Activ in the isolated PWell"),
+    ("nmosi.d", 0.62, "6.5", "min width of the NWell over nBuLay that rings the isolated PWell"),
 
     # TopVia1 and TopMetal1
     ("TV1.a", 0.42, "5.21", "min and max TopVia1 width"),

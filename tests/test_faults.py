@@ -14,17 +14,20 @@ from conftest import ROOT
 from minrect.rules import rule
 
 
-PATCH = "tests/faults/pair_metal_spacing.patch"
+PATCHES = ["pair_metal_spacing", "ring_segment_removed", "nbulay_removed"]
 
-# Print the Metal1 shapes and ports of pair_n_medium from the tree on PYTHONPATH
+# Print the shapes by layer and the ports of one cell from the tree on PYTHONPATH
 DUMP = """
 import json
+import sys
 import minrect
 from minrect.cells import build
-cell = build("pair_n_medium")
+cell = build(sys.argv[1])
 rect = lambda r: [r.x0, r.y0, r.x1, r.y1]
-print(json.dumps({"module": minrect.__file__,
-                  "m1": [rect(s) for s in cell.shapes if s.layer == "m1"],
+shapes = {}
+for s in cell.shapes:
+    shapes.setdefault(s.layer, []).append(rect(s))
+print(json.dumps({"module": minrect.__file__, "shapes": shapes,
                   "ports": {p.name: rect(p.rect) for p in cell.ports}}))
 """
 
@@ -39,22 +42,27 @@ def digests(root, names):
             for name in names if (root / name).is_file()}
 
 
-def run_patch(copy, *options):
-    result = subprocess.run(["patch", "-p1", "--forward", "--batch", *options, "-i", str(copy / PATCH)],
+def patch_path(name):
+    return f"tests/faults/{name}.patch"
+
+
+def run_patch(copy, name, *options):
+    result = subprocess.run(["patch", "-p1", "--forward", "--batch", *options, "-i", str(copy / patch_path(name))],
                             cwd=copy, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     print(f"patch {' '.join(options)}: {result.stdout.strip()} {result.stderr.strip()}")
     return result
 
 
-@pytest.fixture(scope="module")
-def patched(tmp_path_factory):
-    """Copy of the tracked tree with the fault patch applied, and product digests"""
+@pytest.fixture(scope="module", params=PATCHES)
+def patched(request, tmp_path_factory):
+    """Copy of the tracked tree with one fault patch applied, and product digests"""
+    fault = request.param
     names = tracked_files()
-    assert PATCH in names, f"{PATCH} is not tracked"
+    assert patch_path(fault) in names, f"{patch_path(fault)} is not tracked"
     before = digests(ROOT, names)
 
     # Copy the tracked files
-    copy = tmp_path_factory.mktemp("faulty")
+    copy = tmp_path_factory.mktemp(fault)
     for name in names:
         if (ROOT / name).is_file():
             (copy / name).parent.mkdir(parents=True, exist_ok=True)
@@ -63,16 +71,17 @@ def patched(tmp_path_factory):
     copied = digests(copy, names)
 
     # Try the patch, then apply it
-    trial = run_patch(copy, "--dry-run")
+    trial = run_patch(copy, fault, "--dry-run")
     assert digests(copy, names) == copied, "the dry run changed the copy"
-    applied = run_patch(copy)
-    return {"names": names, "before": before, "copy": copy, "copied": copied, "trial": trial, "applied": applied}
+    applied = run_patch(copy, fault)
+    return {"fault": fault, "names": names, "before": before, "copy": copy, "copied": copied,
+            "trial": trial, "applied": applied}
 
 
-def layout(root):
-    """Metal1 shapes and ports of pair_n_medium built from the tree at root"""
+def layout(root, cell):
+    """Shapes by layer and ports of one cell built from the tree at root"""
     environment = dict(os.environ, PYTHONPATH=str(root), PYTHONDONTWRITEBYTECODE="1")
-    result = subprocess.run([sys.executable, "-c", DUMP], cwd=root, env=environment,
+    result = subprocess.run([sys.executable, "-c", DUMP, cell], cwd=root, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     data = json.loads(result.stdout)
@@ -111,13 +120,23 @@ def space(first, second):
 
 
 def source_to_drain(data):
-    source = net_shapes(data["m1"], data["ports"]["s"])
-    drain = net_shapes(data["m1"], data["ports"]["d1"])
+    source = net_shapes(data["shapes"]["m1"], data["ports"]["s"])
+    drain = net_shapes(data["shapes"]["m1"], data["ports"]["d1"])
     return space(source, drain)
 
 
-def test_patch_names_itself_a_test_bug():
-    first = (ROOT / PATCH).read_text().splitlines()[0]
+def holes(rects):
+    """Holes of the merged rectangles"""
+    import klayout.db as db
+    region = db.Region()
+    for x0, y0, x1, y1 in rects:
+        region.insert(db.Box(x0, y0, x1, y1))
+    return sum(polygon.holes() for polygon in region.merged().each())
+
+
+@pytest.mark.parametrize("fault", PATCHES)
+def test_patch_names_itself_a_test_bug(fault):
+    first = (ROOT / patch_path(fault)).read_text().splitlines()[0]
     print("first line:", first)
     assert "deliberate test bug" in first
 
@@ -144,11 +163,34 @@ def test_patch_changes_copy_only(patched):
     assert not leftovers, f"patch files left in the product tree: {leftovers}"
 
 
-def test_patched_pair_breaks_metal1_space(patched):
+def test_patched_fault_has_its_effect(patched):
+    {"pair_metal_spacing": metal1_space_broken, "ring_segment_removed": ring_opened,
+     "nbulay_removed": nbulay_dropped}[patched["fault"]](patched["copy"])
+
+
+def metal1_space_broken(copy):
     least = rule("M1.b")
     assert least == 180
-    product = source_to_drain(layout(ROOT))
-    faulty = source_to_drain(layout(patched["copy"]))
+    product = source_to_drain(layout(ROOT, "pair_n_medium"))
+    faulty = source_to_drain(layout(copy, "pair_n_medium"))
     print(f"pair_n_medium Metal1 space s to d1: product {product:g} nm, patched {faulty:g} nm, M1.b {least} nm")
     assert product >= least
     assert faulty < least
+
+
+def ring_opened(copy):
+    product = holes(layout(ROOT, "pair_n_medium")["shapes"]["ptap"])
+    faulty = holes(layout(copy, "pair_n_medium")["shapes"]["ptap"])
+    print(f"pair_n_medium p-tap ring holes: product {product}, patched {faulty}")
+    assert product == 1
+    assert faulty == 0
+
+
+def nbulay_dropped(copy):
+    product = layout(ROOT, "nmos_iso_medium")["shapes"]
+    faulty = layout(copy, "nmos_iso_medium")["shapes"]
+    print(f"nmos_iso_medium nBuLay shapes: product {len(product.get('dnwell', []))}, "
+          f"patched {len(faulty.get('dnwell', []))}")
+    assert product.get("dnwell")
+    assert not faulty.get("dnwell")
+    assert holes(faulty["ntap"]) == 1, "the patch must leave the NWell ring's tap closed"

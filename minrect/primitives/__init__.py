@@ -3,5 +3,7 @@
 from minrect.primitives.mos import mos
 from minrect.primitives.pair import pair
 from minrect.primitives.via import via
+from minrect.primitives.ring import ring
+from minrect.primitives.isolated import nmos_iso
 
-__all__ = ["mos", "pair", "via"]
+__all__ = ["mos", "pair", "via", "ring", "nmos_iso"]

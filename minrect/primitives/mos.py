@@ -275,16 +275,14 @@ def draw_well(cell, kind, row, tap_x0, tap_x1, tap_y0):
     cell.paint("nwell", x0, y0, x1, y1)
 
 
-def mos(name, kind, w, l, fingers, dummies=False, kit="ihp-sg13g2"):
-    """Multi-finger MOS cell with ports d g s b; sizes in um, w per finger"""
-    check_kit(kit)
-    width = to_nm(w, "W per finger")
-    length = to_nm(l, "L")
-    check_sizes(kind, width, length, fingers)
+def draw_mos(cell, kind, width, length, fingers, dummies):
+    """Paint the row, gate bar and straps of a multi-finger MOS at the origin
+
+    Returns the Metal rectangles of d, g and s and the x extent of the straps.
+    """
     if dummies and fingers % 2:
         raise RuleError(f"fingers = {fingers} with dummy ends: an even count is needed, "
                         "so that both ends are source and the dummies tie to it")
-    cell = Cell(name)
 
     # Row: source, then drain and source in turn
     region_nets = ["s" if i % 2 == 0 else "d" for i in range(fingers + 1)]
@@ -323,15 +321,27 @@ def mos(name, kind, w, l, fingers, dummies=False, kit="ihp-sg13g2"):
         half = rule("Mn.a") // 2
         cell.paint("m2", region.centre - half, centre_y - rule("V1.a") // 2 - rule("Mn.c1"),
                    region.centre + half, drain_y1)
+    return {"row": row, "x0": x0, "x1": x1,
+            "d": (x0, drain_y0, x1, drain_y1), "g": gate_bar, "s": (x0, strap_y0, x1, source_top)}
+
+
+def mos(name, kind, w, l, fingers, dummies=False, kit="ihp-sg13g2"):
+    """Multi-finger MOS cell with ports d g s b; sizes in um, w per finger"""
+    check_kit(kit)
+    width = to_nm(w, "W per finger")
+    length = to_nm(l, "L")
+    check_sizes(kind, width, length, fingers)
+    cell = Cell(name)
+    core = draw_mos(cell, kind, width, length, fingers, dummies)
 
     # Body tap below the source strap
-    tap_m1, tap_y0 = draw_tap(cell, kind, x0, x1, strap_y0 - rule("M1.e"))
-    draw_well(cell, kind, row, x0, x1, tap_y0)
+    tap_m1, tap_y0 = draw_tap(cell, kind, core["x0"], core["x1"], core["s"][1] - rule("M1.e"))
+    draw_well(cell, kind, core["row"], core["x0"], core["x1"], tap_y0)
 
     # Ports in the order d g s b
-    cell.port("d", "m2", x0, drain_y0, x1, drain_y1)
-    cell.port("g", "m1", *gate_bar)
-    cell.port("s", "m1", x0, strap_y0, x1, source_top)
+    cell.port("d", "m2", *core["d"])
+    cell.port("g", "m1", *core["g"])
+    cell.port("s", "m1", *core["s"])
     cell.port("b", "m1", *tap_m1)
     cell.device(KINDS[kind]["model"], ("d", "g", "s", "b"),
                 w=f"{width * fingers / 1000:g}u", l=f"{length / 1000:g}u", ng=fingers)

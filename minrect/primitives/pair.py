@@ -4,8 +4,9 @@ from minrect.cell import Cell
 from minrect.rules import RuleError, rule, check_kit, to_nm
 from minrect.primitives.mos import (
     KINDS, check_sizes, draw_row, draw_dummy_heads, draw_gate_bar, draw_endcaps,
-    draw_tap, draw_well, strip_span, strip_via, strap_width,
+    strip_span, strip_via, strap_width,
 )
+from minrect.primitives.ring import clearance, draw_ring, least_pitch
 from minrect.primitives.via import paint_via1
 
 
@@ -18,7 +19,8 @@ def pair(name, kind, w, l, fingers, driven=False, dummies=True, kit="ihp-sg13g2"
     """Pair of equal devices 1 and 2 with a shared source; sizes in um, fingers per device
 
     Cross-connected, the gate of device 1 is d2 and that of device 2 is d1
-    (ports d1 d2 s b). Driven, both gates are ports (d1 d2 g1 g2 s b).
+    (ports d1 d2 s b). Driven, both gates are ports (d1 d2 g1 g2 s b). The
+    pair sits in its own closed guard ring, which is the body port b.
     """
     check_kit(kit)
     width = to_nm(w, "W per finger")
@@ -100,9 +102,13 @@ def pair(name, kind, w, l, fingers, driven=False, dummies=True, kit="ihp-sg13g2"
         cell.paint("m1", *bar1)
         cell.paint("m1", *bar2)
 
-    # Body tap below the source strap
-    tap_m1, tap_y0 = draw_tap(cell, kind, x0, x1, source[1] - rule("M1.e"))
-    draw_well(cell, kind, row, x0, x1, tap_y0)
+    # Guard ring around the pair as its body tie, filled with NWell for a PMOS pair
+    ring_kind = "nwell" if KINDS[kind]["well"] else "ptap"
+    bx0, by0, bx1, by1 = cell.bbox()
+    space = clearance()
+    guard = draw_ring(cell, ring_kind, bx0 - space, by0 - space, bx1 + space, by1 + space, least_pitch())
+    if KINDS[kind]["well"]:
+        cell.paint("nwell", *guard["outer"])
 
     # Ports and the netlist
     model = KINDS[kind]["model"]
@@ -115,7 +121,7 @@ def pair(name, kind, w, l, fingers, driven=False, dummies=True, kit="ihp-sg13g2"
         cell.device(model, ("d1", "g1", "s", "b"), **size)
         cell.device(model, ("d2", "g2", "s", "b"), **size)
     cell.port("s", "m1", *source)
-    cell.port("b", "m1", *tap_m1)
+    cell.port("b", "m1", *guard["metal"][0])
     if not driven:
         cell.device(model, ("d1", "d2", "s", "b"), **size)
         cell.device(model, ("d2", "d1", "s", "b"), **size)
