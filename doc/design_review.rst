@@ -7,14 +7,15 @@ that failed, the severity the review assigned, the fix taken into the plan, and
 the test or run that covers it. No limit of the specification was eased by any
 fix.
 
-At the time of writing only the core of the primitive library exists. This
-covers the generators for the multi-finger MOS, the interdigitated cross-coupled
-pair and the via stacks, their 15 cells in the ``primitives`` sign-off
-configuration, and the planted fault ``pair_metal_spacing``. The rectifier, its
-benches, the bias chain, the drivers, the hand models, the bridge stage, the
-state files and the CI time measurements do not exist yet. Where a cover is not
-built yet, the last column says so, and you will find there the row of
-``signoff/pending`` that holds it open. Step numbers refer to the order of work
+At the time of writing the primitive library holds the generators for the
+multi-finger MOS, the interdigitated cross-coupled pair in its guard ring, the
+via stacks, the guard rings and the isolated NMOS. Their 24 cells are in the
+``primitives`` sign-off configuration, with the planted faults
+``pair_metal_spacing``, ``ring_segment_removed`` and ``nbulay_removed``. The
+rectifier, its benches, the bias chain, the drivers, the hand models, the
+bridge stage, the state files and the CI time measurements do not exist yet.
+Where a cover is not built yet, the last column says so, and you will find
+there the row of ``signoff/pending`` that holds it open. Step numbers refer to the order of work
 in the architecture.
 
 .. list-table:: Findings of the design review

@@ -14,9 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from minrect.build import write_cell  # noqa: E402
-from minrect.primitives import mos, pair, via  # noqa: E402
+from minrect.primitives import mos, pair, via, ring, nmos_iso  # noqa: E402
+from minrect.primitives.ring import least_pitch  # noqa: E402
 from minrect.primitives.via import stack_size  # noqa: E402
-from minrect.rules import RuleError  # noqa: E402
+from minrect.rules import RuleError, rule  # noqa: E402
 
 
 DEFAULT_SEED = 20261223
@@ -45,7 +46,22 @@ RANGES = {
         "width": ("least", 3.00),          # least: via.stack_size of the stack
         "length": ("least", 10.00),
     },
+    "ring": {
+        "w": ("least", 20.00),             # clear opening; least: OPENING_RULE of the kind
+        "h": ("least", 20.00),
+        "pitch": ("least", 2.00),          # least: ring.least_pitch, from Cnt.a and Cnt.b
+    },
+    "nmos_iso": {
+        "w": (0.30, 5.00),             # per finger
+        "l": (0.13, 2.00),
+        "fingers": (1, 12),
+        "dummies": (False, True),      # only with an even finger count
+        "pitch": ("least", 2.00),
+    },
 }
+
+# Rule that sets the least clear opening of each kind of ring
+OPENING_RULE = {"ptap": "Act.b", "nwell": "NBL.b"}
 
 RANDOM = ROOT / "build" / "random"
 MAGICRC = os.environ.get(
@@ -90,14 +106,40 @@ def draw_via(rng):
     return {"bottom": bottom, "top": top, "width": width, "length": length}
 
 
+def draw_ring(rng, kind):
+    span = RANGES["ring"]
+    least = rule(OPENING_RULE[kind]) / 1000
+    w = draw_size(rng, least, span["w"][1])
+    h = draw_size(rng, least, span["h"][1])
+    pitch = draw_size(rng, least_pitch() / 1000, span["pitch"][1])
+    return {"kind": kind, "w": w, "h": h, "pitch": pitch}
+
+
+def draw_nmos_iso(rng):
+    span = RANGES["nmos_iso"]
+    w = draw_size(rng, *span["w"])
+    l = draw_size(rng, *span["l"])
+    fingers = rng.randint(*span["fingers"])
+    dummies = rng.choice(span["dummies"]) and fingers % 2 == 0
+    pitch = draw_size(rng, least_pitch() / 1000, span["pitch"][1])
+    return {"w": w, "l": l, "fingers": fingers, "dummies": dummies, "pitch": pitch}
+
+
 def draw_all(rng):
-    """One size of each primitive, in a fixed order"""
+    """One size of each primitive, in a fixed order
+
+    New primitives are drawn after the old ones, so that a seed keeps
+    drawing the same sizes for the primitives it drew before.
+    """
     return [
         ("random_mos_n", "mos", draw_mos(rng, "n")),
         ("random_mos_p", "mos", draw_mos(rng, "p")),
         ("random_pair_n", "pair", draw_pair(rng, "n")),
         ("random_pair_p", "pair", draw_pair(rng, "p")),
         ("random_via", "via", draw_via(rng)),
+        ("random_ring_ptap", "ring", draw_ring(rng, "ptap")),
+        ("random_ring_nwell", "ring", draw_ring(rng, "nwell")),
+        ("random_nmos_iso", "nmos_iso", draw_nmos_iso(rng)),
     ]
 
 
@@ -108,6 +150,11 @@ def build_cell(name, primitive, size):
     if primitive == "pair":
         return pair(name, size["kind"], w=size["w"], l=size["l"], fingers=size["fingers"],
                     driven=size["driven"], dummies=size["dummies"])
+    if primitive == "ring":
+        return ring(name, size["kind"], w=size["w"], h=size["h"], pitch=size["pitch"])
+    if primitive == "nmos_iso":
+        return nmos_iso(name, w=size["w"], l=size["l"], fingers=size["fingers"],
+                        dummies=size["dummies"], pitch=size["pitch"])
     return via(name, size["bottom"], size["top"], width=size["width"], length=size["length"])
 
 
@@ -161,9 +208,25 @@ def write_gds(name, mag_dir):
     return mag_dir / f"{name}.gds"
 
 
+def ring_check_command(cells, draws, gds_dir):
+    """Ring check of every built cell, plain cells first"""
+    primitive_of = {name: primitive for name, primitive, _ in draws}
+    names = [cell.name for cell in cells]
+    roles = {"--pairs": "pair", "--wells": "nmos_iso", "--rings": "ring"}
+    plain = [name for name in names if primitive_of[name] not in roles.values()]
+    command = [sys.executable, "-m", "minrect.checks.rings", "--gds-dir", str(gds_dir), *plain]
+
+    # Give each option only when it has cells, because it takes one or more
+    for option, primitive in roles.items():
+        chosen = [name for name in names if primitive_of[name] == primitive]
+        if chosen:
+            command += [option, *chosen]
+    return command
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw one random size of each primitive "
-                                     "and run drc and lvs on it")
+                                     "and run drc, lvs and the own checks on it")
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED,
                         help=f"seed of the draw (default {DEFAULT_SEED})")
     args = parser.parse_args(argv)
@@ -211,22 +274,32 @@ def main(argv=None):
             if run(["signoff", "run", "build/random/random_lvs.toml", "--only", "lvs"]):
                 failures.append("signoff lvs did not end SIGNOFF PARTIAL")
 
+    # Write the GDS of every cell for the own checks
+    for cell in cells:
+        write_gds(cell.name, mag_dir)
+        print(f"random_sizes: magic wrote {cell.name}.gds", flush=True)
+
     # Check the via with the own check that stands in for its lvs
     drawn = {name: size for name, primitive, size in draws if primitive == "via"}
     for cell in cells:
         if cell.name in drawn:
-            gds = write_gds(cell.name, mag_dir)
+            gds = mag_dir / f"{cell.name}.gds"
             size = drawn[cell.name]
             if run([sys.executable, "-m", "minrect.checks.vias", str(gds), cell.name,
                     size["bottom"], size["top"]]):
                 failures.append(f"{cell.name}: the via check failed")
+
+    # Run the ring check on every cell
+    if cells:
+        if run(ring_check_command(cells, draws, mag_dir)):
+            failures.append("the ring check failed")
 
     # Report the outcome
     for line in failures:
         print(f"random_sizes: seed {args.seed}: FAIL: {line}")
     if failures:
         return 1
-    print(f"random_sizes: seed {args.seed}: drc, lvs and the via check passed")
+    print(f"random_sizes: seed {args.seed}: drc, lvs, the via check and the ring check passed")
     return 0
 
 

@@ -176,3 +176,31 @@ def test_narrow_strips_meet_metal1_area(kind, w, l, fingers):
         area = (y1 - y0) * strip_width()
         print(f"{kind} W={w}: strip with via {'up' if up else 'down'} is {y1 - y0} nm long, {area / 1e6:.4f} um2")
         assert area >= area_rule("M1.d")
+
+
+@pytest.mark.parametrize("kind, w, l, fingers, driven, dummies", SIZES)
+def test_pair_inside_its_ring(kind, w, l, fingers, driven, dummies):
+    import klayout.db as db
+    cell = pair("p", kind, w=w, l=l, fingers=fingers, driven=driven, dummies=dummies)
+    tap = {"n": "ptap", "p": "ntap"}[kind]
+
+    def merged(layers):
+        found = db.Region()
+        for shape in cell.shapes:
+            if shape.layer in layers:
+                found.insert(db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
+        return found.merged()
+
+    # Check that everything but the ring lies in the ring's hole
+    ring = merged({tap})
+    assert ring.count() == 1 and next(ring.each()).holes() == 1, "the tap ring is not one closed polygon"
+    hole = db.Region(db.Polygon(list(next(ring.each()).each_point_hole(0))))
+    inner = merged({"ndiff", "pdiff", "nfet", "pfet", "poly", "m2"})
+    print(f"pair {kind} x{fingers}: ring {ring.bbox()}, inner {inner.bbox()}")
+    assert (inner - hole).is_empty()
+
+    # Check the body port on the ring and the well over all of a PMOS pair
+    body = db.Region(next(db.Box(p.rect.x0, p.rect.y0, p.rect.x1, p.rect.y1) for p in cell.ports if p.name == "b"))
+    assert (body - ring).is_empty(), "the body port does not lie on the tap ring"
+    if kind == "p":
+        assert (db.Region(ring.bbox()) - merged({"nwell"})).is_empty(), "the NWell does not cover the ring"

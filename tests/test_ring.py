@@ -75,8 +75,27 @@ def test_contact_pitch(kind, w, h, pitch):
     print(f"{kind} {w} x {h}: bottom side gaps {sorted(set(gaps))} nm, pitch asked {asked} nm")
     assert min(gaps) >= least_pitch()
 
-    # Allow up to twice the least pitch where the asked one is that tight
-    assert max(gaps) <= max(asked, 2 * least_pitch())
+    # Allow half a least pitch more near the least, or one step on a side too short for two
+    if asked >= 2 * least_pitch():
+        assert max(gaps) <= asked
+    assert max(gaps) <= max(asked + least_pitch() // 2, 2 * least_pitch())
+
+
+@pytest.mark.parametrize("pitch", [340, 345, 400, 505, 510, 680, 1000])
+def test_spread_bounds(pitch):
+    # Sweep side lengths from one least pitch to 20 um
+    worst = 0
+    for length in range(least_pitch(), 20000, rule("grid")):
+        places = spread(0, length, pitch)
+        gaps = [b - a for a, b in zip(places, places[1:])]
+        assert places[0] == 0 and places[-1] == length
+        assert min(gaps) >= least_pitch()
+        if length >= 2 * least_pitch():
+            worst = max(worst, max(gaps) - pitch)
+    print(f"pitch {pitch} nm: largest step beyond it {worst} nm")
+    assert worst <= least_pitch() // 2
+    if pitch > 505:
+        assert worst <= 0
 
 
 def test_spread_keeps_cont_space():

@@ -39,16 +39,22 @@ Sizes are given in um and are drawn on the 5 nm grid. A size that breaks a layou
 | Multi-finger MOS | `minrect.primitives.mos` | type (`n` or `p`), W per finger, L, fingers, dummy ends | d g s b |
 | Interdigitated cross-coupled pair | `minrect.primitives.pair` | type, W per finger, L, fingers per device (even), cross-connected or driven, dummy ends | d1 d2 s b, or d1 d2 g1 g2 s b when driven |
 | Via stack and strap | `minrect.primitives.via` | bottom and top metal (Metal1 to TopMetal1), width, length | net |
+| Guard ring | `minrect.primitives.ring` | type (`ptap` or `nwell`), inner width and height, contact pitch | ring |
+| Isolated NMOS | `minrect.primitives.isolated` (`nmos_iso`) | W per finger, L, fingers, dummy ends, contact pitch | d g s b iso |
 
 The MOS has its source and drain strips on Metal1, the gates joined by a poly bar with a Metal1 strap above the row, the drains strapped on Metal2 above that, the sources on a Metal1 strap below the row, and a body tap row below the sources (an n-well tap inside the well of a PMOS). Dummy ends need an even finger count, so that both ends are source, and each dummy gate is tied to that source.
 
-In the pair, the two devices alternate in units of two fingers that share a drain, and all sources are shared. The gates of device 1 are joined above the row and those of device 2 below it. Metal2 risers carry each strip to its Metal1 strap, d2 above the row and d1 and s below it. Cross-connected, the gate bar of device 1 is tied to d2 and that of device 2 to d1.
+In the pair, the two devices alternate in units of two fingers that share a drain, and all sources are shared. The gates of device 1 are joined above the row and those of device 2 below it. Metal2 risers carry each strip to its Metal1 strap, d2 above the row and d1 and s below it. Cross-connected, the gate bar of device 1 is tied to d2 and that of device 2 to d1. The pair has no tap row of its own. It sits inside a closed guard ring, which is its body port b: a p-tap ring around an NMOS pair, and an n-tap ring around a PMOS pair whose NWell covers the pair and the ring. The ring's tap lies at least 0.22 um from the pair's shapes (Act.b, pSD.d with pSD.c1, M1.e). The pair's Metal1 ports lie inside the ring, so routing leaves them on Metal2 or above.
+
+A guard ring is a closed tap 0.30 um wide (one contact with its Cnt.c enclosure) with a Metal1 ring over its contacts. The inner width and height are the clear opening inside every layer of the ring. The contacts are spread evenly along each side, corners included, at most the given pitch apart where the contact space allows (the least pitch is 0.34 um, Cnt.a plus Cnt.b). Below a pitch of about 0.5 um a step can come out up to 0.17 um longer, and a side whose corner contacts are less than 0.68 um apart has no contact between them. An n-well ring is 1.0 um of NWell with the tap in its middle. It is that wide because Magic's GDS writer puts nBuLay under every NWell that holds a tap, and nBuLay must be 1.0 um wide (NBL.a). For the same reason its opening must be at least 1.5 um (NBL.b). A p-tap ring's opening must be at least 0.21 um (Act.b).
+
+The isolated NMOS is the MOS without its tap row, inside a p-tap ring (the body b), inside an n-well ring (the isolation iso), all over nBuLay. The NWell lies 0.39 um clear of the body tap (nmosi.c), and the nBuLay reaches 1.39 um beyond it, under the whole n-well ring (nmosi.b and nmosi.d). Its schematic holds one sg13_lv_nmos whose body is b, with s, b and iso three different nets. Magic's extraction, as `signoff` runs it, gives exactly that: one sg13_lv_nmos with its body on the p-tap ring, the n-well ring as its own net, and the substrate as a further node outside both. Note that `signoff`'s lvs of the lone cell cannot tell an isolated body from the substrate. With the nBuLay removed, the p-tap ring becomes the substrate tie, the body and b are still one net, and lvs still passes (seen in a run with the nBuLay left out). The isolation is therefore held by `make check-rings` and its planted fault `nbulay_removed`.
 
 The rule values are held in `minrect/rules.py`, each under its name in the SG13G2 layout rules document with its section.
 
 ## Cells
 
-These are the cells of the `primitives` sign-off configuration. The large pairs are the first-cut rectifier pairs.
+These are the cells of the `primitives` sign-off configuration. The large pairs are the first-cut rectifier pairs. Every pair is in its guard ring, and the isolated NMOS cells use the least contact pitch.
 
 | Cell | Size |
 |---|---|
@@ -61,6 +67,12 @@ These are the cells of the `primitives` sign-off configuration. The large pairs 
 | `via_small` | Metal1 to Metal2, 0.3 by 1.0 um |
 | `via_medium` | Metal1 to Metal4, 0.6 by 2.0 um |
 | `via_large` | Metal1 to TopMetal1, 1.64 by 4.0 um |
+| `ring_ptap_small`, `ring_nwell_small` | opening 1.0 by 1.0 um (p-tap) or 1.5 by 1.5 um (n-well), pitch 0.34 um |
+| `ring_ptap_medium`, `ring_nwell_medium` | opening 6.0 by 4.0 um, pitch 0.5 um |
+| `ring_ptap_large`, `ring_nwell_large` | opening 20 by 12 um, pitch 1.0 um |
+| `nmos_iso_small` | W 0.5 um, 1 finger, L 0.13 um |
+| `nmos_iso_medium` | W 1.0 um per finger, 4 fingers, L 0.5 um, dummy ends |
+| `nmos_iso_large` | W 1.0 um per finger, 10 fingers, L 0.13 um, dummy ends (the first-cut NMOS of stages 2 to 4) |
 
 ## Build targets
 
@@ -68,15 +80,37 @@ These are the cells of the `primitives` sign-off configuration. The large pairs 
 |---|---|
 | `make` or `make layouts` | Writes `build/tcl` and `build/netlist` with `python3 -m minrect.build`, then runs Magic on each script into `build/mag` |
 | `make gds` | Writes `build/gds` from the saved layouts |
-| `make checks` | Runs the own checks (`check-vias`) |
+| `make checks` | Runs the own checks (`check-vias` and `check-rings`) |
+| `make check-rings` | Runs the closed-ring check on the GDS of every cell (below) |
 | `make signoff` | Builds, runs the own checks and signs off every configuration |
 | `make test` | Runs pytest |
 
 Nothing under `build/` is committed.
 
+## Closed-ring check
+
+`make check-rings` runs `minrect.checks.rings` with `$PYTHON_EXE` (or `python3`) on the GDS of every built cell, and fails unless each cell passes. It reads the GDS layers Activ, GatPoly, Cont, pSD, NWell, nBuLay and Metal1, and it judges every cell as follows.
+
+| Cells | Must hold |
+|---|---|
+| every cell | each isolated well (nBuLay outside NWell) lies in the hole of a closed NWell ring over nBuLay, with nBuLay under the whole hole, and holds its own closed p-tap ring with a contact, inside whose hole lies every other Activ of the well |
+| `pair_*` (`--pairs`) | at least one transistor row, and each row in the hole of a closed tap ring of its own kind with a contact (p-tap for NMOS, n-tap in NWell for PMOS) |
+| `nmos_iso_*` (`--wells`) | at least one isolated well |
+| `ring_*` (`--rings`) | exactly one closed tap ring with contacts, and the label `ring` on Metal1 over one of them |
+
+A ring is closed when its merged shape has a hole, so a ring drawn as overlapping pieces passes and a gap of one grid step fails. The check prints what it found in each cell and the reason for each failure. A missing or unreadable GDS, a cell that is not in its GDS, and a crash each fail.
+
 ## Sign-off status
 
-`signoff run signoff/primitives.toml` passes drc, lvs and pex on the 12 transistor cells, drc and pex on the 3 via cells, and catches the planted fault `pair_metal_spacing` (a Metal1 gap of 0.17 um in `pair_n_medium`, found by the M1.b rule). The verdict is SIGNOFF OPEN. The open rows are the three bridge rows, whose stage and bench are not built yet, and the lvs of the via cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device, and a via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal.
+`signoff run signoff/primitives.toml` passes drc and pex on all 24 cells and lvs on the 15 cells with transistors (the MOS, the pairs in their rings and the isolated NMOS). It catches the three planted faults.
+
+| Fault | What the patch does | Caught by |
+|---|---|---|
+| `pair_metal_spacing` | leaves a Metal1 gap of 0.17 um in `pair_n_medium` | drc, rule M1.b |
+| `ring_segment_removed` | drops the left side of the guard ring of `pair_n_medium` | `make check-rings` ("is not inside a closed p-tap ring") |
+| `nbulay_removed` | drops the nBuLay of `nmos_iso_medium` | `make check-rings` ("isolated wells: found none") |
+
+The verdict is SIGNOFF OPEN. The open rows are the three bridge rows, whose stage and bench are not built yet, and the lvs of the via and ring cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device. A via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal. A guard ring is a tap and its metal alone, so `make check-rings` stands in for it with its `--rings` test.
 
 ## Run times
 
