@@ -49,6 +49,7 @@ _TABLE = [
     ("Act.b", 0.21, "5.5", "min Activ space or notch"),
     ("Act.c", 0.23, "5.5", "min Activ drain/source extension"),
     ("Act.d", 0.122, "5.5", "min Activ area (um2)"),
+    ("Act.e", 0.15, "5.5", "min Activ enclosed area (um2)"),
 
     # GatPoly
     ("Gat.a", 0.13, "5.8", "min GatPoly width"),

@@ -2,6 +2,7 @@
 """Random primitive sizes"""
 
 import argparse
+import math
 import os
 import random
 import shutil
@@ -17,7 +18,7 @@ from minrect.build import write_cell  # noqa: E402
 from minrect.primitives import mos, pair, via, ring, nmos_iso  # noqa: E402
 from minrect.primitives.ring import least_pitch  # noqa: E402
 from minrect.primitives.via import stack_size  # noqa: E402
-from minrect.rules import RuleError, rule  # noqa: E402
+from minrect.rules import RuleError, area_rule, rule  # noqa: E402
 
 
 DEFAULT_SEED = 20261223
@@ -110,7 +111,10 @@ def draw_ring(rng, kind):
     span = RANGES["ring"]
     least = rule(OPENING_RULE[kind]) / 1000
     w = draw_size(rng, least, span["w"][1])
-    h = draw_size(rng, least, span["h"][1])
+
+    # Keep the opening at the Activ enclosed area of Act.e
+    enclosed = area_rule("Act.e") / 1e6
+    h = draw_size(rng, max(least, math.ceil(enclosed / w * 1000 / GRID_NM) * GRID_NM / 1000), span["h"][1])
     pitch = draw_size(rng, least_pitch() / 1000, span["pitch"][1])
     return {"kind": kind, "w": w, "h": h, "pitch": pitch}
 

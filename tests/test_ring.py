@@ -13,7 +13,7 @@ SIZES = [
     ("ptap", 1.0, 1.0, None),
     ("ptap", 6.0, 4.0, 0.5),
     ("ptap", 20.0, 12.0, 1.0),
-    ("ptap", 0.21, 0.5, 0.345),
+    ("ptap", 0.21, 0.75, 0.345),
     ("nwell", 1.5, 1.5, None),
     ("nwell", 6.0, 4.0, 0.5),
     ("nwell", 20.0, 12.0, 1.0),
@@ -128,6 +128,8 @@ def test_ports_and_netlist():
     ("ptap", {"h": 0.205}, ["inner height", "Act.b"]),
     ("nwell", {"w": 1.495}, ["inner width", "NBL.b"]),
     ("nwell", {"h": 1.0}, ["inner height", "NBL.b"]),
+    ("ptap", {"w": 0.21, "h": 0.71}, ["inner width times inner height", "Act.e"]),
+    ("ptap", {"w": 0.71, "h": 0.21}, ["inner width times inner height", "Act.e"]),
     ("ptap", {"pitch": 0.335}, ["contact pitch", "Cnt.a", "Cnt.b"]),
     ("ptap", {"w": 1.0025}, ["inner width", "grid"]),
     ("ptap", {"pitch": 0.5002}, ["contact pitch", "grid"]),
@@ -138,10 +140,13 @@ def test_refused(kind, sizes, words):
     refused(lambda: ring("r", kind, **arguments), *words)
 
 
-def test_least_sizes_accepted():
-    for kind, side in (("ptap", 0.21), ("nwell", 1.5)):
-        cell = ring("r", kind, w=side, h=side, pitch=0.34)
-        print(f"{kind} at {side} um: {len(cell.shapes)} shapes")
+@pytest.mark.parametrize("kind, w, h", [("ptap", 0.21, 0.715), ("ptap", 0.715, 0.21), ("ptap", 0.39, 0.39),
+                                        ("nwell", 1.5, 1.5)])
+def test_least_sizes_accepted(kind, w, h):
+    # Signoff drc was run once on three of these outside CI: 0.21 by 0.715 and 0.39 by 0.39 um
+    # passed, and 0.21 by 0.71 um failed Act.e
+    cell = ring("r", kind, w=w, h=h, pitch=0.34)
+    print(f"{kind} at {w} by {h} um: {len(cell.shapes)} shapes")
 
 
 def test_wrong_kit():

@@ -1,7 +1,7 @@
 """Guard rings"""
 
 from minrect.cell import Cell, need
-from minrect.rules import RuleError, rule, cite, check_kit, to_nm
+from minrect.rules import RuleError, rule, area_rule, cite, check_kit, to_nm
 
 
 KINDS = {
@@ -155,6 +155,8 @@ def ring(name, kind, w, h, pitch=None, kit="ihp-sg13g2"):
     opening_rule = "NBL.b" if KINDS[kind]["well"] else "Act.b"
     need(width, opening_rule, "inner width")
     need(height, opening_rule, "inner height")
+    if width * height < area_rule("Act.e"):
+        raise RuleError(f"inner width times inner height = {width * height / 1e6:g} um2 is below {cite('Act.e')}")
 
     cell = Cell(name)
     edge = inset(kind)
