@@ -3,7 +3,7 @@
 from minrect.cell import Cell
 from minrect.rules import rule, check_kit, to_nm
 from minrect.primitives.mos import KINDS, check_sizes, draw_mos
-from minrect.primitives.ring import clearance, draw_ring, least_pitch, tap_width, well_margin
+from minrect.primitives.ring import least_pitch, ring_around, tap_width, well_margin
 
 
 def nmos_iso(name, w, l, fingers, dummies=False, pitch=None, kit="ihp-sg13g2"):
@@ -22,14 +22,11 @@ def nmos_iso(name, w, l, fingers, dummies=False, pitch=None, kit="ihp-sg13g2"):
     core = draw_mos(cell, "n", width, length, fingers, dummies)
 
     # Body ring around the device
-    x0, y0, x1, y1 = cell.bbox()
-    space = clearance()
-    body = draw_ring(cell, "ptap", x0 - space, y0 - space, x1 + space, y1 + space, pitch_nm)
+    body = ring_around(cell, "ptap", pitch_nm)
 
     # Isolation ring, its NWell nmosi.c clear of the body tap and its nBuLay nmosi.b beyond it
-    x0, y0, x1, y1 = body["outer"]
     edge = max(rule("nmosi.c") + well_margin(), rule("nmosi.b") - tap_width() - well_margin())
-    isolation = draw_ring(cell, "nwell", x0 - edge, y0 - edge, x1 + edge, y1 + edge, pitch_nm)
+    isolation = ring_around(cell, "nwell", pitch_nm, space=edge)
 
     # nBuLay under the well and the whole ring, so that the NWell over it is the full ring width
     cell.paint("dnwell", *isolation["outer"])

@@ -6,7 +6,7 @@ from minrect.primitives.mos import (
     KINDS, check_sizes, draw_row, draw_dummy_heads, draw_gate_bar, draw_endcaps,
     strip_span, strip_via, strap_width,
 )
-from minrect.primitives.ring import clearance, draw_ring, least_pitch
+from minrect.primitives.ring import least_pitch, ring_around
 from minrect.primitives.via import paint_via1
 
 
@@ -103,10 +103,7 @@ def pair(name, kind, w, l, fingers, driven=False, dummies=True, kit="ihp-sg13g2"
         cell.paint("m1", *bar2)
 
     # Guard ring around the pair as its body tie, filled with NWell for a PMOS pair
-    ring_kind = "nwell" if KINDS[kind]["well"] else "ptap"
-    bx0, by0, bx1, by1 = cell.bbox()
-    space = clearance()
-    guard = draw_ring(cell, ring_kind, bx0 - space, by0 - space, bx1 + space, by1 + space, least_pitch())
+    guard = ring_around(cell, "nwell" if KINDS[kind]["well"] else "ptap", least_pitch())
     if KINDS[kind]["well"]:
         cell.paint("nwell", *guard["outer"])
 

@@ -138,6 +138,13 @@ def draw_ring(cell, kind, x0, y0, x1, y1, pitch):
     return {"metal": metal, "outer": outer, "opening": opening, "contacts": len(centres)}
 
 
+def ring_around(cell, kind, pitch, space=None):
+    """Paint a closed ring around every shape that the cell holds so far"""
+    x0, y0, x1, y1 = cell.bbox()
+    space = clearance() if space is None else space
+    return draw_ring(cell, kind, x0 - space, y0 - space, x1 + space, y1 + space, pitch)
+
+
 def ring(name, kind, w, h, pitch=None, kit="ihp-sg13g2"):
     """Closed guard ring with one port 'ring'; w, h (the clear opening) and pitch in um
 

@@ -48,7 +48,7 @@ In the pair, the two devices alternate in units of two fingers that share a drai
 
 A guard ring is a closed tap 0.30 um wide (one contact with its Cnt.c enclosure) with a Metal1 ring over its contacts. The inner width and height are the clear opening inside every layer of the ring. The contacts are spread evenly along each side, corners included, at most the given pitch apart where the contact space allows (the least pitch is 0.34 um, Cnt.a plus Cnt.b). Below a pitch of about 0.5 um a step can come out up to 0.17 um longer, and a side whose corner contacts are less than 0.68 um apart has no contact between them. An n-well ring is 1.0 um of NWell with the tap in its middle. It is that wide because Magic's GDS writer puts nBuLay under every NWell that holds a tap, and nBuLay must be 1.0 um wide (NBL.a). For the same reason its opening must be at least 1.5 um (NBL.b). A p-tap ring's opening must be at least 0.21 um wide and high (Act.b) and hold 0.15 um2 (Act.e).
 
-The isolated NMOS is the MOS without its tap row, inside a p-tap ring (the body b), inside an n-well ring (the isolation iso), all over nBuLay. The NWell lies 0.39 um clear of the body tap (nmosi.c), and the nBuLay reaches 1.39 um beyond it, under the whole n-well ring (nmosi.b and nmosi.d). Its schematic holds one sg13_lv_nmos whose body is b, with s, b and iso three different nets. Magic's extraction, as `signoff` runs it, gives exactly that: one sg13_lv_nmos with its body on the p-tap ring, the n-well ring as its own net, and the substrate as a further node outside both. Note that `signoff`'s lvs of the lone cell cannot tell an isolated body from the substrate. With the nBuLay removed, the p-tap ring becomes the substrate tie, the body and b are still one net, and lvs still passes (seen in a run with the nBuLay left out). The isolation is therefore held by `make check-rings` and its planted fault `nbulay_removed`.
+The isolated NMOS is the MOS without its tap row, inside a p-tap ring (the body b), inside an n-well ring (the isolation iso), all over nBuLay. The NWell lies 0.39 um clear of the body tap (nmosi.c), and the nBuLay reaches 1.39 um beyond it, under the whole n-well ring (nmosi.b and nmosi.d). Its schematic holds one sg13_lv_nmos whose body is b, with s, b and iso three different nets. Magic's extraction, as `signoff` runs it, gives exactly that. In the netlist that `signoff run signoff/primitives.toml` extracts (`build/signoff/primitives/netlists/nmos_iso_*.spice`), the one sg13_lv_nmos has its body on the p-tap ring b, the n-well ring is the net iso, and the substrate is a further node (`untied_substrate`) outside both, and lvs matches b, s and iso as three nets. Note that `signoff`'s lvs of the lone cell cannot tell an isolated body from the substrate. In a copy of the tree whose `nmos_iso` painted no nBuLay, `signoff run --only lvs` still passed on the three cells, because the p-tap ring then ties the substrate and the body is still b (the pex netlist of `nmos_iso_small` there had no `untied_substrate` node). The isolation is therefore held by `make check-rings` and its planted fault `nbulay_removed`.
 
 The rule values are held in `minrect/rules.py`, each under its name in the SG13G2 layout rules document with its section.
 
