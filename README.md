@@ -118,9 +118,9 @@ These times were measured on 2026-12-23 on a fresh clone of this tree, each comm
 
 | Command | Time |
 |---|---|
-| `env HOME=$(mktemp -d) bash .ci/run` | 40 s |
-| `make signoff` from a clean tree (`make clean` first) | 29 s |
-| `signoff run signoff/primitives.toml` alone, on a built tree | 25 s |
-| `make test` | 2.4 s |
+| `env HOME=$(mktemp -d) bash .ci/run` | 82 s |
+| `make signoff` from a clean tree (`make clean` first) | 75 s |
+| `signoff run signoff/primitives.toml` alone, on a built tree | 52 s |
+| `make test` | 13 s |
 
-In the `.ci/run` run, `signoff` reported drc 10 s, lvs 4 s, pex 4 s and faults 13 s for its checks, which run side by side.
+In the `.ci/run` run, `signoff` reported drc 16 s, lvs 8 s, pex 8 s and faults 29 s for its checks, which run side by side.
