@@ -7,19 +7,17 @@ import sys
 import klayout.db as db
 
 
-from minrect.checks.vias import CheckError, load_cell
+from minrect.checks.vias import DRAWING, LABEL, METALS, CheckError, load_cell
 
 
-# GDS layer numbers, all on the drawing datatype
+# GDS layer numbers of the front end, all on the drawing datatype
 ACTIV = 1
 GATPOLY = 5
 CONT = 6
 PSD = 14
 NWELL = 31
 NBULAY = 32
-METAL1 = 8
-DRAWING = 0
-LABEL = 25
+METAL1 = METALS["m1"][1]
 RING_PORT = "ring"
 
 # Tap ring that each kind of row needs
