@@ -99,9 +99,9 @@ class Cell:
         self.ports.append(Port(name, shape))
         return shape
 
-    def device(self, model, terminals, **params):
-        """Add a kit device to the LVS netlist"""
-        name = f"M{len(self.devices) + 1}"
+    def device(self, model, terminals, prefix="M", **params):
+        """Add a kit device to the LVS netlist, named by its prefix and its place"""
+        name = f"{prefix}{len(self.devices) + 1}"
         self.devices.append(Device(name, model, tuple(terminals), tuple(params.items())))
 
     def place(self, child, name, x, y, nets):

@@ -1,6 +1,6 @@
 """Signed-off primitive cells"""
 
-from minrect.primitives import mos, pair, via, ring, nmos_iso
+from minrect.primitives import mos, pair, via, ring, nmos_iso, mim
 
 
 # Name, generator and its sizes in um; the large pairs are the first-cut rectifier pairs,
@@ -30,6 +30,9 @@ CATALOGUE = {
     "nmos_iso_small": lambda: nmos_iso("nmos_iso_small", w=0.5, l=0.13, fingers=1),
     "nmos_iso_medium": lambda: nmos_iso("nmos_iso_medium", w=1.0, l=0.5, fingers=4, dummies=True),
     "nmos_iso_large": lambda: nmos_iso("nmos_iso_large", w=1.0, l=0.13, fingers=10, dummies=True),
+    "mim_small": lambda: mim("mim_small", w=7.0, l=7.0, rows=1, columns=2),
+    "mim_medium": lambda: mim("mim_medium", w=12.9, l=12.9, rows=2, columns=2),
+    "mim_large": lambda: mim("mim_large", w=12.9, l=12.9, rows=2, columns=4),
 }
 
 

@@ -119,6 +119,15 @@ _TABLE = [
     ("TV1.d", 0.42, "5.21", "min TopMetal1 enclosure of TopVia1"),
     ("TM1.a", 1.64, "5.22", "min TopMetal1 width"),
     ("TM1.b", 1.64, "5.22", "min TopMetal1 space or notch"),
+
+    # MIM
+    ("MIM.a", 1.14, "6.11", "min MIM width"),
+    ("MIM.b", 0.60, "6.11", "min MIM space"),
+    ("MIM.c", 0.60, "6.11", "min Metal5 enclosure of MIM"),
+    ("MIM.d", 0.36, "6.11", "min MIM enclosure of TopVia1"),
+    ("MIM.e", 0.60, "6.11", "min TopMetal1 space to MIM"),
+    ("MIM.f", 1.30, "6.11", "min MIM area per MIM device (um2)"),
+    ("MIM.g", 5625.0, "6.11", "max MIM area per MIM device (um2)"),
 ]
 
 RULES = {name: Rule(name, value, section, text) for name, value, section, text in _TABLE}

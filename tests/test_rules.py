@@ -15,7 +15,7 @@ GENERATORS = [ROOT / "minrect" / "cell.py"] + sorted((ROOT / "minrect" / "primit
 RULE_NAME = re.compile(r"^(grid|[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*)$")
 
 # Named constants of Magic's technology files, with the file named in their comment
-ALLOWED_CONSTANTS = {"MAGIC_PNP_ISLAND", "MAGIC_VIA_BORDER"}
+ALLOWED_CONSTANTS = {"MAGIC_PNP_ISLAND", "MAGIC_VIA_BORDER", "MAGIC_MIM_CUTS"}
 
 # Scale factors from nm to um and from nm2 to um2 in messages and netlists
 UNIT_SCALES = {1000, 1e6}
@@ -121,7 +121,8 @@ def test_no_bare_length_numbers(path):
     assert not found, f"{path.name} holds bare numbers (line, value): {found}"
 
 
-@pytest.mark.parametrize("name, module", [("MAGIC_PNP_ISLAND", "mos.py"), ("MAGIC_VIA_BORDER", "via.py")])
+@pytest.mark.parametrize("name, module", [("MAGIC_PNP_ISLAND", "mos.py"), ("MAGIC_VIA_BORDER", "via.py"),
+                                          ("MAGIC_MIM_CUTS", "mim.py")])
 def test_magic_constant_names_its_source(name, module):
     source = (ROOT / "minrect" / "primitives" / module).read_text().splitlines()
     index = next(i for i, line in enumerate(source) if line.startswith(f"{name} ="))
@@ -146,6 +147,17 @@ def test_magic_via_border_matches_kit():
         assert match, f"no squares-grid for {via} in {cifout}"
         print(f"{via}: kit border {match.group(1)} nm, minrect {border} nm")
         assert int(match.group(1)) == border
+
+
+def test_magic_mim_cuts_match_kit():
+    from minrect.primitives.mim import MAGIC_MIM_CUTS
+    import os
+    cifout = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2-cifout.tech")
+    match = re.search(r"layer MIMCC\s+mimcc\b.*?squares-grid (\d+) (\d+) (\d+)", open(cifout).read(), re.S)
+    assert match, f"no squares-grid for mimcc in {cifout}"
+    kit = dict(zip(("border", "size", "space"), map(int, match.groups())))
+    print(f"mimcc: kit {kit}, minrect {MAGIC_MIM_CUTS}")
+    assert kit == MAGIC_MIM_CUTS
 
 
 def test_rule_entries():
@@ -183,8 +195,11 @@ def test_rules_agree_with_kit_table():
     table = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc",
                          "rule_decks", "sg13g2_tech_default.json")
     values = json.load(open(table))["drc_rules"]
+
+    # The table spells the MIM rules Mim_a and so on
+    folded = {key.lower(): value for key, value in values.items()}
     for name, entry in RULES.items():
-        kit_value = values.get(name.replace(".", "_"))
+        kit_value = folded.get(name.replace(".", "_").lower())
         print(f"{name}: minrect {entry.value_um}, kit table {kit_value}")
         if name in NOT_IN_KIT_TABLE:
             assert kit_value is None

@@ -1,0 +1,75 @@
+"""cap_cmim unit array"""
+
+from minrect.cell import Cell, need
+from minrect.rules import RuleError, rule, area_rule, cite, check_kit, to_nm
+
+
+# Magic cuts the MIM contact into Vmim squares on a fixed grid, with this
+# border, cut size and space (the MIMCC squares-grid of the kit's
+# ihp-sg13g2-cifout.tech); a side shorter than one grid pitch plus the
+# border and the cut may land no cut at all
+MAGIC_MIM_CUTS = {"border": 360, "size": 420, "space": 840}
+
+
+def least_side():
+    """Shortest unit side that always holds one Vmim cut on Magic's grid"""
+    cuts = MAGIC_MIM_CUTS
+    return 2 * cuts["border"] + 2 * cuts["size"] + cuts["space"]
+
+
+def unit_pitch(size):
+    """Unit side plus the MIM space to the next unit"""
+    return size + rule("MIM.b")
+
+
+def check_count(value, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise RuleError(f"{what} = {value!r} must be a whole number of at least 1")
+
+
+def mim(name, w, l, rows, columns, kit="ihp-sg13g2"):
+    """Array of rows by columns cap_cmim units of w by l um, with ports top and bottom
+
+    Every unit is its own MIM device. The bottom plates share one Metal5
+    plate and the top plates one TopMetal1 plate over the whole array.
+    """
+    check_kit(kit)
+    width = to_nm(w, "unit width")
+    length = to_nm(l, "unit length")
+    check_count(rows, "rows")
+    check_count(columns, "columns")
+
+    # Refuse a unit that the MIM rules or Magic's contact cuts cannot draw
+    need(width, "MIM.a", "unit width")
+    need(length, "MIM.a", "unit length")
+    if width * length < area_rule("MIM.f"):
+        raise RuleError(f"unit width times length = {width * length / 1e6:g} um2 is below {cite('MIM.f')}")
+    if width * length > area_rule("MIM.g"):
+        raise RuleError(f"unit width times length = {width * length / 1e6:g} um2 is above {cite('MIM.g')}")
+    for value, what in ((width, "unit width"), (length, "unit length")):
+        if value < least_side():
+            raise RuleError(f"{what} = {value / 1000:g} um is below the {least_side() / 1000:g} um that "
+                            f"always holds one Vmim cut on Magic's grid ({cite('MIM.d')} around each "
+                            f"{cite('TV1.a')} cut)")
+
+    cell = Cell(name)
+    array_x = columns * width + (columns - 1) * rule("MIM.b")
+    array_y = rows * length + (rows - 1) * rule("MIM.b")
+
+    # Bottom plate around the whole array
+    enclosure = rule("MIM.c")
+    cell.paint("m5", -enclosure, -enclosure, array_x + enclosure, array_y + enclosure)
+
+    # Units, each a MIM with its contact over the whole unit
+    for row in range(rows):
+        for column in range(columns):
+            x0, y0 = column * unit_pitch(width), row * unit_pitch(length)
+            cell.paint("mimcap", x0, y0, x0 + width, y0 + length)
+            cell.paint("mimcc", x0, y0, x0 + width, y0 + length)
+            cell.device("cap_cmim", ("top", "bottom"), prefix="C",
+                        w=f"{width / 1000:g}u", l=f"{length / 1000:g}u")
+
+    # Top plate over every unit and the spaces between them
+    cell.port("top", "m6", 0, 0, array_x, array_y)
+    cell.port("bottom", "m5", -enclosure, -enclosure, array_x + enclosure, 0)
+    return cell
