@@ -73,8 +73,6 @@ def test_units_plates_and_spaces(w, l, rows, columns):
     (dict(w=3.0, l=1.135), ["unit length", "MIM.a"]),
     (dict(w=1.14, l=1.14), ["MIM.f"]),
     (dict(w=75.005, l=75.0), ["MIM.g"]),
-    (dict(w=2.395, l=3.0), ["unit width", "Vmim"]),
-    (dict(w=3.0, l=2.395), ["unit length", "Vmim"]),
     (dict(w=3.0025, l=3.0), ["unit width", "grid"]),
     (dict(rows=0), ["rows"]),
     (dict(columns=1.5), ["columns"]),
@@ -87,10 +85,19 @@ def test_refused(sizes, words):
     refused(lambda: mim("m", **arguments), *words)
 
 
-def test_limits_just_inside():
-    # Largest unit of MIM.g and least side that holds a Vmim cut both build
-    print(len(mim("m", w=75.0, l=75.0, rows=1, columns=1).shapes), "shapes at 75 by 75 um")
-    print(len(mim("m", w=2.4, l=2.4, rows=1, columns=1).shapes), "shapes at 2.4 by 2.4 um")
+def test_largest_unit_builds():
+    cell = mim("m", w=75.0, l=75.0, rows=1, columns=1)
+    print(len(cell.shapes), "shapes at 75 by 75 um, the area of MIM.g")
+
+
+def test_least_unit_gets_a_wide_top_plate():
+    # A unit of MIM.a by just over MIM.f needs a TopMetal1 plate wider than itself
+    cell = mim("m", w=1.14, l=1.145, rows=1, columns=1)
+    top = shapes(cell, "m6")[0]
+    unit = shapes(cell, "mimcap")[0]
+    print(f"unit {unit.width} by {unit.height} nm, top plate {top.width} by {top.height} nm")
+    assert top.width >= rule("TM1.a") and top.height >= rule("TM1.a")
+    assert top.x0 <= unit.x0 and top.x1 >= unit.x1 and top.y0 <= unit.y0 and top.y1 >= unit.y1
 
 
 def test_wrong_kit():

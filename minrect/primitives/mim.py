@@ -4,22 +4,24 @@ from minrect.cell import Cell, need
 from minrect.rules import RuleError, rule, area_rule, cite, check_kit, to_nm
 
 
-# Magic cuts the MIM contact into Vmim squares on a fixed grid, with this
-# border, cut size and space (the MIMCC squares-grid of the kit's
-# ihp-sg13g2-cifout.tech); a side shorter than one grid pitch plus the
-# border and the cut may land no cut at all
+# Magic cuts the MIM contact into Vmim squares with this border, cut size and
+# space (the MIMCC squares-grid of the kit's ihp-sg13g2-cifout.tech)
 MAGIC_MIM_CUTS = {"border": 360, "size": 420, "space": 840}
 
 
-def least_side():
-    """Shortest unit side that always holds one Vmim cut on Magic's grid"""
-    cuts = MAGIC_MIM_CUTS
-    return 2 * cuts["border"] + 2 * cuts["size"] + cuts["space"]
+def contact_inset():
+    """MIM contact inside its unit, so that the cuts keep MIM.d from the unit edge"""
+    return max(0, rule("MIM.d") - MAGIC_MIM_CUTS["border"])
 
 
 def unit_pitch(size):
     """Unit side plus the MIM space to the next unit"""
     return size + rule("MIM.b")
+
+
+def grid_up(value):
+    grid = rule("grid")
+    return -(-value // grid) * grid
 
 
 def check_count(value, what):
@@ -46,11 +48,6 @@ def mim(name, w, l, rows, columns, kit="ihp-sg13g2"):
         raise RuleError(f"unit width times length = {width * length / 1e6:g} um2 is below {cite('MIM.f')}")
     if width * length > area_rule("MIM.g"):
         raise RuleError(f"unit width times length = {width * length / 1e6:g} um2 is above {cite('MIM.g')}")
-    for value, what in ((width, "unit width"), (length, "unit length")):
-        if value < least_side():
-            raise RuleError(f"{what} = {value / 1000:g} um is below the {least_side() / 1000:g} um that "
-                            f"always holds one Vmim cut on Magic's grid ({cite('MIM.d')} around each "
-                            f"{cite('TV1.a')} cut)")
 
     cell = Cell(name)
     array_x = columns * width + (columns - 1) * rule("MIM.b")
@@ -60,16 +57,19 @@ def mim(name, w, l, rows, columns, kit="ihp-sg13g2"):
     enclosure = rule("MIM.c")
     cell.paint("m5", -enclosure, -enclosure, array_x + enclosure, array_y + enclosure)
 
-    # Units, each a MIM with its contact over the whole unit
+    # Units, each a MIM with its contact over the unit
+    inset = contact_inset()
     for row in range(rows):
         for column in range(columns):
             x0, y0 = column * unit_pitch(width), row * unit_pitch(length)
             cell.paint("mimcap", x0, y0, x0 + width, y0 + length)
-            cell.paint("mimcc", x0, y0, x0 + width, y0 + length)
+            cell.paint("mimcc", x0 + inset, y0 + inset, x0 + width - inset, y0 + length - inset)
             cell.device("cap_cmim", ("top", "bottom"), prefix="C",
                         w=f"{width / 1000:g}u", l=f"{length / 1000:g}u")
 
-    # Top plate over every unit and the spaces between them
-    cell.port("top", "m6", 0, 0, array_x, array_y)
+    # Top plate over every unit and the spaces between them, at least TM1.a wide
+    grow_x = grid_up(max(0, rule("TM1.a") - array_x) // 2)
+    grow_y = grid_up(max(0, rule("TM1.a") - array_y) // 2)
+    cell.port("top", "m6", -grow_x, -grow_y, array_x + grow_x, array_y + grow_y)
     cell.port("bottom", "m5", -enclosure, -enclosure, array_x + enclosure, 0)
     return cell

@@ -41,6 +41,7 @@ Sizes are given in um and are drawn on the 5 nm grid. A size that breaks a layou
 | Via stack and strap | `minrect.primitives.via` | bottom and top metal (Metal1 to TopMetal1), width, length | net |
 | Guard ring | `minrect.primitives.ring` | type (`ptap` or `nwell`), inner width and height, contact pitch | ring |
 | Isolated NMOS | `minrect.primitives.isolated` (`nmos_iso`) | W per finger, L, fingers, dummy ends, contact pitch | d g s b iso |
+| cap_cmim unit array | `minrect.primitives.mim` | unit width and length, rows, columns | top bottom |
 
 The MOS has its source and drain strips on Metal1, the gates joined by a poly bar with a Metal1 strap above the row, the drains strapped on Metal2 above that, the sources on a Metal1 strap below the row, and a body tap row below the sources (an n-well tap inside the well of a PMOS). Dummy ends need an even finger count, so that both ends are source, and each dummy gate is tied to that source.
 
@@ -49,6 +50,8 @@ In the pair, the two devices alternate in units of two fingers that share a drai
 A guard ring is a closed tap 0.30 um wide (one contact with its Cnt.c enclosure) with a Metal1 ring over its contacts. The inner width and height are the clear opening inside every layer of the ring. The contacts are spread evenly along each side, corners included, at most the given pitch apart where the contact space allows (the least pitch is 0.34 um, Cnt.a plus Cnt.b). Below a pitch of about 0.5 um a step can come out up to 0.17 um longer, and a side whose corner contacts are less than 0.68 um apart has no contact between them. An n-well ring is 1.0 um of NWell with the tap in its middle. It is that wide because Magic's GDS writer puts nBuLay under every NWell that holds a tap, and nBuLay must be 1.0 um wide (NBL.a). For the same reason its opening must be at least 1.5 um (NBL.b). A p-tap ring's opening must be at least 0.21 um wide and high (Act.b) and hold 0.15 um2 (Act.e).
 
 The isolated NMOS is the MOS without its tap row, inside a p-tap ring (the body b), inside an n-well ring (the isolation iso), all over nBuLay. The NWell lies 0.39 um clear of the body tap (nmosi.c), and the nBuLay reaches 1.39 um beyond it, under the whole n-well ring (nmosi.b and nmosi.d). Its schematic holds one sg13_lv_nmos whose body is b, with s, b and iso three different nets. Magic's extraction, as `signoff` runs it, gives exactly that. In the netlist that `signoff run signoff/primitives.toml` extracts (`build/signoff/primitives/netlists/nmos_iso_*.spice`), the one sg13_lv_nmos has its body on the p-tap ring b, the n-well ring is the net iso, and the substrate is a further node (`untied_substrate`) outside both, and lvs matches b, s and iso as three nets. Note that `signoff`'s lvs of the lone cell cannot tell an isolated body from the substrate. In a copy of the tree whose `nmos_iso` painted no nBuLay, `signoff run --only lvs` still passed on the three cells, because the p-tap ring then ties the substrate and the body is still b (the pex netlist of `nmos_iso_small` there had no `untied_substrate` node). The isolation is therefore held by `make check-rings` and its planted fault `nbulay_removed`.
+
+The cap_cmim array places rows by columns of equal MIM units 0.60 um apart (MIM.b). Each unit is its own cap_cmim device, with the MIM contact over the whole unit, so Magic cuts its Vmim array with the 0.36 um border of MIM.d. One Metal5 plate 0.60 um beyond the units (MIM.c) is the bottom plate of all of them, and one TopMetal1 plate over the units and the spaces between them is the top plate. The netlist has one cap_cmim line per unit, top plate first. A unit must be at least 1.14 um wide and long (MIM.a) and hold from 1.30 um2 (MIM.f) to 5625 um2 (MIM.g). The TopMetal1 plate is widened to 1.64 um (TM1.a) where the array is narrower than that.
 
 The rule values are held in `minrect/rules.py`, each under its name in the SG13G2 layout rules document with its section.
 
@@ -73,6 +76,9 @@ These are the cells of the `primitives` sign-off configuration. The large pairs 
 | `nmos_iso_small` | W 0.5 um, 1 finger, L 0.13 um |
 | `nmos_iso_medium` | W 1.0 um per finger, 4 fingers, L 0.5 um, dummy ends |
 | `nmos_iso_large` | W 1.0 um per finger, 10 fingers, L 0.13 um, dummy ends (the first-cut NMOS of stages 2 to 4) |
+| `mim_small` | 1 by 2 units of 7.0 by 7.0 um, 149 fF (a C1 of the gate drivers) |
+| `mim_medium` | 2 by 2 units of 12.9 by 12.9 um, 1.01 pF (a Cr) |
+| `mim_large` | 2 by 4 units of 12.9 by 12.9 um, 2.01 pF |
 
 ## Build targets
 
