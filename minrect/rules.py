@@ -84,6 +84,7 @@ _TABLE = [
     ("M1.c1", 0.05, "5.16", "min Metal1 endcap enclosure of Cont"),
     ("M1.d", 0.09, "5.16", "min Metal1 area (um2)"),
     ("M1.e", 0.22, "5.16", "min Metal1 space beside a line wider than 0.3 um with a parallel run above 1 um"),
+    ("M1.f", 0.60, "5.16", "min Metal1 space beside a line wider than 10 um with a parallel run above 10 um"),
 
     # Metal2 to Metal5
     ("Mn.a", 0.20, "5.17", "min Metal(n) width"),
@@ -92,6 +93,7 @@ _TABLE = [
     ("Mn.c1", 0.05, "5.17", "min Metal(n) endcap enclosure of Via(n-1)"),
     ("Mn.d", 0.144, "5.17", "min Metal(n) area (um2)"),
     ("Mn.e", 0.24, "5.17", "min Metal(n) space beside a line wider than 0.39 um with a parallel run above 1 um"),
+    ("Mn.f", 0.60, "5.17", "min Metal(n) space beside a line wider than 10 um with a parallel run above 10 um"),
 
     # Via1
     ("V1.a", 0.19, "5.19", "min and max Via1 width"),
@@ -119,6 +121,10 @@ _TABLE = [
     ("TV1.d", 0.42, "5.21", "min TopMetal1 enclosure of TopVia1"),
     ("TM1.a", 1.64, "5.22", "min TopMetal1 width"),
     ("TM1.b", 1.64, "5.22", "min TopMetal1 space or notch"),
+
+    # TopMetal2
+    ("TM2.bR", 5.00, "5.25", "min TopMetal2 space beside a line wider than 5 um with a parallel run above 50 um, "
+                             "not checked within IND"),
 ]
 
 RULES = {name: Rule(name, value, section, text) for name, value, section, text in _TABLE}
