@@ -1,6 +1,6 @@
 """Signed-off primitive cells"""
 
-from minrect.primitives import mos, pair, via, ring, nmos_iso
+from minrect.primitives import mos, pair, via, ring, nmos_iso, chain
 
 
 # Name, generator and its sizes in um; the large pairs are the first-cut rectifier pairs,
@@ -39,3 +39,15 @@ def build(name):
         return CATALOGUE[name]()
     except KeyError:
         raise KeyError(f"no cell named {name!r} in the catalogue") from None
+
+
+# Series transistor chains, in a block of their own because the fault patches in
+# tests/faults match the catalogue above line for line
+CATALOGUE.update({
+    "chain_n_small": lambda: chain("chain_n_small", "n", w=0.5, l=0.13, count=2, taps=[1]),
+    "chain_n_medium": lambda: chain("chain_n_medium", "n", w=1.0, l=1.0, count=4, taps=[1, 2, 3]),
+    "chain_n_large": lambda: chain("chain_n_large", "n", w=0.5, l=5.0, count=8, taps=[2, 4, 6]),
+    "chain_p_small": lambda: chain("chain_p_small", "p", w=0.5, l=0.13, count=2, taps=[1]),
+    "chain_p_medium": lambda: chain("chain_p_medium", "p", w=1.0, l=1.0, count=4, taps=[2], body="source"),
+    "chain_p_large": lambda: chain("chain_p_large", "p", w=0.5, l=5.0, count=6, taps=[2, 4], body="source"),
+})

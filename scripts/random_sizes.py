@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from minrect.build import write_cell  # noqa: E402
-from minrect.primitives import mos, pair, via, ring, nmos_iso  # noqa: E402
+from minrect.primitives import mos, pair, via, ring, nmos_iso, chain  # noqa: E402
 from minrect.primitives.ring import least_pitch  # noqa: E402
 from minrect.primitives.via import stack_size  # noqa: E402
 from minrect.rules import RuleError, area_rule, rule  # noqa: E402
@@ -58,6 +58,15 @@ RANGES = {
         "fingers": (1, 12),
         "dummies": (False, True),      # only with an even finger count
         "pitch": ("least", 2.00),
+    },
+    "chain": {
+        "kind": ("n", "p"),
+        "w": (0.30, 5.00),
+        "l": (0.13, 6.00),
+        "count": (1, 8),
+        "taps": "each node from 1 to count - 1, with odds of one half",
+        "body": ("shared", "source"),  # source for PMOS only
+        "pitch": ("least", 2.00),      # shared body only
     },
 }
 
@@ -129,6 +138,20 @@ def draw_nmos_iso(rng):
     return {"w": w, "l": l, "fingers": fingers, "dummies": dummies, "pitch": pitch}
 
 
+def draw_chain(rng, kind):
+    span = RANGES["chain"]
+    w = draw_size(rng, *span["w"])
+    l = draw_size(rng, *span["l"])
+    count = rng.randint(*span["count"])
+    taps = [node for node in range(1, count) if rng.random() < 0.5]
+
+    # Draw body and pitch every time, so that later draws do not shift
+    body = rng.choice(span["body"]) if kind == "p" else "shared"
+    pitch = draw_size(rng, least_pitch() / 1000, span["pitch"][1])
+    return {"kind": kind, "w": w, "l": l, "count": count, "taps": taps, "body": body,
+            "pitch": pitch if body == "shared" else None}
+
+
 def draw_all(rng):
     """One size of each primitive, in a fixed order
 
@@ -144,6 +167,8 @@ def draw_all(rng):
         ("random_ring_ptap", "ring", draw_ring(rng, "ptap")),
         ("random_ring_nwell", "ring", draw_ring(rng, "nwell")),
         ("random_nmos_iso", "nmos_iso", draw_nmos_iso(rng)),
+        ("random_chain_n", "chain", draw_chain(rng, "n")),
+        ("random_chain_p", "chain", draw_chain(rng, "p")),
     ]
 
 
@@ -159,6 +184,9 @@ def build_cell(name, primitive, size):
     if primitive == "nmos_iso":
         return nmos_iso(name, w=size["w"], l=size["l"], fingers=size["fingers"],
                         dummies=size["dummies"], pitch=size["pitch"])
+    if primitive == "chain":
+        return chain(name, size["kind"], w=size["w"], l=size["l"], count=size["count"],
+                     taps=size["taps"], body=size["body"], pitch=size["pitch"])
     return via(name, size["bottom"], size["top"], width=size["width"], length=size["length"])
 
 
