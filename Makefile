@@ -7,7 +7,7 @@ CELLS := $(shell $(PYTHON) -c "from minrect.cells import CATALOGUE; print(' '.jo
 MAGS := $(CELLS:%=build/mag/%.mag)
 SOURCES := $(wildcard minrect/*.py minrect/primitives/*.py)
 
-.PHONY: all layouts netlists checks signoff test clean gds check-vias check-rings
+.PHONY: all layouts netlists checks signoff test clean gds check-vias check-rings check-rules mim-density
 .SECONDARY:
 
 all: layouts
@@ -31,8 +31,8 @@ build/mag/%.mag: build/tcl/%.tcl
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$*.tcl > $*.log 2>&1 </dev/null
 	@test -f $@ || { echo "magic wrote no $@, see build/mag/$*.log"; exit 1; }
 
-# Own checks that stand in where signoff cannot judge a cell
-checks: check-vias check-rings
+# Own checks: where signoff cannot judge a cell, and the rules its deck leaves out
+checks: check-vias check-rings check-rules
 
 # Sign off every configuration, failing on SIGNOFF FAIL or ERROR
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -81,3 +81,20 @@ OTHERS := $(filter-out $(PAIRS) $(WELLS) $(RINGS),$(CELLS))
 check-rings: $(GDSES)
 	$(PYTHON_EXE) -m minrect.checks.rings --gds-dir build/gds $(OTHERS) \
 	  --pairs $(PAIRS) --wells $(WELLS) --rings $(RINGS)
+
+# Own checks of the latch-up tie distance (LU.b) and the wide-metal spacing on every built cell
+check-rules: $(GDSES)
+	@status=0; \
+	$(PYTHON_EXE) -m minrect.checks.latchup --gds-dir build/gds $(CELLS) || status=1; \
+	$(PYTHON_EXE) -m minrect.checks.widemetal --gds-dir build/gds $(CELLS) || status=1; \
+	exit $$status
+
+# Area per pF of each MIM array, from the netlist and area of the last sign-off run
+MIMS := $(filter mim_%,$(CELLS))
+
+mim-density:
+	@status=0; for cell in $(MIMS); do \
+	  $(PYTHON) -m minrect.capacitance --cell $$cell \
+	    --netlist build/signoff/primitives/netlists/$$cell.spice \
+	    --report build/signoff/primitives/report.json || status=1; \
+	done; exit $$status

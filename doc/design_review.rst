@@ -146,8 +146,15 @@ in the architecture.
        transistors under the MIM capacitors where the rules allow, is settled
        before the cells are drawn.
      - The area row in sign-off, and a floorplan sketch in step 5. Not built
-       yet, held open by ``rectifier:spec:area*`` and
-       ``minrect:primitive:mim_array``.
+       yet, held open by ``rectifier:spec:area*``. The MIM density and
+       enclosure part of the estimate is covered by ``make mim-density``
+       after ``signoff run signoff/primitives.toml``. It measures the
+       extracted ``mim_medium`` (2 by 2 units of 12.9 um, the Metal5 plate
+       0.60 um beyond them) at 1010 fF in 761.76 um2, or 754 um2 per pF,
+       against the 800 um2 per pF that the estimate allows for Cr. The
+       extracted ``mim_small`` (1 by 2 units of 7.0 um) measures 862 um2 per
+       pF, against about 845 um2 per pF allowed for C1 and C2, so small
+       capacitors use about 2 % more area than the estimate.
 
 Second review of the plan
 -------------------------

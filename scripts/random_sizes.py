@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from minrect.build import write_cell  # noqa: E402
-from minrect.primitives import mos, pair, via, ring, nmos_iso, chain  # noqa: E402
+from minrect.primitives import mos, pair, via, ring, nmos_iso, chain, mim  # noqa: E402
 from minrect.primitives.ring import least_pitch  # noqa: E402
 from minrect.primitives.via import stack_size  # noqa: E402
 from minrect.rules import RuleError, area_rule, rule  # noqa: E402
@@ -67,6 +67,12 @@ RANGES = {
         "taps": "each node from 1 to count - 1, with odds of one half",
         "body": ("shared", "source"),  # source for PMOS only
         "pitch": ("least", 2.00),      # shared body only
+    },
+    "mim": {
+        "w": ("least", 30.00),         # unit; least: MIM.a, with the area of MIM.f
+        "l": ("least", 30.00),
+        "rows": (1, 3),
+        "columns": (1, 3),
     },
 }
 
@@ -152,6 +158,17 @@ def draw_chain(rng, kind):
             "pitch": pitch if body == "shared" else None}
 
 
+def draw_mim(rng):
+    span = RANGES["mim"]
+    least = rule("MIM.a") / 1000
+    w = draw_size(rng, least, span["w"][1])
+
+    # Keep the unit at the MIM area of MIM.f
+    area = area_rule("MIM.f") / 1e6
+    l = draw_size(rng, max(least, math.ceil(area / w * 1000 / GRID_NM) * GRID_NM / 1000), span["l"][1])
+    return {"w": w, "l": l, "rows": rng.randint(*span["rows"]), "columns": rng.randint(*span["columns"])}
+
+
 def draw_all(rng):
     """One size of each primitive, in a fixed order
 
@@ -169,6 +186,7 @@ def draw_all(rng):
         ("random_nmos_iso", "nmos_iso", draw_nmos_iso(rng)),
         ("random_chain_n", "chain", draw_chain(rng, "n")),
         ("random_chain_p", "chain", draw_chain(rng, "p")),
+        ("random_mim", "mim", draw_mim(rng)),
     ]
 
 
@@ -187,6 +205,8 @@ def build_cell(name, primitive, size):
     if primitive == "chain":
         return chain(name, size["kind"], w=size["w"], l=size["l"], count=size["count"],
                      taps=size["taps"], body=size["body"], pitch=size["pitch"])
+    if primitive == "mim":
+        return mim(name, w=size["w"], l=size["l"], rows=size["rows"], columns=size["columns"])
     return via(name, size["bottom"], size["top"], width=size["width"], length=size["length"])
 
 
@@ -326,12 +346,20 @@ def main(argv=None):
         if run(ring_check_command(cells, draws, mag_dir)):
             failures.append("the ring check failed")
 
+    # Run the latch-up and wide-metal checks on every cell
+    if cells:
+        names = [cell.name for cell in cells]
+        for module in ("latchup", "widemetal"):
+            if run([sys.executable, "-m", f"minrect.checks.{module}", "--gds-dir", str(mag_dir), *names]):
+                failures.append(f"the {module} check failed")
+
     # Report the outcome
     for line in failures:
         print(f"random_sizes: seed {args.seed}: FAIL: {line}")
     if failures:
         return 1
-    print(f"random_sizes: seed {args.seed}: drc, lvs, the via check and the ring check passed")
+    print(f"random_sizes: seed {args.seed}: drc, lvs, the via check, the ring check "
+          "and the latch-up and wide-metal checks passed")
     return 0
 
 
