@@ -14,7 +14,7 @@ from conftest import ROOT
 from minrect.rules import rule
 
 
-PATCHES = ["pair_metal_spacing", "ring_segment_removed", "nbulay_removed"]
+PATCHES = ["pair_metal_spacing", "ring_segment_removed", "nbulay_removed", "latchup_tie_far", "wide_metal_gap"]
 
 # Print the shapes by layer and the ports of one cell from the tree on PYTHONPATH
 DUMP = """
@@ -165,7 +165,8 @@ def test_patch_changes_copy_only(patched):
 
 def test_patched_fault_has_its_effect(patched):
     {"pair_metal_spacing": metal1_space_broken, "ring_segment_removed": ring_opened,
-     "nbulay_removed": nbulay_dropped}[patched["fault"]](patched["copy"])
+     "nbulay_removed": nbulay_dropped, "latchup_tie_far": tie_moved_away,
+     "wide_metal_gap": wide_line_crowded}[patched["fault"]](patched["copy"])
 
 
 def metal1_space_broken(copy):
@@ -194,3 +195,29 @@ def nbulay_dropped(copy):
     assert product.get("dnwell")
     assert not faulty.get("dnwell")
     assert holes(faulty["ntap"]) == 1, "the patch must leave the NWell ring's tap closed"
+
+
+def farthest_n_plus(shapes):
+    """Largest distance from the NMOS row's corners to the nearest p-tap, in nm"""
+    row = shapes["ndiff"] + shapes["nfet"]
+    corners = [(x, y) for x0, y0, x1, y1 in row for x in (x0, x1) for y in (y0, y1)]
+    return max(space([(x, y, x, y)], shapes["ptap"]) for x, y in corners)
+
+
+def tie_moved_away(copy):
+    product = farthest_n_plus(layout(ROOT, "chain_n_large")["shapes"])
+    faulty = farthest_n_plus(layout(copy, "chain_n_large")["shapes"])
+    print(f"chain_n_large farthest NMOS row corner from a p-tap: product {product:g} nm, patched {faulty:g} nm")
+    assert product <= 20000
+    assert faulty > 20000
+
+
+def wide_line_crowded(copy):
+    product = layout(ROOT, "via_large")["shapes"]["m1"]
+    faulty = layout(copy, "via_large")["shapes"]["m1"]
+    added = [shape for shape in faulty if shape not in product]
+    gap = space(product, added)
+    print(f"via_large Metal1: product {product}, added {added}, space {gap:g} nm")
+    assert len(product) == 1 and len(added) == 1
+    assert rule("M1.b") <= gap < rule("M1.e")
+    assert product[0][2] - product[0][0] > 1000 and product[0][3] - product[0][1] > 300
