@@ -48,14 +48,30 @@ class WideRule:
                 f"space {self.space / 1000:g} um")
 
 
-class Pair:
-    """A wide-line edge and the edge that faces it across the gap"""
+class Piece:
+    """A part of a top edge with one width below it and one space above it"""
 
-    def __init__(self, space, width, run, gap):
-        self.space = space
+    def __init__(self, start, end, level, width, space):
+        self.start = start
+        self.end = end
+        self.level = level
         self.width = width
-        self.run = run
-        self.gap = gap
+        self.space = space
+
+
+class Run:
+    """A stretch beside a wide line with metal across it, in cell coordinates"""
+
+    def __init__(self, pieces, back):
+        self.space = max(piece.space for piece in pieces)
+        self.nearest = min(piece.space for piece in pieces)
+        self.width = min(piece.width for piece in pieces)
+        self.run = pieces[-1].end - pieces[0].start
+        self.region = db.Region()
+        for piece in pieces:
+            box = db.Box(piece.start, piece.level, piece.end, piece.level + piece.space)
+            self.region.insert(box.transformed(back))
+        self.gap = self.region.bbox()
 
     def where(self):
         box = self.gap
@@ -64,6 +80,11 @@ class Pair:
 
     def order(self):
         return self.space, self.gap.left, self.gap.bottom, self.gap.right, self.gap.top
+
+    def covers(self, other):
+        """Tell whether this run is as close as the other and holds its whole gap"""
+        return (self.space <= other.space and self.gap.contains(other.gap.p1) and self.gap.contains(other.gap.p2)
+                and (other.region - self.region).is_empty())
 
 
 def counted(count, noun):
@@ -88,42 +109,102 @@ def refuse_slanted(region, name):
                              "horizontal and vertical edges only")
 
 
-def sides(region):
-    """Split the horizontal edges into tops (metal below) and bottoms (metal above)"""
-    tops = []
-    bottoms = []
-    for edge in region.edges():
-        if edge.dy() != 0:
-            continue
-        left, right = sorted((edge.p1.x, edge.p2.x))
-        if edge.p2.x > edge.p1.x:
-            tops.append((left, right, edge.p1.y))
-        else:
-            bottoms.append((left, right, edge.p1.y))
-    return tops, bottoms
+def first_cover(left, right, candidates):
+    """Give each part of an interval the distance of the first candidate edge over it, nearest first"""
+    free = [(left, right)]
+    found = []
+    for distance, a, b in sorted(candidates):
+        remaining = []
+        for start, end in free:
+            low, high = max(start, a), min(end, b)
+            if low >= high:
+                remaining.append((start, end))
+                continue
+            found.append((low, high, distance))
+            if start < low:
+                remaining.append((start, low))
+            if high < end:
+                remaining.append((high, end))
+        free = remaining
+        if not free:
+            break
+    return sorted(found), free
 
 
-def widths(top, bottoms):
-    """Cut a top edge into pieces, each with the width of metal straight below it"""
+def value_at(parts, start):
+    """Return the value of the part that holds a point, None if none"""
+    for low, high, value in parts:
+        if low <= start < high:
+            return value
+    return None
+
+
+def profile(top, bottoms):
+    """Cut a top edge into pieces, each with one width below it and one space above it"""
     left, right, y = top
-    under = [(a, b, level) for a, b, level in bottoms if level < y and a < right and b > left]
-    cuts = sorted({left, right} | {x for a, b, _ in under for x in (a, b) if left < x < right})
-    pieces = []
-    for start, end in zip(cuts, cuts[1:]):
-        below = [level for a, b, level in under if a <= start and b >= end]
-        if not below:
-            raise CheckError(f"cannot measure the width below the edge from x = {start / 1000:.3f} um "
-                             f"to {end / 1000:.3f} um of the turned layer")
-        pieces.append((start, end, y - max(below)))
-    return pieces
+    below = [(y - level, a, b) for a, b, level in bottoms if level < y and a < right and b > left]
+    above = [(level - y, a, b) for a, b, level in bottoms if level > y and a < right and b > left]
+    widths, open_below = first_cover(left, right, below)
+    if open_below:
+        start, end = open_below[0]
+        raise CheckError(f"cannot measure the width below the edge from x = {start / 1000:.3f} um "
+                         f"to {end / 1000:.3f} um of the turned layer")
+    spaces, _ = first_cover(left, right, above)
+
+    # Cut wherever the width or the space changes
+    cuts = sorted({left, right} | {x for low, high, _ in widths + spaces for x in (low, high)})
+    return [Piece(start, end, y, value_at(widths, start), value_at(spaces, start))
+            for start, end in zip(cuts, cuts[1:])]
+
+
+class View:
+    """The layer turned so that one side of its shapes faces up, its top edges cut into pieces"""
+
+    def __init__(self, region, turn):
+        turned = region.transformed(db.Trans(turn))
+        self.back = db.Trans(turn).inverted()
+        tops = []
+        bottoms = []
+        rises = {}
+        for edge in turned.edges():
+            if edge.dy() == 0:
+                left, right = sorted((edge.p1.x, edge.p2.x))
+                if edge.p2.x > edge.p1.x:
+                    tops.append((left, right, edge.p1.y))
+                else:
+                    bottoms.append((left, right, edge.p1.y))
+            else:
+                rises.setdefault((edge.p1.x, edge.p1.y), []).append((edge.p2.x, edge.p2.y))
+        self.pieces = {top: profile(top, bottoms) for top in tops}
+
+        # Link each top edge to the top edge that follows one vertical edge after it
+        starts = {(left, y): (left, right, y) for left, right, y in tops}
+        self.following = {}
+        for top in tops:
+            for point in rises.get((top[1], top[2]), []):
+                if point in starts:
+                    self.following[top] = starts[point]
+
+    def chains(self, step):
+        """Return the pieces in chains that follow the outline across each step lower than the limit"""
+        following = {top: after for top, after in self.following.items() if abs(after[2] - top[2]) < step}
+        found = []
+        for head in sorted(set(self.pieces) - set(following.values())):
+            pieces = []
+            top = head
+            while top is not None:
+                pieces.extend(self.pieces[top])
+                top = following.get(top)
+            found.append(pieces)
+        return found
 
 
 def wide_parts(pieces, width):
-    """Join neighbouring pieces wider than the limit into wide parts"""
+    """Split a chain into parts of neighbouring pieces wider than the limit"""
     parts = []
     current = []
     for piece in pieces:
-        if piece[2] > width:
+        if piece.width > width:
             current.append(piece)
         elif current:
             parts.append(current)
@@ -133,85 +214,95 @@ def wide_parts(pieces, width):
     return parts
 
 
-def add_span(spans, start, end):
-    """Add an interval to a sorted list of disjoint intervals, joining those it touches"""
-    joined = []
-    for a, b in spans:
-        if b < start or a > end:
-            joined.append((a, b))
-        else:
-            start, end = min(start, a), max(end, b)
-    joined.append((start, end))
-    return sorted(joined)
+def groups(part, limit):
+    """Split a wide part into stretches of neighbouring pieces whose space is at most the limit"""
+    found = []
+    current = []
+    for piece in part:
+        if piece.space is not None and piece.space <= limit:
+            current.append(piece)
+        elif current:
+            found.append(current)
+            current = []
+    if current:
+        found.append(current)
+    return found
 
 
-def inside_spans(spans, start, end):
-    """Tell whether an interval lies within one of the intervals"""
-    return any(a <= start and end <= b for a, b in spans)
-
-
-def edge_key(left, right, y, back):
-    """An edge in cell coordinates, the same from either side"""
-    edge = db.Edge(left, y, right, y).transformed(back)
-    return tuple(sorted(((edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y))))
+def distinct(runs):
+    """Drop each run that a run as close covers, such as the same gap seen from the other side"""
+    kept = []
+    for run in sorted(runs, key=lambda run: (-run.run,) + run.order()):
+        if not any(other.covers(run) for other in kept):
+            kept.append(run)
+    return kept
 
 
 # How the width, the run and the space are decided. The layer is merged, so its
 # edges are the boundary between metal and no metal, each with the metal on one
 # side. Each edge is judged with its outside facing up, turning the layer by a
-# quarter turn at a time, so one routine serves all four directions. The width at
-# a point of a top edge is the length of metal straight below it, down to the
-# first bottom edge. It changes only where a bottom edge below begins or ends,
-# so the top edge is cut there and each piece gets one exact width. The wide part
-# of an edge is a run of neighbouring pieces whose width exceeds the rule's width,
-# and only a wide part longer than the rule's run can hold a run long enough to be
-# judged. Each rule's run is at least its width, so such a part lies on metal that
-# exceeds the width in both directions, and the end of a long narrow line, whose
-# width measured this way is the line's length, is never judged.
+# quarter turn at a time, so one routine serves all four directions.
 #
-# Every bottom edge above a wide part faces it across the gap, whether it belongs
-# to another polygon or to the same one (a notch). The run is the overlap of the
-# wide part and the facing edge along x, and the space is their distance in y.
-# A pair is judged when the run exceeds the rule's run, and breaks the rule when
-# the space is below the rule's space. A facing edge that nearer metal hides from
-# the wide part along its whole overlap is not across the gap and is skipped, but
-# one that is hidden along part of it is judged over its whole overlap, which can
-# only make the check stricter. All numbers are integers on the 1 nm grid, so the
-# strict limits are exact.
-def judge(region, rule):
-    """Return the wide-line edge count and the judged pairs of one rule"""
+# The width at a point of a top edge is the length of metal straight below it,
+# down to the first bottom edge, and the space is the length of free space
+# straight above it, up to the first bottom edge, which is the nearest metal
+# across the gap, another shape or a notch of the same polygon. Metal hidden
+# behind nearer metal does not count. The top edge is cut wherever a bottom edge
+# below or above begins or ends, so each piece has one exact width and space.
+#
+# The top edges of one outline that follow one another across a vertical edge
+# lower than the rule's space (a jog) form a chain, so the pieces of a chain lie
+# end to end along x. A higher step is a side of the line and ends the chain.
+# Metal above the lower edge right at a step lies higher than the step, or it
+# would touch the step and belong to the same outline, so no run closer than the
+# rule's space could cross such a step anyway. A wide part is a stretch of
+# neighbouring pieces of a chain whose width exceeds the rule's width, and only a
+# wide part longer than the rule's run is judged. Each rule's run is at least its
+# width and its space at most its width, so the metal under such a part reaches
+# deeper than the width below each point of it and spans more than the run along
+# it, and the end of a long narrow line, whose width measured this way is the
+# line's length, is never judged.
+#
+# A run is a stretch of neighbouring pieces of a wide part with metal above each
+# of them. Its length is its extent along x, however many edges on either side
+# of the gap make it up, and its space is the greatest space along it, so the
+# metal lies at that space or closer over the whole run. A run breaks only where
+# the line stops being wide or where no metal lies within its space. The rule is
+# broken where the pieces with a space below the rule's space form a run longer
+# than the rule's run, and each such stretch, taken whole, is one violation. For
+# the report, the least space is the least space of any run longer than the
+# rule's run, found by taking each space along a wide part in turn as the limit.
+# A gap between two wide lines is seen from both sides, so a run that an equal
+# or longer run as close covers is dropped. All numbers are integers on the 1 nm
+# grid, so the strict limits are exact.
+def judge(views, rule):
+    """Return the wide-line edge count, the runs over the rule's run and the violations of one rule"""
     count = 0
-    pairs = {}
-    for turn in TURNS:
-        turned = region.transformed(db.Trans(turn))
-        back = db.Trans(turn).inverted()
-        tops, bottoms = sides(turned)
-        for top in tops:
-            y = top[2]
-            for part in wide_parts(widths(top, bottoms), rule.width):
-                left, right = part[0][0], part[-1][1]
-                if right - left <= rule.run:
+    runs = []
+    violations = []
+    for view in views:
+        back = view.back
+        for chain in view.chains(rule.space):
+            for part in wide_parts(chain, rule.width):
+                if part[-1].end - part[0].start <= rule.run:
                     continue
                 count += 1
 
-                # Measure each edge that faces the wide part, nearest first
-                ahead = sorted((level, a, b) for a, b, level in bottoms if level > y and a < right and b > left)
-                nearer = []
-                for level, a, b in ahead:
-                    start, end = max(left, a), min(right, b)
-                    hidden = inside_spans(nearer, start, end)
-                    nearer = add_span(nearer, start, end)
-                    if hidden or end - start <= rule.run:
-                        continue
-                    width = min(piece[2] for piece in part if piece[0] < end and piece[1] > start)
-                    gap = db.Box(start, y, end, level).transformed(back)
-                    pair = Pair(level - y, width, end - start, gap)
+                # Take each space along the part as the limit of a run
+                seen = set()
+                for limit in sorted({piece.space for piece in part if piece.space is not None}):
+                    for group in groups(part, limit):
+                        key = (group[0].start, group[-1].end)
+                        if key in seen or group[-1].end - group[0].start <= rule.run:
+                            continue
+                        seen.add(key)
+                        runs.append(Run(group, back))
 
-                    # Keep one pair per two edges, the longer run when both are wide
-                    key = frozenset((edge_key(*top, back), edge_key(a, b, level, back)))
-                    if key not in pairs or pair.run > pairs[key].run:
-                        pairs[key] = pair
-    return count, list(pairs.values())
+                # Keep each whole stretch closer than the rule as a violation
+                for group in groups(part, rule.space - 1):
+                    if group[-1].end - group[0].start > rule.run:
+                        violations.append(Run(group, back))
+    return count, distinct(runs), distinct(violations)
 
 
 def check_cell(path, cell_name):
@@ -232,25 +323,25 @@ def check_cell(path, cell_name):
         findings.append(f"{name} {number}/{DRAWING}: {counted(region.count(), 'polygon')}")
 
         # Judge each rule of the layer
+        views = [View(region, turn) for turn in TURNS]
         for names in rules:
             rule = WideRule(*names)
-            count, pairs = judge(region, rule)
+            count, runs, broken = judge(views, rule)
             line = (f"{name} {rule.name} ({rule.describe()}): {counted(count, 'wide-line edge')} judged, "
-                    f"{counted(len(pairs), 'facing edge')} over a run above {rule.run / 1000:g} um")
-            if pairs:
-                least = min(pairs, key=Pair.order)
+                    f"{counted(len(runs), 'run')} above {rule.run / 1000:g} um")
+            if runs:
+                least = min(runs, key=Run.order)
                 line += (f", least space {least.space / 1000:.3f} um (width {least.width / 1000:.3f} um, "
                          f"run {least.run / 1000:.3f} um) at {least.where()}")
             findings.append(line)
 
-            # List every pair closer than the rule
-            for pair in sorted(pairs, key=Pair.order):
-                if pair.space >= rule.space:
-                    continue
-                findings.append(f"violation: {name} {rule.name}: space {pair.space / 1000:.3f} um, below "
-                                f"{rule.space / 1000:g} um, beside a line {pair.width / 1000:.3f} um wide over "
-                                f"a run of {pair.run / 1000:.3f} um, {pair.where()}")
-                reasons.append(f"{name} {rule.name} space {pair.space / 1000:.3f} um at {pair.where()}")
+            # List every stretch closer than the rule
+            for run in sorted(broken, key=Run.order):
+                nearest = f" (nearest {run.nearest / 1000:.3f} um)" if run.nearest < run.space else ""
+                findings.append(f"violation: {name} {rule.name}: space {run.space / 1000:.3f} um, below "
+                                f"{rule.space / 1000:g} um, beside a line {run.width / 1000:.3f} um wide over "
+                                f"a run of {run.run / 1000:.3f} um{nearest}, {run.where()}")
+                reasons.append(f"{name} {rule.name} space {run.space / 1000:.3f} um at {run.where()}")
 
     if len(absent) == len(LAYERS):
         raise CheckError(f"no metal on {', '.join(name for name, _, _ in LAYERS)} "
