@@ -42,6 +42,7 @@ Sizes are given in um and are drawn on the 5 nm grid. A size that breaks a layou
 | Guard ring | `minrect.primitives.ring` | type (`ptap` or `nwell`), inner width and height, contact pitch | ring |
 | Isolated NMOS | `minrect.primitives.isolated` (`nmos_iso`) | W per finger, L, fingers, dummy ends, contact pitch | d g s b iso |
 | cap_cmim unit array | `minrect.primitives.mim` | unit width and length, rows, columns | top bottom |
+| Series transistor chain | `minrect.primitives.chain` | type, W, L, device count, taps, body (`shared` or `source`), contact pitch | top bottom, t*k* for each tap, then b when the body is shared |
 
 The MOS has its source and drain strips on Metal1, the gates joined by a poly bar with a Metal1 strap above the row, the drains strapped on Metal2 above that, the sources on a Metal1 strap below the row, and a body tap row below the sources (an n-well tap inside the well of a PMOS). Dummy ends need an even finger count, so that both ends are source, and each dummy gate is tied to that source.
 
@@ -52,6 +53,15 @@ A guard ring is a closed tap 0.30 um wide (one contact with its Cnt.c enclosure)
 The isolated NMOS is the MOS without its tap row, inside a p-tap ring (the body b), inside an n-well ring (the isolation iso), all over nBuLay. The NWell lies 0.39 um clear of the body tap (nmosi.c), and the nBuLay reaches 1.39 um beyond it, under the whole n-well ring (nmosi.b and nmosi.d). Its schematic holds one sg13_lv_nmos whose body is b, with s, b and iso three different nets. Magic's extraction, as `signoff` runs it, gives exactly that. In the netlist that `signoff run signoff/primitives.toml` extracts (`build/signoff/primitives/netlists/nmos_iso_*.spice`), the one sg13_lv_nmos has its body on the p-tap ring b, the n-well ring is the net iso, and the substrate is a further node (`untied_substrate`) outside both, and lvs matches b, s and iso as three nets. Note that `signoff`'s lvs of the lone cell cannot tell an isolated body from the substrate. In a copy of the tree whose `nmos_iso` painted no nBuLay, `signoff run --only lvs` still passed on the three cells, because the p-tap ring then ties the substrate and the body is still b (the pex netlist of `nmos_iso_small` there had no `untied_substrate` node). The isolation is therefore held by `make check-rings` and its planted fault `nbulay_removed`.
 
 The cap_cmim array places rows by columns of equal MIM units 0.60 um apart (MIM.b). Each unit is its own cap_cmim device, with the MIM contact over the whole unit, so Magic cuts its Vmim array with the 0.36 um border of MIM.d. One Metal5 plate 0.60 um beyond the units (MIM.c) is the bottom plate of all of them, and one TopMetal1 plate over the units and the spaces between them is the top plate. The netlist has one cap_cmim line per unit, top plate first. A unit must be at least 1.14 um wide and long (MIM.a) and hold from 1.30 um2 (MIM.f) to 5625 um2 (MIM.g). The TopMetal1 plate is widened to 1.64 um (TM1.a) where the array is narrower than that.
+
+The transistor chain is the series string of diode-connected transistors that biases the gate drivers (Section III.B, Transistor Chain, of "A High-Efficiency CMOS Rectifier for Low-Power RFID Tags"). It holds `count` single-finger devices of one type from port top to port bottom. Node 0 is top, node `count` is bottom, and node k lies between devices k and k + 1. Each node that you list in `taps` (a whole number from 1 to count - 1, each once) becomes a port t*k*. The ports come in the order top, bottom, the taps in ascending order, and then b.
+
+| Device k | Drain | Gate | Source | Body |
+|---|---|---|---|---|
+| NMOS | node k - 1 | node k - 1 | node k | b |
+| PMOS | node k | node k | node k - 1 | b, or node k - 1 with body `source` |
+
+With body `shared`, the devices form one row whose diffusion regions are the nodes, inside a closed guard ring that is port b: a p-tap ring for NMOS, and an n-well ring filled with NWell for PMOS. Each gate is joined to its drain through a poly contact outside the row, placed toward that drain, and the contacts alternate above and below the row. The ports are Metal1 strips inside the ring. With body `source`, which is for PMOS only, each device sits in its own n-well with an n-tap below the row tied to its source, and the devices are placed side by side and linked on Metal1. Magic's GDS writer puts nBuLay under every tapped NWell, so neighbouring wells are placed 3.2 um apart (NBL.c) rather than the 1.8 um of NW.b1. Such a chain has no b port and no substrate tie of its own, so the block that uses it must tie the substrate near it. An NMOS chain with body `source` is refused, because each device would need its own isolated p-well, and so is a contact pitch given with body `source`.
 
 The rule values are held in `minrect/rules.py`, each under its name in the SG13G2 layout rules document with its section.
 
@@ -79,6 +89,11 @@ These are the cells of the `primitives` sign-off configuration. The large pairs 
 | `mim_small` | 1 by 2 units of 7.0 by 7.0 um, 149 fF (a C1 of the gate drivers) |
 | `mim_medium` | 2 by 2 units of 12.9 by 12.9 um, 1.01 pF (a Cr) |
 | `mim_large` | 2 by 4 units of 12.9 by 12.9 um, 2.01 pF |
+| `chain_n_small`, `chain_p_small` | 2 devices, W 0.5 um, L 0.13 um, tap 1, shared body |
+| `chain_n_medium` | 4 devices, W 1.0 um, L 1.0 um, taps 1, 2 and 3, shared body |
+| `chain_n_large` | 8 devices, W 0.5 um, L 5.0 um, taps 2, 4 and 6, shared body |
+| `chain_p_medium` | 4 devices, W 1.0 um, L 1.0 um, tap 2, each well tied to its source |
+| `chain_p_large` | 6 devices, W 0.5 um, L 5.0 um, taps 2 and 4, each well tied to its source |
 
 ## Build targets
 
@@ -86,8 +101,10 @@ These are the cells of the `primitives` sign-off configuration. The large pairs 
 |---|---|
 | `make` or `make layouts` | Writes `build/tcl` and `build/netlist` with `python3 -m minrect.build`, then runs Magic on each script into `build/mag` |
 | `make gds` | Writes `build/gds` from the saved layouts |
-| `make checks` | Runs the own checks (`check-vias` and `check-rings`) |
+| `make checks` | Runs the own checks (`check-vias`, `check-rings` and `check-rules`) |
 | `make check-rings` | Runs the closed-ring check on the GDS of every cell (below) |
+| `make check-rules` | Runs the latch-up tie check and the wide-metal spacing check on the GDS of every cell (below) |
+| `make mim-density` | Prints the capacitance and the area per pF of each MIM array, from the last `signoff run signoff/primitives.toml` |
 | `make signoff` | Builds, runs the own checks and signs off every configuration |
 | `make test` | Runs pytest |
 
@@ -106,15 +123,65 @@ Nothing under `build/` is committed.
 
 A ring is closed when its merged shape has a hole, so a ring drawn as overlapping pieces passes and a gap of one grid step fails. The check prints what it found in each cell and the reason for each failure. A missing or unreadable GDS, a cell that is not in its GDS, and a crash each fail.
 
+## Latch-up tie check
+
+The kit's maximal KLayout deck (`sg13g2_maximal.drc`) holds no LU.b rule, so `make check-rules` runs `minrect.checks.latchup` with `$PYTHON_EXE` (or `python3`) on the GDS of every built cell. Every part of an N+ Activ area outside NWell must lie within 20.00 um of a substrate tie in the same p-well. You can run it on chosen cells too:
+
+    python3 -m minrect.checks.latchup --gds-dir build/gds mos_n_small pair_n_medium
+
+It reads Activ (1/0), Cont (6/0), pSD (14/0), NWell (31/0) and nBuLay (32/0), and it uses the following terms.
+
+| Term | Meaning in the check |
+|---|---|
+| N+ Activ | Activ that is not under pSD and not in NWell, channels included |
+| Tie | P+ Activ (Activ under pSD) outside NWell that holds at least one Cont. P+ Activ without a Cont ties nothing, and the check lists it. |
+| Isolated well | a region enclosed by NWell with nBuLay under any part of it, either drawn or derived by the kit under NWell of 3.0 um or more |
+| Substrate | everything else outside NWell, including the hole of an NWell ring with no nBuLay under it, because that hole joins the substrate from below |
+| Distance | Euclidean, from each point of the N+ Activ to the nearest tie of its own well. Exactly 20.000 um passes. |
+
+For each well that holds N+ Activ, the check prints the number of N+ areas and ties and the worst distance with its place, then the worst distance of the cell and its margin to the limit. Each area beyond the limit is printed with its bounding box and its own worst distance. A cell with no N+ Activ outside NWell prints "no N+ Activ outside NWell" and passes. A well whose N+ Activ has no tie fails, with the likely cause (no pSD, no Cont, no P+ Activ, or P+ Activ without a Cont). A missing or unreadable GDS, a cell that is not in its GDS, shapes on the PWell or nSD layers (which the check does not model), a crash and a run with no cell each fail.
+
+The distance is found on a 0.1 nm grid. The ties are grown by the convex hull of every grid point within a radius, which lies inside the circle and falls short of it by less than 1.5 grid steps, and the radius is bisected down to one grid step, so the printed distance is within about 0.25 nm of the true one. The pass or fail is decided apart from that search: only N+ Activ inside the ties grown by the 20 um hull passes, so a point 5 nm too far cannot pass. Note that the distance is taken to the edge of the contacted P+ area, not to its contact, and that LU.a, LU.c and LU.d1 are not checked.
+
+## Wide-metal spacing check
+
+`make check-rules` also runs `minrect.checks.widemetal` on the GDS of every built cell. It judges the wide-line spacing rules of the SG13G2 layout rules on the drawing datatype of each layer.
+
+| Layer (GDS) | Line wider than | Run above | Least space | Rule |
+|---|---|---|---|---|
+| Metal1 (8/0) | 0.3 um | 1.0 um | 0.22 um | M1.e |
+| Metal1 (8/0) | 10.0 um | 10.0 um | 0.60 um | M1.f |
+| Metal2 to Metal5 (10, 30, 50, 67/0) | 0.39 um | 1.0 um | 0.24 um | Mn.e |
+| Metal2 to Metal5 (10, 30, 50, 67/0) | 10.0 um | 10.0 um | 0.60 um | Mn.f |
+| TopMetal2 (134/0) | 5.0 um | 50.0 um | 5.0 um | TM2.bR |
+
+The width is measured straight across the line at each point, and only the part of a line wider than the limit counts. The space is the distance straight out from the line's edge to the nearest metal of the same layer, another shape or a notch of the same polygon, whatever its net. The run is the length along the wide line over which other metal lies within the space. It is taken as one stretch across jogs in either edge that are lower than the rule's space, however many edges make it up. A violation is reported for each stretch where the space stays below the rule for longer than the run limit, with the greatest space along the stretch and the nearest point in parentheses. Both limits are strict and measured exactly on the 1 nm grid. For each layer and rule the check prints the number of wide-line edges judged, the number of runs above the limit, and the least space with its width, run and place, then every violation and `CELL: PASS` or `CELL: FAIL`. A layer that a cell does not use is listed as absent. A cell with no metal on any of these layers fails, and so do a missing or unreadable GDS, a cell that is not in its GDS, a slanted edge, a database unit other than 1 nm and a crash.
+
+Note that any break in the facing metal, however narrow, ends a run, that metal wrapping around a corner of a wide line is judged as a separate run on each side, and that TM2.bR is also applied inside IND regions, where the rules document does not check it.
+
+## MIM area per pF
+
+`make mim-density` measures each MIM array on the netlist that `signoff` extracted (`build/signoff/primitives/netlists/CELL.spice`). It drives the top plate with ngspice at 1 MHz at the typical capacitance corner, reads the current into the bottom plate, and divides the cell area that `signoff` reports by the capacitance. These figures are from `make mim-density` after the `signoff run signoff/primitives.toml` of 2026-12-23.
+
+| Cell | Capacitance | Area | Area per pF |
+|---|---|---|---|
+| `mim_small` | 150.28 fF | 129.56 um2 | 862.1 um2 |
+| `mim_medium` | 1010.15 fF | 761.76 um2 | 754.1 um2 |
+| `mim_large` | 2019.95 fF | 1506.96 um2 | 746.0 um2 |
+
+The extracted capacitance includes 1 to 7 fF of wiring between the plates, which lies over the spaces between the units. On the schematic netlist of `mim_medium` the same measurement gives 1006.72 fF, which is the kit model's 1.5 fF/um2 and 0.04 fF/um of four 12.9 um units, and a test holds it to that hand calculation.
+
 ## Sign-off status
 
-`signoff run signoff/primitives.toml` passes drc and pex on all 24 cells and lvs on the 15 cells with transistors (the MOS, the pairs in their rings and the isolated NMOS). It catches the three planted faults.
+`signoff run signoff/primitives.toml` passes drc and pex on all 33 cells and lvs on the 24 cells with devices (the MOS, the pairs in their rings, the isolated NMOS, the MIM arrays and the transistor chains). It catches the five planted faults.
 
 | Fault | What the patch does | Caught by |
 |---|---|---|
 | `pair_metal_spacing` | leaves a Metal1 gap of 0.17 um in `pair_n_medium` | drc, rule M1.b |
 | `ring_segment_removed` | drops the left side of the guard ring of `pair_n_medium` | `make check-rings` ("is not inside a closed p-tap ring") |
 | `nbulay_removed` | drops the nBuLay of `nmos_iso_medium` | `make check-rings` ("isolated wells: found none") |
+| `latchup_tie_far` | keeps only the left side of the p-tap ring of `chain_n_large`, 43.56 um from the far end of its NMOS row | `make check-rules` ("beyond the LU.b limit") |
+| `wide_metal_gap` | runs a Metal1 line 0.20 um beside the 1.64 um Metal1 of `via_large` over 4.0 um | `make check-rules` ("Metal1 M1.e space 0.200 um") |
 
 The verdict is SIGNOFF OPEN. The open rows are the three bridge rows, whose stage and bench are not built yet, and the lvs of the via and ring cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device. A via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal. A guard ring is a tap and its metal alone, so `make check-rings` stands in for it with its `--rings` test.
 
