@@ -191,9 +191,9 @@ These times were measured on 2026-12-23 on a fresh clone of this tree, each comm
 
 | Command | Time |
 |---|---|
-| `env HOME=$(mktemp -d) bash .ci/run` | 82 s |
-| `make signoff` from a clean tree (`make clean` first) | 75 s |
-| `signoff run signoff/primitives.toml` alone, on a built tree | 52 s |
-| `make test` | 13 s |
+| `env HOME=$(mktemp -d) bash .ci/run` | 165 s |
+| `make signoff` from a clean tree (`make clean` first) | 92 s |
+| `signoff run signoff/primitives.toml` alone, on a built tree | 69 s |
+| `make test` | 51 s |
 
-In the `.ci/run` run, `signoff` reported drc 16 s, lvs 8 s, pex 8 s and faults 29 s for its checks, which run side by side.
+In the `.ci/run` run, `signoff` reported drc 17 s, lvs 10 s, pex 10 s and faults 54 s for its checks, which run side by side.
