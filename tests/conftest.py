@@ -1,6 +1,7 @@
 """Shared test helpers"""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -51,3 +52,56 @@ def refused(call, *words):
     for word in words:
         assert re.search(rf"(?<!\w){re.escape(word)}(?!\w)", message), f"{word!r} not named in: {message}"
     return message
+
+
+# Own layout checks run as scripts on GDS drawn at test time
+
+class Drawing:
+    """A flat test cell in nm, turned as a whole when asked"""
+
+    def __init__(self, name, turn=None, dbu=0.001):
+        import klayout.db as db
+        self.name = name
+        self.turn = db.Trans(db.Trans.R0 if turn is None else turn)
+        self.layout = db.Layout()
+        self.layout.dbu = dbu
+        self.cell = self.layout.create_cell(name)
+
+    def paint(self, number, shape, datatype=0):
+        self.cell.shapes(self.layout.layer(number, datatype)).insert(shape.transformed(self.turn))
+
+    def write(self, directory):
+        path = directory / f"{self.name}.gds"
+        self.layout.write(str(path))
+        print(f"wrote {path}")
+        return path
+
+
+def run_module(module, directory, *words):
+    """Run a check module with --gds-dir and return its exit code and output"""
+    command = [sys.executable, "-m", module, "--gds-dir", str(directory), *words]
+    print("running:", " ".join(command[2:]))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(result.stdout + result.stderr)
+    return result.returncode, result.stdout
+
+
+def verdict(output, cell):
+    """The PASS or FAIL line of one cell"""
+    lines = [line for line in output.splitlines() if line.startswith(f"{cell}: PASS") or
+             line.startswith(f"{cell}: FAIL")]
+    assert len(lines) == 1, f"expected one verdict for {cell}, got {lines}"
+    return lines[0]
+
+
+def assert_passes(code, output, cell):
+    assert code == 0
+    assert verdict(output, cell) == f"{cell}: PASS"
+
+
+def assert_fails(code, output, cell, *words):
+    assert code != 0
+    line = verdict(output, cell)
+    assert line.startswith(f"{cell}: FAIL: ")
+    for word in words:
+        assert word in line, f"{word!r} not in: {line}"

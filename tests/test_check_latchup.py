@@ -2,13 +2,12 @@
 
 import random
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import Drawing, assert_fails, assert_passes, run_module, verdict
 from minrect.checks.latchup import check_cell, lattice_disk
 
 
@@ -26,25 +25,6 @@ PWELL_BLOCK = 21
 
 # Tie of 1 um square left of the origin, in nm
 TIE = db.Box(-1000, 0, 0, 1000)
-
-
-class Drawing:
-    """A flat test cell in nm"""
-
-    def __init__(self, name):
-        self.name = name
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def paint(self, number, shape, datatype=0):
-        self.cell.shapes(self.layout.layer(number, datatype)).insert(shape)
-
-    def write(self, directory):
-        path = directory / f"{self.name}.gds"
-        self.layout.write(str(path))
-        print(f"wrote {path}")
-        return path
 
 
 def tie(drawing, box, contact=True, implant=True):
@@ -69,42 +49,17 @@ def nwell_ring(drawing, outer, width, buried=True):
         drawing.paint(NBULAY, outer)
 
 
-def run_check(directory, *cells):
-    """Run the check as a script and return its exit code and output"""
-    command = [sys.executable, "-m", "minrect.checks.latchup", "--gds-dir", str(directory), *cells]
-    print("running:", " ".join(command[2:]))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    print(result.stdout + result.stderr)
-    return result.returncode, result.stdout
-
-
-def verdict(output, cell):
-    """The PASS or FAIL line of one cell"""
-    lines = [line for line in output.splitlines() if line.startswith(f"{cell}: PASS") or
-             line.startswith(f"{cell}: FAIL")]
-    assert len(lines) == 1, f"expected one verdict for {cell}, got {lines}"
-    return lines[0]
-
-
-def assert_passes(code, output, cell):
-    assert code == 0
-    assert verdict(output, cell) == f"{cell}: PASS"
-
-
-def assert_fails(code, output, cell, *words):
-    assert code != 0
-    line = verdict(output, cell)
-    assert line.startswith(f"{cell}: FAIL: ")
-    for word in words:
-        assert word in line, f"{word!r} not in: {line}"
-
-
 def far_edge(name, distance):
     """N+ Activ of 1 um square whose far edge lies a distance in nm right of the tie"""
     drawing = Drawing(name)
     tie(drawing, TIE)
     n_plus(drawing, db.Box(distance - 1000, 0, distance, 1000))
     return drawing
+
+
+def run_check(directory, *words):
+    """Run the check as a script and return its exit code and output"""
+    return run_module("minrect.checks.latchup", directory, *words)
 
 
 @pytest.mark.parametrize("distance, worst", [(19995, "19.9950"), (20000, "20.0000")])

@@ -1,13 +1,12 @@
 """Closed ring check tests"""
 
 import random
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import Drawing, assert_fails, assert_passes, run_module, verdict
 from minrect.checks.rings import check_cell
 
 
@@ -30,25 +29,6 @@ GAP = 5
 WELL_RING = db.Box(-3000, -3000, 8000, 3600)
 WELL_RING_WIDTH = 1000
 BURIED = db.Box(-2500, -2500, 7500, 3100)
-
-
-class Drawing:
-    """A flat test cell in nm"""
-
-    def __init__(self, name):
-        self.name = name
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def paint(self, number, shape):
-        self.cell.shapes(self.layout.layer(number, 0)).insert(shape)
-
-    def write(self, directory):
-        path = directory / f"{self.name}.gds"
-        self.layout.write(str(path))
-        print(f"wrote {path}")
-        return path
 
 
 def frame(outer, width):
@@ -100,6 +80,11 @@ def tap_ring(drawing, kind, outer=RING, gap=False, pieces=False, contact=True):
         drawing.paint(CONT, db.Box(outer.left + 70, middle - 80, outer.left + 230, middle + 80))
 
 
+def run_check(directory, *words):
+    """Run the check as a script and return its exit code and output"""
+    return run_module("minrect.checks.rings", directory, *words)
+
+
 def isolated_well(drawing, ring=WELL_RING, ring_width=WELL_RING_WIDTH, buried=BURIED, inner="ring", gap=False,
                   tapped=False):
     """Draw nBuLay, an NWell ring and an inner p-tap around an NMOS row at the origin"""
@@ -123,36 +108,6 @@ def isolated_well(drawing, ring=WELL_RING, ring_width=WELL_RING_WIDTH, buried=BU
         drawing.paint(ACTIV, db.Box(RING.left, RING.bottom, RING.right, RING.bottom + RING_WIDTH))
         drawing.paint(PSD, db.Box(RING.left - 30, RING.bottom - 30, RING.right + 30, RING.bottom + RING_WIDTH + 30))
         drawing.paint(CONT, db.Box(RING.left + 70, RING.bottom + 70, RING.left + 230, RING.bottom + 230))
-
-
-def run_check(directory, *words):
-    """Run the check as a script and return its exit code and output"""
-    command = [sys.executable, "-m", "minrect.checks.rings", "--gds-dir", str(directory), *words]
-    print("running:", " ".join(command[2:]))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
-    print(result.stdout + result.stderr)
-    return result.returncode, result.stdout
-
-
-def verdict(output, cell):
-    """The PASS or FAIL line of one cell"""
-    lines = [line for line in output.splitlines() if line.startswith(f"{cell}: PASS") or
-             line.startswith(f"{cell}: FAIL")]
-    assert len(lines) == 1, f"expected one verdict for {cell}, got {lines}"
-    return lines[0]
-
-
-def assert_passes(code, output, cell):
-    assert code == 0
-    assert verdict(output, cell) == f"{cell}: PASS"
-
-
-def assert_fails(code, output, cell, *words):
-    assert code != 0
-    line = verdict(output, cell)
-    assert line.startswith(f"{cell}: FAIL: ")
-    for word in words:
-        assert word in line, f"{word!r} not in: {line}"
 
 
 def test_closed_p_tap_ring_passes(tmp_path):

@@ -2,13 +2,13 @@
 
 import random
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import Drawing, assert_fails, run_module, verdict
+from conftest import assert_passes as passes
 from minrect.checks.widemetal import check_cell, counted
 
 
@@ -24,48 +24,11 @@ METAL5 = 67
 TOPMETAL2 = 134
 
 
-class Drawing:
-    """A flat test cell in nm, turned as a whole when asked"""
-
-    def __init__(self, name, turn=db.Trans.R0, dbu=0.001):
-        self.name = name
-        self.turn = db.Trans(turn)
-        self.layout = db.Layout()
-        self.layout.dbu = dbu
-        self.cell = self.layout.create_cell(name)
-
-    def paint(self, number, shape):
-        self.cell.shapes(self.layout.layer(number, 0)).insert(shape.transformed(self.turn))
-
-    def write(self, directory):
-        path = directory / f"{self.name}.gds"
-        self.layout.write(str(path))
-        print(f"wrote {path}")
-        return path
-
-
 def wide_and_narrow(drawing, number, width, length, gap, run=None, narrow=200, x=0):
     """Draw a wide line along x and a narrow line above it across a gap, overlapping over run"""
     run = length if run is None else run
     drawing.paint(number, db.Box(x, 0, x + length, width))
     drawing.paint(number, db.Box(x, width + gap, x + run, width + gap + narrow))
-
-
-def run_check(directory, *cells):
-    """Run the check as a script and return its exit code and output"""
-    command = [sys.executable, "-m", "minrect.checks.widemetal", "--gds-dir", str(directory), *cells]
-    print("running:", " ".join(command[2:]))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
-    print(result.stdout + result.stderr)
-    return result.returncode, result.stdout
-
-
-def verdict(output, cell):
-    """The PASS or FAIL line of one cell"""
-    lines = [line for line in output.splitlines() if line.startswith(f"{cell}: PASS") or
-             line.startswith(f"{cell}: FAIL")]
-    assert len(lines) == 1, f"expected one verdict for {cell}, got {lines}"
-    return lines[0]
 
 
 def violations(output):
@@ -80,22 +43,18 @@ def summary(output, layer, rule):
 
 
 def assert_passes(code, output, cell):
-    assert code == 0
-    assert verdict(output, cell) == f"{cell}: PASS"
+    passes(code, output, cell)
     assert not violations(output)
-
-
-def assert_fails(code, output, cell, *words):
-    assert code != 0
-    line = verdict(output, cell)
-    assert line.startswith(f"{cell}: FAIL: ")
-    for word in words:
-        assert word in line, f"{word!r} not in: {line}"
 
 
 def check_one(tmp_path, drawing):
     drawing.write(tmp_path)
     return run_check(tmp_path, drawing.name)
+
+
+def run_check(directory, *words):
+    """Run the check as a script and return its exit code and output"""
+    return run_module("minrect.checks.widemetal", directory, *words)
 
 
 @pytest.mark.parametrize("turn", [db.Trans.R0, db.Trans.R90, db.Trans.R180, db.Trans.R270],

@@ -3,14 +3,14 @@
 import argparse
 import functools
 import math
-import os
 import sys
 
 import klayout.db as db
 
 
-from minrect.checks.rings import ACTIV, CONT, NBULAY, NWELL, PSD, layer_region
-from minrect.checks.vias import CheckError, load_cell, shapes_on
+from minrect.checks.common import CheckError, judge_cells, layer_region, load_cell
+from minrect.checks.rings import ACTIV, CONT, NBULAY, NWELL, PSD
+from minrect.checks.vias import shapes_on
 
 
 # LU.b limit and the grid of the distance search, in um
@@ -305,37 +305,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check")
     args = parser.parse_args(argv)
 
-    # Refuse to pass with nothing checked
-    names = list(dict.fromkeys(args.cells))
-    if not names:
-        print("latchup: FAIL: no cell to check")
-        return 1
-
-    status = 0
-    for name in names:
-        path = os.path.join(args.gds_dir, f"{name}.gds")
-        print(f"{name}: checking {path}", flush=True)
-
-        # Report every error as a failure
-        try:
-            findings, reasons = check_cell(path, name)
-        except CheckError as error:
-            print(f"{name}: FAIL: {error}")
-            status = 1
-            continue
-        except Exception as error:
-            print(f"{name}: FAIL: check crashed: {type(error).__name__}: {error}")
-            status = 1
-            continue
-        for line in findings:
-            print(f"  {line}")
-        if reasons:
-            print(f"{name}: FAIL: {'; '.join(reasons)}")
-            status = 1
-        else:
-            print(f"{name}: PASS")
-    return status
-
+    return judge_cells("latchup", args.gds_dir, args.cells, check_cell)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,13 +1,13 @@
 """Closed ring check"""
 
 import argparse
-import os
 import sys
 
 import klayout.db as db
 
 
-from minrect.checks.vias import DRAWING, LABEL, METALS, CheckError, load_cell
+from minrect.checks.common import LABEL, judge_cells, layer_region, load_cell
+from minrect.checks.vias import METALS
 
 
 # GDS layer numbers of the front end, all on the drawing datatype
@@ -31,14 +31,6 @@ class Ring:
         self.region = db.Region(polygon)
         self.holes = self.region.holes()
         self.contacted = not contacts.inside(self.region).is_empty()
-
-
-def layer_region(layout, cell, number):
-    """Return the merged shapes of a drawing layer, empty if the layer is absent"""
-    index = layout.find_layer(number, DRAWING)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def covered(inner, outer):
@@ -197,11 +189,6 @@ def check_cell(path, cell_name, pairs=False, wells=False, strap=False):
     return findings, reasons
 
 
-def unique(names):
-    """Keep the first of each name, in order"""
-    return list(dict.fromkeys(names))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Check the closed tap rings around transistor rows and the rings of isolated wells",
@@ -216,41 +203,18 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells checked for isolated wells only")
     args = parser.parse_args(argv)
 
-    # Refuse to pass with nothing checked
-    names = unique(args.cells + args.pairs + args.wells + args.rings)
-    if not names:
-        print("rings: FAIL: no cell to check")
-        return 1
+    # Judge every named cell once, plain cells first
+    names = args.cells + args.pairs + args.wells + args.rings
 
-    status = 0
-    for name in names:
-        pairs = name in args.pairs
-        wells = name in args.wells
-        strap = name in args.rings
-        path = os.path.join(args.gds_dir, f"{name}.gds")
-        roles = ", ".join(role for role, wanted in (("pairs", pairs), ("wells", wells), ("ring", strap))
-                          if wanted) or "wells if any"
-        print(f"{name}: checking {path} ({roles})", flush=True)
+    def roles(name):
+        chosen = [role for role, members in (("pairs", args.pairs), ("wells", args.wells), ("ring", args.rings))
+                  if name in members]
+        return ", ".join(chosen) or "wells if any"
 
-        # Report every error as a failure
-        try:
-            findings, reasons = check_cell(path, name, pairs, wells, strap)
-        except CheckError as error:
-            print(f"{name}: FAIL: {error}")
-            status = 1
-            continue
-        except Exception as error:
-            print(f"{name}: FAIL: check crashed: {type(error).__name__}: {error}")
-            status = 1
-            continue
-        print(f"  {'; '.join(findings)}")
-        if reasons:
-            print(f"{name}: FAIL: {'; '.join(reasons)}")
-            status = 1
-        else:
-            print(f"{name}: PASS")
-    return status
+    def check(path, name):
+        return check_cell(path, name, name in args.pairs, name in args.wells, name in args.rings)
 
+    return judge_cells("rings", args.gds_dir, names, check, roles)
 
 if __name__ == "__main__":
     sys.exit(main())

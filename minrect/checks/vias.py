@@ -1,12 +1,12 @@
 """Via stack connectivity check"""
 
 import argparse
-import os
 import sys
 
 import klayout.db as db
 
 
+from minrect.checks.common import DRAWING, LABEL, CheckError, judge, load_cell
 from minrect.primitives.via import STACK, METAL_NAMES
 
 
@@ -15,32 +15,7 @@ METALS = {layer: (METAL_NAMES[layer], number) for layer, number in
           zip(STACK, (8, 10, 30, 50, 67, 126))}
 VIAS_ABOVE = {"m1": ("Via1", 19), "m2": ("Via2", 29), "m3": ("Via3", 49),
               "m4": ("Via4", 66), "m5": ("TopVia1", 125)}
-DRAWING = 0
-LABEL = 25
 PORT_NAME = "net"
-
-
-class CheckError(Exception):
-    """A check that could not run"""
-
-
-def load_cell(path, cell_name):
-    """Read the GDS and return its layout and the flattened cell"""
-    if not os.path.isfile(path):
-        raise CheckError(f"no GDS file at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path} as GDS: {error}") from None
-    if not layout.has_cell(cell_name):
-        names = ", ".join(sorted(cell.name for cell in layout.each_cell())) or "none"
-        raise CheckError(f"no cell {cell_name!r} in {path} (cells: {names})")
-
-    # Flatten so that the nets of the cell are the nets of one circuit
-    cell = layout.cell(cell_name)
-    cell.flatten(True)
-    return layout, cell
 
 
 def shapes_on(layout, cell, number, datatype=None):
@@ -138,24 +113,8 @@ def main(argv=None):
     parser.add_argument("top", help="top metal, m1 to m6 (m6 is TopMetal1)")
     args = parser.parse_args(argv)
 
-    print(f"{args.cell}: checking {args.gds} from {args.bottom} to {args.top}", flush=True)
-
-    # Report every error as a failure
-    try:
-        findings, reasons = check(args.gds, args.cell, args.bottom, args.top)
-    except CheckError as error:
-        print(f"{args.cell}: FAIL: {error}")
-        return 1
-    except Exception as error:
-        print(f"{args.cell}: FAIL: check crashed: {type(error).__name__}: {error}")
-        return 1
-    for line in findings:
-        print(f"  {line}")
-    if reasons:
-        print(f"{args.cell}: FAIL: {'; '.join(reasons)}")
-        return 1
-    print(f"{args.cell}: PASS")
-    return 0
+    return judge(args.cell, f"{args.gds} from {args.bottom} to {args.top}",
+                 lambda: check(args.gds, args.cell, args.bottom, args.top))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Wide metal spacing check"""
 
 import argparse
-import os
 import sys
 
 import klayout.db as db
 
 
-from minrect.checks.vias import DRAWING, CheckError, load_cell
+from minrect.checks.common import DRAWING, CheckError, judge_cells, load_cell
 from minrect.rules import RULES
 
 
@@ -351,11 +350,6 @@ def check_cell(path, cell_name):
     return findings, reasons
 
 
-def unique(names):
-    """Keep the first of each name, in order"""
-    return list(dict.fromkeys(names))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Check the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)")
@@ -363,37 +357,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check")
     args = parser.parse_args(argv)
 
-    # Refuse to pass with nothing checked
-    names = unique(args.cells)
-    if not names:
-        print("widemetal: FAIL: no cell to check")
-        return 1
-
-    status = 0
-    for name in names:
-        path = os.path.join(args.gds_dir, f"{name}.gds")
-        print(f"{name}: checking {path}", flush=True)
-
-        # Report every error as a failure
-        try:
-            findings, reasons = check_cell(path, name)
-        except CheckError as error:
-            print(f"{name}: FAIL: {error}")
-            status = 1
-            continue
-        except Exception as error:
-            print(f"{name}: FAIL: check crashed: {type(error).__name__}: {error}")
-            status = 1
-            continue
-        for line in findings:
-            print(f"  {line}")
-        if reasons:
-            print(f"{name}: FAIL: {counted(len(reasons), 'violation')}: {'; '.join(reasons)}")
-            status = 1
-        else:
-            print(f"{name}: PASS")
-    return status
-
+    return judge_cells("widemetal", args.gds_dir, args.cells, check_cell,
+                       summary=lambda reasons: f"{counted(len(reasons), 'violation')}: {'; '.join(reasons)}")
 
 if __name__ == "__main__":
     sys.exit(main())
