@@ -1,5 +1,6 @@
 """Layout cell with Magic Tcl and SPICE writers"""
 
+import re
 from dataclasses import dataclass, field
 
 from minrect.rules import RuleError, rule, cite, snap_check
@@ -18,6 +19,16 @@ LAYERS = {
 
 # Layers that can carry a port label
 METALS = ("m1", "m2", "m3", "m4", "m5", "m6")
+
+# Names that Magic and SPICE both take as they are
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+def check_name(name, what):
+    """Refuse a cell, port, net or instance name that is not a letter, then letters, digits and underscores"""
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise RuleError(f"{what} {name!r} is refused: a name must be a letter, then letters, digits "
+                        "and underscores, so that Magic and SPICE take it as it is")
 
 
 @dataclass(frozen=True)
@@ -73,6 +84,9 @@ class Cell:
     instances: list = field(default_factory=list)
     nets: dict = field(default_factory=dict)
 
+    def __post_init__(self):
+        check_name(self.name, "cell name")
+
     # Painting
 
     def paint(self, layer, x0, y0, x1, y1):
@@ -91,6 +105,7 @@ class Cell:
 
     def port(self, name, layer, x0, y0, x1, y1):
         """Label a metal rectangle as a port, in the order of the call"""
+        check_name(name, f"port name in cell {self.name}:")
         if layer not in METALS:
             raise RuleError(f"port {name} of cell {self.name} is on {layer!r}: ports are labelled on metal")
         if any(existing.name == name for existing in self.ports):
@@ -101,11 +116,16 @@ class Cell:
 
     def device(self, model, terminals, prefix="M", **params):
         """Add a kit device to the LVS netlist, named by its prefix and its place"""
+        for net in terminals:
+            check_name(net, f"net name of a {model} in cell {self.name}:")
         name = f"{prefix}{len(self.devices) + 1}"
         self.devices.append(Device(name, model, tuple(terminals), tuple(params.items())))
 
     def place(self, child, name, x, y, nets):
         """Place a child cell, its ports joined to the given parent nets"""
+        check_name(name, f"instance name in cell {self.name}:")
+        for net in nets:
+            check_name(net, f"net name of instance {name} in cell {self.name}:")
         snap_check(x, f"x of instance {name} in cell {self.name}")
         snap_check(y, f"y of instance {name} in cell {self.name}")
         if len(nets) != len(child.ports):

@@ -5,6 +5,8 @@
 # sg13g2_tech_default.json, which holds all but Mn.c1. They are held in um as
 # printed and handed out in integer nanometres.
 
+import math
+import numbers
 from dataclasses import dataclass
 
 
@@ -159,7 +161,8 @@ def area_rule(name):
 def cite(name):
     """Rule name with its section, for error messages"""
     entry = RULES[name]
-    return f"{name} ({entry.text}, {entry.value_um} um, SG13G2 Layout Rules section {entry.section})"
+    unit = "um2" if entry.text.endswith("(um2)") else "um"
+    return f"{name} ({entry.text}, {entry.value_um:g} {unit}, SG13G2 Layout Rules section {entry.section})"
 
 
 def check_kit(kit):
@@ -175,9 +178,17 @@ def snap_check(value_nm, what):
 
 
 def to_nm(value_um, what):
-    """Micrometres to integer nanometres, refusing sub-nanometre parts"""
+    """Micrometres to integer nanometres, refusing anything but a finite number on the grid"""
+    if isinstance(value_um, bool) or not isinstance(value_um, numbers.Real) or not math.isfinite(value_um):
+        raise RuleError(f"{what} = {value_um!r} is not a finite number of um")
     value_nm = round(value_um * 1000)
     if abs(value_nm - value_um * 1000) > 1e-6:
         raise RuleError(f"{what} = {value_um} um is off the 5 nm grid, {cite('grid')}")
     snap_check(value_nm, what)
     return value_nm
+
+
+def check_whole(value, what):
+    """Refuse a count that is not a whole number of at least 1 (a bool is no count)"""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise RuleError(f"{what} = {value!r} must be a whole number of at least 1")

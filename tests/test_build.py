@@ -20,6 +20,9 @@ BAD = {
     "no_fingers": lambda: pair("bad", "n", w=1.0, l=0.13, fingers=0),
     "unknown_layer": lambda: via("bad", "m1", "m9", width=0.3, length=1.0),
     "wrong_kit": lambda: via("bad", "m1", "m2", width=0.3, length=1.0, kit="nokit"),
+    "nan_size": lambda: mos("bad", "n", w=float("nan"), l=0.13, fingers=2),
+    "none_size": lambda: mos("bad", "n", w=None, l=0.13, fingers=2),
+    "bad_name": lambda: mos("a b;rm", "n", w=1.0, l=0.13, fingers=2),
 }
 
 
@@ -54,6 +57,17 @@ def test_refused_cell_writes_nothing(tmp_path, monkeypatch, capsys, fault, bad_f
     assert status != 0
     assert "minrect.build:" in error
     assert written(tmp_path) == [], f"files written after a refused cell: {written(tmp_path)}"
+
+
+@pytest.mark.parametrize("fault, words", [
+    ("nan_size", "W per finger = nan is not a finite number of um"),
+    ("none_size", "W per finger = None is not a finite number of um"),
+    ("bad_name", "cell name 'a b;rm' is refused"),
+])
+def test_refusal_is_printed(tmp_path, monkeypatch, capsys, fault, words):
+    status, error = run(tmp_path, {"bad": BAD[fault]}, monkeypatch, capsys)
+    assert status != 0
+    assert f"minrect.build: {words}" in error
 
 
 def test_unknown_cell_writes_nothing(tmp_path, capsys):

@@ -1,7 +1,7 @@
 """Series transistor chain"""
 
 from minrect.cell import Cell
-from minrect.rules import RuleError, rule, area_rule, cite, check_kit, to_nm
+from minrect.rules import RuleError, rule, area_rule, cite, check_kit, check_whole, to_nm
 from minrect.primitives.mos import (
     KINDS, check_sizes, draw_row, draw_tap, draw_well, grid_up, grid_down,
     strip_width, strip_inset, tap_height,
@@ -38,11 +38,6 @@ def joined_region(kind, gate):
     region before it; a PMOS gate joins its drain, the region after it.
     """
     return gate if kind == "n" else gate + 1
-
-
-def check_count(count):
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise RuleError(f"count = {count!r} must be a whole number of at least 1")
 
 
 def check_taps(taps, count):
@@ -247,7 +242,7 @@ def chain(name, kind, w, l, count, taps, body="shared", pitch=None, kit="ihp-sg1
     check_kit(kit)
     width = to_nm(w, "W per finger")
     length = to_nm(l, "L")
-    check_count(count)
+    check_whole(count, "count")
     check_sizes(kind, width, length, count, what="count")
     if body not in BODIES:
         raise RuleError(f"body = {body!r} is not 'shared' (one guard ring, port b) "

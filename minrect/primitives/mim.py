@@ -1,7 +1,7 @@
 """cap_cmim unit array"""
 
 from minrect.cell import Cell, need
-from minrect.rules import RuleError, rule, area_rule, cite, check_kit, to_nm
+from minrect.rules import RuleError, rule, area_rule, cite, check_kit, check_whole, to_nm
 
 
 # Magic cuts the MIM contact into Vmim squares with this border, cut size and
@@ -24,11 +24,6 @@ def grid_up(value):
     return -(-value // grid) * grid
 
 
-def check_count(value, what):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise RuleError(f"{what} = {value!r} must be a whole number of at least 1")
-
-
 def mim(name, w, l, rows, columns, kit="ihp-sg13g2"):
     """Array of rows by columns cap_cmim units of w by l um, with ports top and bottom
 
@@ -38,8 +33,8 @@ def mim(name, w, l, rows, columns, kit="ihp-sg13g2"):
     check_kit(kit)
     width = to_nm(w, "unit width")
     length = to_nm(l, "unit length")
-    check_count(rows, "rows")
-    check_count(columns, "columns")
+    check_whole(rows, "rows")
+    check_whole(columns, "columns")
 
     # Refuse a unit that the MIM rules or Magic's contact cuts cannot draw
     need(width, "MIM.a", "unit width")

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from minrect.cell import Cell, need
-from minrect.rules import RuleError, rule, area_rule, cite, check_kit, to_nm
+from minrect.rules import RuleError, rule, area_rule, cite, check_kit, check_whole, to_nm
 from minrect.primitives.via import paint_via1
 
 
@@ -114,8 +114,7 @@ def check_sizes(kind, width_nm, length_nm, fingers, what="fingers"):
         raise RuleError(f"W per finger = {width_nm / 1000:g} um is below the "
                         f"{min_finger_width() / 1000:g} um that a contacted finger needs "
                         f"({cite('Cnt.a')} plus twice {cite('Cnt.c')})")
-    if not isinstance(fingers, int) or fingers < 1:
-        raise RuleError(f"{what} = {fingers!r} must be a whole number of at least 1")
+    check_whole(fingers, what)
 
 
 def draw_row(cell, kind, width, length, region_nets, gate_nets, dummies):

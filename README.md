@@ -32,17 +32,17 @@ The second installs the Python packages, builds every layout and netlist from so
 
 ## Primitives
 
-Sizes are given in um and are drawn on the 5 nm grid. A size that breaks a layout rule is refused with a message that names the parameter and the rule, and nothing is written.
+Sizes are given in um and are drawn on the 5 nm grid. A size that breaks a layout rule is refused with a `RuleError` whose message names the parameter and the rule, and nothing is written. So is a size that is not a finite number (NaN, infinity, None, a string or a bool), a count that is not a whole number of at least 1, and a cell, port or net name that is not a letter followed by letters, digits and underscores, because Magic and SPICE must both take the name as it is. A contact pitch of None takes the least pitch. `python3 -m minrect.build` and `make` print the message after `minrect.build:` and exit non-zero.
 
-| Primitive | Call | Parameters | Ports |
-|---|---|---|---|
-| Multi-finger MOS | `minrect.primitives.mos` | type (`n` or `p`), W per finger, L, fingers, dummy ends | d g s b |
-| Interdigitated cross-coupled pair | `minrect.primitives.pair` | type, W per finger, L, fingers per device (even), cross-connected or driven, dummy ends | d1 d2 s b, or d1 d2 g1 g2 s b when driven |
-| Via stack and strap | `minrect.primitives.via` | bottom and top metal (Metal1 to TopMetal1), width, length | net |
-| Guard ring | `minrect.primitives.ring` | type (`ptap` or `nwell`), inner width and height, contact pitch | ring |
-| Isolated NMOS | `minrect.primitives.isolated` (`nmos_iso`) | W per finger, L, fingers, dummy ends, contact pitch | d g s b iso |
-| cap_cmim unit array | `minrect.primitives.mim` | unit width and length, rows, columns | top bottom |
-| Series transistor chain | `minrect.primitives.chain` | type, W, L, device count, taps, body (`shared` or `source`), contact pitch | top bottom, t*k* for each tap, then b when the body is shared |
+| Primitive | Call | Parameters | Ports | A refused input prints, for example |
+|---|---|---|---|---|
+| Multi-finger MOS | `minrect.primitives.mos` | type (`n` or `p`), W per finger, L, fingers, dummy ends | d g s b | `W per finger = nan is not a finite number of um` |
+| Interdigitated cross-coupled pair | `minrect.primitives.pair` | type, W per finger, L, fingers per device (even), cross-connected or driven, dummy ends | d1 d2 s b, or d1 d2 g1 g2 s b when driven | `fingers per device = 3 must be even: the devices alternate in units of two fingers that share one drain` |
+| Via stack and strap | `minrect.primitives.via` | bottom and top metal (Metal1 to TopMetal1), width, length | net | `width = None is not a finite number of um` |
+| Guard ring | `minrect.primitives.ring` | type (`ptap` or `nwell`), inner width and height, contact pitch | ring | `inner height = inf is not a finite number of um` |
+| Isolated NMOS | `minrect.primitives.isolated` (`nmos_iso`) | W per finger, L, fingers, dummy ends, contact pitch | d g s b iso | `cell name 'a b;rm' is refused: a name must be a letter, then letters, digits and underscores, so that Magic and SPICE take it as it is` |
+| cap_cmim unit array | `minrect.primitives.mim` | unit width and length, rows, columns | top bottom | `unit width times length = 6400 um2 is above MIM.g (max MIM area per MIM device (um2), 5625 um2, SG13G2 Layout Rules section 6.11)` |
+| Series transistor chain | `minrect.primitives.chain` | type, W, L, device count, taps, body (`shared` or `source`), contact pitch | top bottom, t*k* for each tap, then b when the body is shared | `count = True must be a whole number of at least 1` |
 
 The MOS has its source and drain strips on Metal1, the gates joined by a poly bar with a Metal1 strap above the row, the drains strapped on Metal2 above that, the sources on a Metal1 strap below the row, and a body tap row below the sources (an n-well tap inside the well of a PMOS). Dummy ends need an even finger count, so that both ends are source, and each dummy gate is tied to that source.
 
