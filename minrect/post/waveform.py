@@ -1,0 +1,77 @@
+"""Cycle means and the settle rule of the benches"""
+
+import math
+
+import numpy as np
+
+
+# One-cycle means must move less than this across the settle window
+SETTLE_TOLERANCE = 1e-3
+SETTLE_CYCLES = 200
+
+
+class WaveformError(Exception):
+    """A waveform that cannot be measured"""
+
+
+def checked(times, values):
+    """Return times and values as arrays, refusing a garbled waveform"""
+    try:
+        times = np.asarray(times, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise WaveformError("waveform holds values that are not numbers") from None
+    if times.ndim != 1 or values.shape != times.shape:
+        raise WaveformError(f"waveform has {times.shape} times against {values.shape} values")
+    if times.size < 2:
+        raise WaveformError(f"waveform has {times.size} points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise WaveformError("waveform holds NaN or infinite values")
+    if np.any(np.diff(times) <= 0):
+        raise WaveformError("waveform times do not rise strictly")
+    return times, values
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral from start to stop, with the end points interpolated"""
+    inside = (times > start) & (times < stop)
+    t = np.concatenate(([start], times[inside], [stop]))
+    v = np.concatenate(([np.interp(start, times, values)], values[inside], [np.interp(stop, times, values)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def cycle_means(times, values, period, start=None):
+    """Mean of each whole cycle of period from start (default the first sample) to the end"""
+    times, values = checked(times, values)
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise WaveformError(f"period = {period!r} must be a positive number of seconds")
+    start = times[0] if start is None else start
+    if start < times[0]:
+        raise WaveformError(f"start {start:g} s lies before the waveform's first time {times[0]:g} s")
+    count = int((times[-1] - start) / period * (1 + 1e-12))
+    edges = [start + index * period for index in range(count + 1)]
+    return np.array([integral(times, values, a, b) / period for a, b in zip(edges, edges[1:])])
+
+
+def settled_cycle(means, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
+    """First cycle n at which the means of cycles n - cycles to n lie within less than tolerance
+
+    Returns None when the means never settle.
+    """
+    means = np.asarray(means, dtype=float)
+    if not np.all(np.isfinite(means)):
+        raise WaveformError("cycle means hold NaN or infinite values")
+    for last in range(cycles, len(means)):
+        window = means[last - cycles:last + 1]
+        if window.max() - window.min() < tolerance:
+            return last
+    return None
+
+
+def settled_mean(times, values, period, cycles_after, start=None):
+    """Mean over the cycles_after whole cycles that follow the settle point, or None if the run never settles"""
+    means = cycle_means(times, values, period, start)
+    last = settled_cycle(means)
+    if last is None or last + cycles_after >= len(means):
+        return None
+    return float(np.mean(means[last + 1:last + 1 + cycles_after]))
