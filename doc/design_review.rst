@@ -118,8 +118,15 @@ in the architecture.
      - medium
      - Vthp comes from a DC threshold extraction at the corner and R from a
        fourth load. chi = Vthp/Vout is computed at each compared load.
-     - A unit test of the fit on synthetic data with a known R and Vthp. Not
-       built yet, held open by ``minrect:model:bridge_current_pce``.
+     - ``tests/test_models.py`` (``test_fit_returns_the_resistance``,
+       ``test_threshold_of_square_law``) returns a known R and Vthp from
+       synthetic data made with the model, and refuses data with no
+       conduction. The ``bridge`` bench (``benches/bridge.sp`` with
+       ``python3 -m minrect.post.bridge``) takes Vthp from a DC sweep of the
+       stage's PMOS at each corner and R from a fourth load, and computes chi
+       at each compared load. ``tests/test_bridge_bench.py``
+       (``test_post_on_model_data_gives_no_error``) runs the whole post script
+       on data made with the model and finds the known R and Vthp again.
    * - R9
      - tt, 4 uA. With VBN1 shorted to ground, vdc at 4 us was 1.086 V against
        1.165 V without the fault, so ``vdc_400`` still passes.
@@ -137,9 +144,14 @@ in the architecture.
      - medium
      - C1 = C2 = 220 fF for the PMOS driver. The driver model takes the
        cap_bcs value of C1 and the Miller-doubled gate load.
-     - The driver hand-model test and the leakage and operating benches. Not
-       built yet, held open by ``minrect:model:driver_swing``,
-       ``minrect:bench:leakage`` and ``rectifier:spec:vdc_400*``.
+     - The driver hand model, ``minrect.models.driver``, takes C1 at cap_bcs
+       with ``cmim`` and the Miller-doubled load with ``gate_load``.
+       ``tests/test_models.py`` (``test_review_r10_ratios``) gives 0.80 and
+       0.75 for 150 fF against 34 and 44 fF and 0.82 for 220 fF against
+       44 fF, and ``test_miller_load_lowers_the_swing`` checks the sense of
+       the Miller doubling. The leakage and operating benches are not built
+       yet, held open by ``minrect:bench:leakage`` and
+       ``rectifier:spec:vdc_400*``.
    * - R11
      - A chain strong enough to charge the taps needs W/L near 200, about
        3,500 um2, which brings the estimate near 18,400 um2 against the
