@@ -3,18 +3,23 @@
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATIC_DIR ?= xschem
+XSCHEM_DIR ?= build/xschem
 CELLS := $(shell $(PYTHON) -c "from minrect.cells import CATALOGUE; print(' '.join(CATALOGUE))")
 MAGS := $(CELLS:%=build/mag/%.mag)
 SOURCES := $(wildcard minrect/*.py minrect/primitives/*.py)
+SCHEMATICS := $(wildcard $(SCHEMATIC_DIR)/*.sch)
+XSCHEM_NETLISTS := $(SCHEMATICS:$(SCHEMATIC_DIR)/%.sch=$(XSCHEM_DIR)/%.spice)
 
 .PHONY: all layouts netlists checks signoff test clean gds check-vias check-rings check-rules mim-density
 .SECONDARY:
 
 all: layouts
 
-layouts: $(MAGS)
+layouts: $(MAGS) $(XSCHEM_NETLISTS)
 
-netlists: build/.generated
+netlists: build/.generated $(XSCHEM_NETLISTS)
 
 # Write every script and netlist at once, so that a refused size writes nothing
 build/.generated: $(SOURCES)
@@ -23,6 +28,18 @@ build/.generated: $(SOURCES)
 
 build/tcl/%.tcl build/netlist/%.spice: build/.generated
 	@test -f $@
+
+# Netlist each schematic as a top-level subcircuit with the kit's symbols. The kit's
+# xschemrc takes its kit from PDK, which may name another kit here, so PDK is set.
+# xschem exits 0 even when a symbol is missing, so the netlist itself is checked.
+$(XSCHEM_DIR)/%.spice: $(SCHEMATIC_DIR)/%.sch
+	@mkdir -p $(XSCHEM_DIR)
+	rm -f $@
+	PDK=ihp-sg13g2 xschem -n -s -q --no_x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	  -o $(XSCHEM_DIR) -N $*.spice $< > $(XSCHEM_DIR)/$*.log 2>&1 </dev/null
+	@grep -q '^\.subckt $* ' $@ 2>/dev/null || \
+	  { echo "xschem wrote no .subckt $* in $@, see $(XSCHEM_DIR)/$*.log"; rm -f $@; exit 1; }
+	@! grep 'IS MISSING' $@ || { echo "xschem found no symbol for the lines above"; rm -f $@; exit 1; }
 
 # Run each script in a fresh Magic, starting from no layout
 build/mag/%.mag: build/tcl/%.tcl
@@ -73,7 +90,7 @@ check-vias: $(foreach stack,$(VIA_STACKS),build/gds/$(word 1,$(subst :, ,$(stack
 	done; exit $$status
 
 # Own check of the guard rings and isolated wells on every built cell
-PAIRS := $(filter pair_%,$(CELLS))
+PAIRS := $(filter pair_% bridge_stage,$(CELLS))
 WELLS := $(filter nmos_iso_%,$(CELLS))
 RINGS := $(filter ring_%,$(CELLS))
 OTHERS := $(filter-out $(PAIRS) $(WELLS) $(RINGS),$(CELLS))

@@ -1,10 +1,11 @@
 """Signed-off primitive cells"""
 
 from minrect.primitives import mos, pair, via, ring, nmos_iso, mim, chain
+from minrect.stages import bridge_stage
 
 
 # Name, generator and its sizes in um; the large pairs are the first-cut rectifier pairs,
-# and nmos_iso_large is the first-cut NMOS of stages 2 to 4
+# nmos_iso_large is the first-cut NMOS of stages 2 to 4, and bridge_stage holds both first-cut pairs
 CATALOGUE = {
     "mos_n_small": lambda: mos("mos_n_small", "n", w=0.5, l=0.13, fingers=1),
     "mos_n_medium": lambda: mos("mos_n_medium", "n", w=1.0, l=0.5, fingers=4, dummies=True),
@@ -39,6 +40,7 @@ CATALOGUE = {
     "chain_p_small": lambda: chain("chain_p_small", "p", w=0.5, l=0.13, count=2, taps=[1]),
     "chain_p_medium": lambda: chain("chain_p_medium", "p", w=1.0, l=1.0, count=4, taps=[2], body="source"),
     "chain_p_large": lambda: chain("chain_p_large", "p", w=0.5, l=5.0, count=6, taps=[2, 4], body="source"),
+    "bridge_stage": lambda: bridge_stage("bridge_stage", wn=1.0, wp=2.0, l=0.13, fingers=10),
 }
 
 

@@ -46,6 +46,8 @@ _TABLE = [
     ("NBL.a", 1.00, "5.3", "min nBuLay width"),
     ("NBL.b", 1.50, "5.3", "min nBuLay space or notch, same net"),
     ("NBL.c", 3.20, "5.3", "min PWell width between nBuLay regions of different nets"),
+    ("NBL.e", 1.00, "5.3", "min nBuLay space to unrelated N+Activ"),
+    ("NBL.f", 0.50, "5.3", "min nBuLay space to unrelated P+Activ"),
 
     # Activ
     ("Act.a", 0.15, "5.5", "min Activ width"),

@@ -79,7 +79,7 @@ def test_unknown_cell_writes_nothing(tmp_path, capsys):
 
 
 def test_catalogue_generates():
-    assert len(CATALOGUE) == 33
+    assert len(CATALOGUE) == 34
     for name in CATALOGUE:
         cell = minrect.cells.build(name)
         print(f"built {name}: {len(cell.shapes)} shapes, ports {[port.name for port in cell.ports]}")

@@ -9,7 +9,8 @@ from conftest import ROOT
 from minrect.rules import KIT, RULES, RuleError, check_kit, rule
 
 
-GENERATORS = [ROOT / "minrect" / "cell.py"] + sorted((ROOT / "minrect" / "primitives").glob("*.py"))
+GENERATORS = ([ROOT / "minrect" / "cell.py", ROOT / "minrect" / "stages.py"]
+              + sorted((ROOT / "minrect" / "primitives").glob("*.py")))
 
 # Shape of a rule name such as Gat.a, M1.c1 or grid
 RULE_NAME = re.compile(r"^(grid|[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*)$")
