@@ -12,7 +12,7 @@ SOURCES := $(wildcard minrect/*.py minrect/primitives/*.py)
 SCHEMATICS := $(wildcard $(SCHEMATIC_DIR)/*.sch)
 XSCHEM_NETLISTS := $(SCHEMATICS:$(SCHEMATIC_DIR)/%.sch=$(XSCHEM_DIR)/%.spice)
 
-.PHONY: all layouts netlists checks signoff test clean gds check-vias check-rings check-rules mim-density
+.PHONY: all layouts netlists extracted checks signoff test clean gds check-vias check-rings check-rules mim-density
 .SECONDARY:
 
 all: layouts
@@ -48,13 +48,29 @@ build/mag/%.mag: build/tcl/%.tcl
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$*.tcl > $*.log 2>&1 </dev/null
 	@test -f $@ || { echo "magic wrote no $@, see build/mag/$*.log"; exit 1; }
 
+# Netlists that the benches simulate: Magic's flat extraction with its wiring
+# capacitance, and the fingers of each transistor merged into one device
+MERGED := bridge_stage
+
+extracted: $(MERGED:%=build/extracted/%.merged.spice)
+
+build/extracted/%.spice: build/mag/%.mag
+	@mkdir -p build/extracted
+	rm -f $@
+	printf 'addpath ../mag\nload %s\nextract all\next2spice hierarchy off\next2spice format ngspice\next2spice cthresh 0\next2spice subcircuit top on\next2spice -o %s.spice\nquit -noprompt\n' $* $* > build/extracted/$*.tcl
+	cd build/extracted && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.log 2>&1 </dev/null
+	@grep -q '^\.subckt $* ' $@ 2>/dev/null || { echo "magic extracted no .subckt $* into $@, see build/extracted/$*.log"; exit 1; }
+
+build/extracted/%.merged.spice: build/extracted/%.spice
+	$(PYTHON) -m minrect.merge $< -o $@
+
 # Own checks: where signoff cannot judge a cell, and the rules its deck leaves out
 checks: check-vias check-rings check-rules
 
 # Sign off every configuration, failing on SIGNOFF FAIL or ERROR
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layouts checks
+signoff: layouts extracted checks
 	@status=0; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -10,13 +10,14 @@ fix.
 At the time of writing the primitive library holds the generators for the
 multi-finger MOS, the interdigitated cross-coupled pair in its guard ring, the
 via stacks, the guard rings, the isolated NMOS, the cap_cmim unit arrays and
-the series transistor chains. Their 33 cells are in the ``primitives``
+the series transistor chains. Their 34 cells, the bridge stage among them, are in the ``primitives``
 sign-off configuration, with the planted faults ``pair_metal_spacing``,
 ``ring_segment_removed``, ``nbulay_removed``, ``latchup_tie_far`` and
 ``wide_metal_gap``. The own checks cover closed rings, the latch-up tie
-distance (LU.b) and the wide-metal spacing. The rectifier, its benches, the
-bias chain cell, the drivers, the hand models, the bridge stage, the state
-files and the CI time measurements do not exist yet.
+distance (LU.b) and the wide-metal spacing. The hand models and the bridge
+stage with its bench are built, and the three bridge rows are met at every
+corner. The rectifier, its benches, the bias chain cell, the drivers, the
+state files and the CI time measurements of the rectifier do not exist yet.
 Where a cover is not built yet, the last column says so, and you will find
 there the row of ``signoff/pending`` that holds it open. Step numbers refer to the order of work
 in the architecture.

@@ -105,3 +105,13 @@ def assert_fails(code, output, cell, *words):
     assert line.startswith(f"{cell}: FAIL: ")
     for word in words:
         assert word in line, f"{word!r} not in: {line}"
+
+
+def write_spiceinit(folder):
+    """A .spiceinit that loads the kit's compiled models and runs one thread"""
+    import os
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = sorted(osdi.glob("*.osdi"))
+    assert models, f"no compiled models in {osdi}"
+    lines = ["set num_threads=1"] + [f"osdi {path}" for path in models]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")

@@ -94,13 +94,76 @@ These are the cells of the `primitives` sign-off configuration. The large pairs 
 | `chain_n_large` | 8 devices, W 0.5 um, L 5.0 um, taps 2, 4 and 6, shared body |
 | `chain_p_medium` | 4 devices, W 1.0 um, L 1.0 um, tap 2, each well tied to its source |
 | `chain_p_large` | 6 devices, W 0.5 um, L 5.0 um, taps 2 and 4, each well tied to its source |
+| `bridge_stage` | W 1.0 um (NMOS) or 2.0 um (PMOS) per finger, 10 fingers per device, L 0.13 um, both pairs cross-connected with dummy ends, each in its ring |
+
+## Bridge stage
+
+The bridge stage `bridge_stage` is the conventional four-transistor cell of Section II, Figure 1(a), of "A High-Efficiency CMOS Rectifier for Low-Power RFID Tags". It is drawn from the primitives by `minrect.stages.bridge_stage(name, wn, wp, l, fingers)`. It holds the first-cut NMOS pair, M1 and M2 (W 10 um as 10 fingers of 1.0 um, L 0.13 um), and the first-cut PMOS pair, M3 and M4 (W 20 um as 10 fingers of 2.0 um, L 0.13 um). Each pair is cross-connected, has dummy ends and sits in its own guard ring.
+
+The PMOS pair is placed above the NMOS pair, with its NWell 0.50 um from the p-tap ring. That space is set by NBL.f, because Magic's GDS writer puts nBuLay under the whole well. The x drains are joined by Metal3 lines over the NMOS pair, and the y drains by Metal3 lines over the PMOS pair. Each line lands on a Via1 and Via2 pad on the Metal1 drain straps. Metal2 stubs tie each source strap to the bottom side of its ring, under a Metal2 rail that is the port vl or vh. The NMOS pair sits in the substrate, so vl is the substrate tie and the cell serves as a first stage only. The cell is 14.19 by 11.83 um, which `signoff` reports as 167.87 um2.
+
+| Port | Layer | Connection |
+|---|---|---|
+| x | Metal3 | drains of M1 and M3, gates of M2 and M4 |
+| y | Metal3 | drains of M2 and M4, gates of M1 and M3 |
+| vl | Metal2 | sources of M1 and M2, the p-tap ring and the substrate |
+| vh | Metal2 | sources of M3 and M4, and the n-well ring |
+
+The schematic is `xschem/bridge_stage.sch`, drawn with the kit's `sg13_lv_nmos` and `sg13_lv_pmos` symbols. `make netlists` writes it to `build/xschem/bridge_stage.spice` as `.subckt bridge_stage x y vl vh`, and `signoff` compares the layout with this netlist rather than with the generator's own. xschem exits 0 even when a symbol is missing, so the make step fails when the netlist holds no such subcircuit or names a missing symbol. The step sets PDK to ihp-sg13g2 for xschem, because the kit's xschemrc takes its kit from that variable. A test holds the generator's netlist to the schematic's, device by device. Note that x carries 22.5 fF of wiring to the rails against 14.0 fF on y, which does not matter while an ideal source drives them.
+
+## Hand models
+
+The hand models in `minrect.models` hold the relations of the two reference papers as plain Python functions in SI units (V, A, ohm, F). `minrect.models.driver` gives the output levels of the NMOS and PMOS gate drivers for a coupling capacitor against its gate load. Take the coupling capacitor at the kit's cap_bcs value with `cmim(w, l)` and the Miller-doubled load with `gate_load(...)`. `minrect.models.bridge` predicts the mean output current and PCE of the differential bridge, finds the optimum of the power utilisation, and fits the bridge resistance R and the PMOS threshold from simulation. Every function refuses an input outside the model's range with a `ModelError` (a `ValueError`) that names the input.
+
+| Function | Returns | Source |
+|---|---|---|
+| `nmos_levels(v_b1, v_drop, v_rf, c1, c_load)` | (V_o,min, V_o,max) of the NMOS driver | driven-gate paper, Section II, eq. 1 and 2 |
+| `pmos_levels(v_b2, v_drop, v_rf, c1, c_load)` | (V_o,min, V_o,max) of the PMOS driver, with `v_drop` a magnitude | eq. 3 and 4 |
+| `swing_ratio(c1, c_load)`, `gate_load(c_gs, c_gd, c_other, miller=True)` | C1/(C1 + Cload), and the load with Cgd counted twice | eq. 2 and 4 |
+| `bias_n(v_l, v_osn)`, `bias_p(v_h, v_osp)` | VB1 and VB2 | eq. 5 and 6 |
+| `cmim(w, l, corner="bcs")` | capacitance of one cap_cmim unit, read from the kit's ngspice model | IHP SG13G2 kit |
+| `output_current(v_in, v_out, v_thp, r, full_wave=True)` | mean output current (twice eq. 3 when full-wave) | seminar, eq. 3 |
+| `pce(delta, chi, r, r_loss)` | PCE as a fraction | seminar, eq. 4 |
+| `power_utilisation(k, chi, r_loss=inf, r_r=None, sigma=0, full_wave=True)`, `power_utilisation_slope(k, chi)` | PU and its slope | seminar, eq. 10 and 11 |
+| `optimum(chi)`, `optimum_output(chi, u0, r_loss, r_r)` | (k, full-wave PU) at the peak, and V_out there | seminar, eq. 11 and 12 |
+| `fit_resistance(v_in, v_out, current, v_thp, full_wave=True)` | R at which eq. 3 gives a measured current | seminar, eq. 3 |
+| `threshold(v_gate_source, current, v_drain_source)` | threshold from a \|Vgs\|-\|Id\| sweep at a small \|Vds\|, extrapolated from the point of largest transconductance | |
+
+Equation 3 as printed is read as one conducting path. The seminar's first example (22.4 uA at 579.4 ohm) agrees with it and its second (33.63 uA at 842.8 ohm) with twice it, so the full-wave bridge current is twice equation 3, and likewise the full-wave PU is twice equation 10. At chi = 1 the optimum is k = 0.3942 with a full-wave PU of 0.9226. Run through equation 4, the seminar's worked example gives 73.330 % beside the seminar's 73.33 % (`pytest -s tests/test_models.py` prints both), which is a comparison and never a pass mark. The PMOS driver's upper level is read as V_B2 plus the drop across the conducting PMOS, the mirror image of equation 1.
+
+Pass the threshold sweep as magnitudes, with |Vgs| strictly rising from below the threshold, and at least five points. The sweep is refused as "no conduction" unless its current rises above 1 nA and at least 100 times above its smallest value.
+
+## Bridge bench
+
+The `bridge` bench holds `bridge_stage` against the differential-bridge model of the seminar. `benches/bridge.sp` is written by `python3 -m minrect.post.bridge --write-deck benches/bridge.sp`, and a test fails when the committed deck differs from what the generator writes. The deck first sweeps the gate of one PMOS of the stage at 50 mV of drain-source voltage, with its source and body at 1.0 V and the NMOS sources at the drain voltage, so that only that PMOS conducts into the measured node. It then runs 80 copies of the stage at once, each fed by a floating sine of 0.7 V amplitude at 915 MHz (no coupling capacitors) into its own load of 1 kohm to 250 kohm, spaced evenly on a log scale, with 50 ns / R of capacitance across it. Every output starts at 0.42 V and runs for 0.6 us.
+
+The post script, `python3 -m minrect.post.bridge`, then does the following at each corner.
+
+1. It takes Vthp from the sweep by extrapolating the current at the point of largest transconductance.
+2. It takes the one-cycle means of each output. A load counts only once its means move less than 1 mV across 200 cycles, and its output and current are then the means over the next 20 cycles. A load that does not settle gets no value.
+3. Of the loads whose output lies above Vthp, it keeps the heavy branch, on which a lighter load gives a higher output, and computes chi = Vthp/Vout for each.
+4. It fits R at the load whose chi lies nearest 0.95, and compares the model's current at the simulated output with the simulated current at the loads nearest chi = 0.89 (light), 0.93 (middle) and 0.97 (heavy). A target with no load within 0.02 of it gets no value.
+
+The targets keep every compared load in the range where the seminar says that the fixed-resistor model holds, the output slightly above the PMOS threshold. No parameter is fitted at a compared load. The bench simulates the netlist of `make extracted`, which is Magic's extraction of the layout with its wiring capacitance and with the ten fingers of each transistor merged into one device (`extracted` in `signoff/primitives.toml`). Magic's own netlist, with 44 devices in each of the 81 stages, ran for more than 17 minutes of one core at each corner without finishing. `tests/test_merge.py` simulates a stage with and without merged fingers and finds the same output to 0.01 %.
+
+These figures are from `signoff run signoff/primitives.toml` of 2026-12-23 (`build/signoff/primitives/spec/bridge/CORNER/post.log`).
+
+| Corner | Vthp | R | Light: load, chi, error | Middle: load, chi, error | Heavy: load, chi, error |
+|---|---|---|---|---|---|
+| tt | 0.464 V | 883 ohm | 8.14 kohm, 0.887, 8.5 % | 6.60 kohm, 0.930, 2.3 % | 5.74 kohm, 0.967, 2.4 % |
+| ss_cold | 0.567 V | 1410 ohm | 142.9 kohm, 0.890, 12.6 % | 46.7 kohm, 0.930, 1.2 % | 30.7 kohm, 0.967, 1.4 % |
+| ff_hot | 0.372 V | 646 ohm | 2.31 kohm, 0.897, 4.4 % | 2.16 kohm, 0.923, 2.2 % | 1.88 kohm, 0.981, 2.3 % |
+
+The limit of each row is 20 %. The error grows as chi moves away from the fitting load. In a first exploration on the schematic with a source of 1.0 V, where the outputs lie far above the threshold, the model was off by 100 % and more at most loads, because it lets current flow from Vthp upward while the stage conducts only above Vout. That is why the source is 0.7 V and the loads are chosen by chi. The bench takes about 110 s of one core at each corner.
 
 ## Build targets
 
 | Target | What it does |
 |---|---|
-| `make` or `make layouts` | Writes `build/tcl` and `build/netlist` with `python3 -m minrect.build`, then runs Magic on each script into `build/mag` |
+| `make` or `make layouts` | Writes `build/tcl` and `build/netlist` with `python3 -m minrect.build`, runs Magic on each script into `build/mag`, and netlists each schematic into `build/xschem` |
+| `make netlists` | Writes `build/tcl` and `build/netlist`, and netlists each schematic in `xschem/` into `build/xschem` with xschem in batch mode |
 | `make gds` | Writes `build/gds` from the saved layouts |
+| `make extracted` | Extracts the cells that the benches simulate (`bridge_stage`) with Magic into `build/extracted`, and merges the fingers of each transistor with `python3 -m minrect.merge` |
 | `make checks` | Runs the own checks (`check-vias`, `check-rings` and `check-rules`) |
 | `make check-rings` | Runs the closed-ring check on the GDS of every cell (below) |
 | `make check-rules` | Runs the latch-up tie check and the wide-metal spacing check on the GDS of every cell (below) |
@@ -117,7 +180,7 @@ Nothing under `build/` is committed.
 | Cells | Must hold |
 |---|---|
 | every cell | each isolated well (nBuLay outside NWell) lies in the hole of a closed NWell ring over nBuLay, with nBuLay under the whole hole, and holds its own closed p-tap ring with a contact, inside whose hole lies every other Activ of the well |
-| `pair_*` (`--pairs`) | at least one transistor row, and each row in the hole of a closed tap ring of its own kind with a contact (p-tap for NMOS, n-tap in NWell for PMOS) |
+| `pair_*` and `bridge_stage` (`--pairs`) | at least one transistor row, and each row in the hole of a closed tap ring of its own kind with a contact (p-tap for NMOS, n-tap in NWell for PMOS) |
 | `nmos_iso_*` (`--wells`) | at least one isolated well |
 | `ring_*` (`--rings`) | exactly one closed tap ring with contacts, and the label `ring` on Metal1 over one of them |
 
@@ -173,7 +236,7 @@ The extracted capacitance includes 1 to 7 fF of wiring between the plates, which
 
 ## Sign-off status
 
-`signoff run signoff/primitives.toml` passes drc and pex on all 33 cells and lvs on the 24 cells with devices (the MOS, the pairs in their rings, the isolated NMOS, the MIM arrays and the transistor chains). It catches the five planted faults.
+`signoff run signoff/primitives.toml` passes drc and pex on all 34 cells and lvs on the 25 cells with devices (the MOS, the pairs in their rings, the isolated NMOS, the MIM arrays, the transistor chains and the bridge stage). The three bridge rows are met at tt, ss_cold and ff_hot on the extracted bridge stage. It catches the five planted faults.
 
 | Fault | What the patch does | Caught by |
 |---|---|---|
@@ -183,7 +246,7 @@ The extracted capacitance includes 1 to 7 fF of wiring between the plates, which
 | `latchup_tie_far` | keeps only the left side of the p-tap ring of `chain_n_large`, 43.56 um from the far end of its NMOS row | `make check-rules` ("beyond the LU.b limit") |
 | `wide_metal_gap` | runs a Metal1 line 0.20 um beside the 1.64 um Metal1 of `via_large` over 4.0 um | `make check-rules` ("Metal1 M1.e space 0.200 um") |
 
-The verdict is SIGNOFF OPEN. The open rows are the three bridge rows, whose stage and bench are not built yet, and the lvs of the via and ring cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device. A via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal. A guard ring is a tap and its metal alone, so `make check-rings` stands in for it with its `--rings` test.
+The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs of the via and ring cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device. A via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal. A guard ring is a tap and its metal alone, so `make check-rings` stands in for it with its `--rings` test.
 
 ## Run times
 
