@@ -43,9 +43,9 @@ def microns(value):
     return float(value[:-1])
 
 
-def refused(call, *words):
+def refused(call, *words, error=RuleError):
     """Run a call that must fail and check that its message names each word"""
-    with pytest.raises(RuleError) as caught:
+    with pytest.raises(error) as caught:
         call()
     message = str(caught.value)
     print("refused:", message)
@@ -115,3 +115,13 @@ def write_spiceinit(folder):
     assert models, f"no compiled models in {osdi}"
     lines = ["set num_threads=1"] + [f"osdi {path}" for path in models]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def merged_region(cell, layers):
+    """Merged rectangles of a generated cell on the given layers, in nm"""
+    import klayout.db as db
+    region = db.Region()
+    for shape in cell.shapes:
+        if shape.layer in layers:
+            region.insert(db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
+    return region.merged()

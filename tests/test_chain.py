@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from conftest import microns, parse_spice, refused
+from conftest import merged_region, microns, parse_spice, refused
 from minrect.cell import METALS
 from minrect.primitives import chain
 from minrect.rules import area_rule, rule
@@ -32,12 +32,6 @@ def build(kind, w, l, count, taps, body):
     return chain("c", kind, w=w, l=l, count=count, taps=taps, body=body)
 
 
-def merged(cell, layers):
-    found = db.Region()
-    for shape in cell.shapes:
-        if shape.layer in layers:
-            found.insert(db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
-    return found.merged()
 
 
 def box(shape):
@@ -48,7 +42,7 @@ class Metal1Nets:
     """Merged Metal1 polygons, each a net, and the net that covers a shape"""
 
     def __init__(self, cell):
-        self.polygons = [db.Region(polygon) for polygon in merged(cell, {"m1"}).each()]
+        self.polygons = [db.Region(polygon) for polygon in merged_region(cell, {"m1"}).each()]
 
     def of(self, shape):
         found = [index for index, polygon in enumerate(self.polygons) if (box(shape) - polygon).is_empty()]
@@ -141,7 +135,7 @@ def test_gates_join_their_drains(kind, w, l, count, taps, body):
     _, fet, contact = MODELS[kind]
     gates = sorted((s for s in cell.shapes if s.layer == fet), key=lambda s: s.x0)
     contacts = [s for s in cell.shapes if s.layer == contact]
-    poly = [db.Region(polygon) for polygon in merged(cell, {"poly", "pc", fet}).each()]
+    poly = [db.Region(polygon) for polygon in merged_region(cell, {"poly", "pc", fet}).each()]
     heads = [s for s in cell.shapes if s.layer == "pc"]
     nets = Metal1Nets(cell)
     assert len(gates) == count
@@ -164,12 +158,12 @@ def test_gates_join_their_drains(kind, w, l, count, taps, body):
 def test_shared_body_ring(kind, w, l, count, taps, body):
     cell = build(kind, w, l, count, taps, body)
     tap = {"n": "ptap", "p": "ntap"}[kind]
-    ring = merged(cell, {tap})
+    ring = merged_region(cell, {tap})
 
     # Check one closed tap ring around every device shape, the port b on it
     assert ring.count() == 1 and next(ring.each()).holes() == 1
     hole = db.Region(db.Polygon(list(next(ring.each()).each_point_hole(0))))
-    inner = merged(cell, {"ndiff", "pdiff", "nfet", "pfet", "poly", "pc"})
+    inner = merged_region(cell, {"ndiff", "pdiff", "nfet", "pfet", "poly", "pc"})
     assert (inner - hole).is_empty()
     for port in cell.ports:
         if port.name != "b":
@@ -177,17 +171,17 @@ def test_shared_body_ring(kind, w, l, count, taps, body):
     b = next(port for port in cell.ports if port.name == "b")
     assert (box(b.rect) - ring).is_empty()
     if kind == "p":
-        assert merged(cell, {"nwell"}).count() == 1
-        assert (db.Region(ring.bbox()) - merged(cell, {"nwell"})).is_empty()
+        assert merged_region(cell, {"nwell"}).count() == 1
+        assert (db.Region(ring.bbox()) - merged_region(cell, {"nwell"})).is_empty()
 
 
 @pytest.mark.parametrize("kind, w, l, count, taps, body",
                          [size for size in SIZES if size[5] == "source"])
 def test_own_well_per_device(kind, w, l, count, taps, body):
     cell = build(kind, w, l, count, taps, body)
-    wells = merged(cell, {"nwell"})
-    gates = merged(cell, {"pfet"})
-    taps_found = merged(cell, {"ntap"})
+    wells = merged_region(cell, {"nwell"})
+    gates = merged_region(cell, {"pfet"})
+    taps_found = merged_region(cell, {"ntap"})
     nets = Metal1Nets(cell)
     print(f"{wells.count()} wells for {count} devices")
 

@@ -2,12 +2,12 @@
 
 import math
 import os
-import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+from conftest import refused as refused_with
 from minrect.models import ModelError
 from minrect.models.bridge import (fit_resistance, optimum, optimum_output, output_current, pce,
                                    power_utilisation, power_utilisation_slope, threshold)
@@ -26,14 +26,8 @@ SECOND = dict(delta=0.77, v_out=0.33, v_thp=0.3117, v_thn=0.2237, r=842.8, r_los
 
 
 def refused(call, *words):
-    """Run a call that must fail and check that its message names each word"""
-    with pytest.raises(ModelError) as caught:
-        call()
-    message = str(caught.value)
-    print("refused:", message)
-    for word in words:
-        assert re.search(rf"(?<!\w){re.escape(word)}(?!\w)", message), f"{word!r} not named in: {message}"
-    return message
+    """Run a call that must fail with a ModelError that names each word"""
+    return refused_with(call, *words, error=ModelError)
 
 
 def close(value, expected, tolerance=1e-9):

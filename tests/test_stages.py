@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, microns, parse_spice, refused
+from conftest import ROOT, merged_region, microns, parse_spice, refused
 from minrect.cells import CATALOGUE, build
 from minrect.stages import bridge_stage
 
@@ -107,13 +107,6 @@ def test_build_products_have_their_own_names():
     assert not set(children) & set(CATALOGUE)
 
 
-def merged(cell, layers):
-    import klayout.db as db
-    region = db.Region()
-    for shape in cell.shapes:
-        if shape.layer in layers:
-            region.insert(db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
-    return region.merged()
 
 
 def ring_hole(ring):
@@ -131,8 +124,8 @@ def ring_hole(ring):
 ], ids=["first_cut", "small", "medium"])
 def test_rings_enclose_pairs(sizes):
     cell = bridge_stage(**sizes)
-    nmos_rows, pmos_rows = merged(cell, {"ndiff", "nfet"}), merged(cell, {"pdiff", "pfet"})
-    ptap, ntap, nwell = merged(cell, {"ptap"}), merged(cell, {"ntap"}), merged(cell, {"nwell"})
+    nmos_rows, pmos_rows = merged_region(cell, {"ndiff", "nfet"}), merged_region(cell, {"pdiff", "pfet"})
+    ptap, ntap, nwell = merged_region(cell, {"ptap"}), merged_region(cell, {"ntap"}), merged_region(cell, {"nwell"})
     print(f"{cell.name}: NMOS rows {nmos_rows.bbox()}, p-tap ring {ptap.bbox()}, "
           f"PMOS rows {pmos_rows.bbox()}, n-tap ring {ntap.bbox()}, NWell {nwell.bbox()}")
 
