@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from minrect.post.waveform import WaveformError, cycle_means, settled_cycle, settled_mean
+from minrect.post.waveform import WaveformError, cycle_means, settled_cycle, settled_mean, settled_together
 
 
 PERIOD = 1 / 915e6
@@ -89,3 +89,25 @@ def test_garbled_waveform_fails(times, values, words):
 def test_bad_period_fails():
     with pytest.raises(WaveformError, match="period"):
         cycle_means([0, 1e-9, 2e-9], [0, 0, 0], 0)
+
+
+@pytest.mark.parametrize("slow_first", [False, True])
+def test_series_settle_together_at_the_later(slow_first):
+    fast = exponential(0.9e-3, tau=40.0)
+    slow = exponential(0.9e-3, tau=80.0)
+    alone = [settled_cycle(fast), settled_cycle(slow)]
+    series = [slow, fast] if slow_first else [fast, slow]
+    found = settled_together(series)
+    print(alone, found)
+    assert found == max(alone)
+
+
+def test_one_unsettled_series_holds_the_rest():
+    assert settled_together([exponential(0.9e-3), exponential(1.1e-3)]) is None
+
+
+def test_unequal_series_fail():
+    with pytest.raises(WaveformError, match="unequal"):
+        settled_together([np.zeros(300), np.zeros(301)])
+    with pytest.raises(WaveformError, match="no series"):
+        settled_together([])

@@ -32,12 +32,20 @@ def checked(times, values):
     return times, values
 
 
+def running_integral(times, values, at):
+    """Trapezoidal integral of values from the first time up to each time in at"""
+    cumulative = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) * np.diff(times) / 2)))
+    at = np.asarray(at, dtype=float)
+    index = np.clip(np.searchsorted(times, at, side="right") - 1, 0, len(times) - 2)
+    base = times[index]
+    level = np.interp(at, times, values)
+    return cumulative[index] + (at - base) * (values[index] + level) / 2
+
+
 def integral(times, values, start, stop):
     """Trapezoidal integral from start to stop, with the end points interpolated"""
-    inside = (times > start) & (times < stop)
-    t = np.concatenate(([start], times[inside], [stop]))
-    v = np.concatenate(([np.interp(start, times, values)], values[inside], [np.interp(stop, times, values)]))
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+    ends = running_integral(times, values, [start, stop])
+    return float(ends[1] - ends[0])
 
 
 def cycle_means(times, values, period, start=None):
@@ -49,8 +57,8 @@ def cycle_means(times, values, period, start=None):
     if start < times[0]:
         raise WaveformError(f"start {start:g} s lies before the waveform's first time {times[0]:g} s")
     count = int((times[-1] - start) / period * (1 + 1e-12))
-    edges = [start + index * period for index in range(count + 1)]
-    return np.array([integral(times, values, a, b) / period for a, b in zip(edges, edges[1:])])
+    edges = start + period * np.arange(count + 1)
+    return np.diff(running_integral(times, values, edges)) / period
 
 
 def settled_cycle(means, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
@@ -64,6 +72,22 @@ def settled_cycle(means, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
     for last in range(cycles, len(means)):
         window = means[last - cycles:last + 1]
         if window.max() - window.min() < tolerance:
+            return last
+    return None
+
+
+def settled_together(series, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
+    """First cycle at which the one-cycle means of every series have settled at once, or None"""
+    if not series:
+        raise WaveformError("no series to settle")
+    lengths = {len(means) for means in series}
+    if len(lengths) != 1:
+        raise WaveformError(f"series of unequal length {sorted(lengths)}")
+    arrays = [np.asarray(means, dtype=float) for means in series]
+    if not all(np.all(np.isfinite(means)) for means in arrays):
+        raise WaveformError("cycle means hold NaN or infinite values")
+    for last in range(cycles, lengths.pop()):
+        if all(np.ptp(means[last - cycles:last + 1]) < tolerance for means in arrays):
             return last
     return None
 

@@ -1,0 +1,170 @@
+"""Operating and quiescent benches of the rectifier"""
+
+import math
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from minrect.post import operating
+from minrect.post.operating import BenchError, figures, read_run, ripple, source_power
+
+
+PERIOD = operating.PERIOD
+
+
+def deck(name, stand_in):
+    """A bench deck with $ROOT filled in and a stand-in for the block before it"""
+    text = (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
+    return stand_in + text + "\n.end\n"
+
+
+def run_ngspice(folder, text):
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+# Operating bench: hand checks on a stand-in whose power and ripple are known
+
+# Current pulses into the output: flat top and edges, in s
+PULSE_TOP = 15e-12
+PULSE_EDGE = 5e-12
+
+
+def stand_in_block(resistance=10e3, load=4e-6):
+    """A resistor across the source, and current pulses at twice the RF into vdc whose mean is the load"""
+    peak = load * (PERIOD / 2) / (PULSE_TOP + PULSE_EDGE)
+    taps = "\n".join(f"R{name} {name} gnd 1meg" for name in operating.TAPS)
+    return f"""* stand-in: a resistor loads the source, pulses feed the output
+.subckt driven_gate_rectifier rf_p rf_n vdc gnd
+Rin rf_p rf_n {resistance:g}
+Ipulse gnd vdc pulse(0 {peak:.8g} 0 {PULSE_EDGE:g} {PULSE_EDGE:g} {PULSE_TOP:g} {PERIOD / 2:.8g})
+{taps}
+Rv1 v1 gnd 1meg
+Rv2 v2 gnd 1meg
+Rv3 v3 gnd 1meg
+Rx2 x2 gnd 1meg
+Ry2 y2 gnd 1meg
+Rx3 x3 gnd 1meg
+Ry3 y3 gnd 1meg
+Rx4 x4 gnd 1meg
+Ry4 y4 gnd 1meg
+.ends driven_gate_rectifier
+"""
+
+
+@pytest.fixture(scope="module")
+def stand_in_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("operating")
+    run_ngspice(folder, deck("operating.sp", stand_in_block()))
+    return read_run(folder / operating.DATA_FILE)
+
+
+def test_pce_against_v_squared_over_2r(stand_in_run):
+    found = figures(stand_in_run)
+    print(found)
+    hand_power = 0.4 ** 2 / (2 * 10e3)
+    hand_pce = found["vdc"] * 4e-6 / hand_power * 100
+    print(f"pce {found['pce']:.4f} %, hand {hand_pce:.4f} % from V^2/2R = {hand_power * 1e6:.3f} uW")
+    assert found["pce"] == pytest.approx(hand_pce, rel=2e-3)
+
+
+def test_ripple_against_i_over_2fc(stand_in_run):
+    found = figures(stand_in_run)
+
+    # The output falls at I/C between pulses, so the swing is I/(2fC) less the part spent in a pulse
+    duty = (PULSE_TOP + PULSE_EDGE) / (PERIOD / 2)
+    hand = 4e-6 / (2 * operating.FREQUENCY * 5e-12) * (1 - duty) * 1e3
+    print(f"ripple {found['ripple']:.4f} mV, hand I/(2fC) (1 - {duty:.4f}) = {hand:.4f} mV")
+    assert found["ripple"] == pytest.approx(hand, rel=0.02)
+
+
+def test_settled_stand_in_drifts_less_than_1_mv(stand_in_run):
+    found = figures(stand_in_run)
+    print("drift", found["drift"], "mV at cycle", found["settled_cycle"])
+    assert found["drift"] < 1.0
+
+
+# Operating bench on synthetic runs
+
+def synthetic(settle_to, cycles=600, points=40):
+    """A run whose output settles exponentially to 1.0 V and moves by settle_to over the last 200 cycles"""
+    times = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    tau = 80 * PERIOD
+    span = math.exp(-(cycles - 200) * PERIOD / tau) - math.exp(-cycles * PERIOD / tau)
+    vdc = 1.0 + settle_to / span * np.exp(-times / tau)
+    vrf = 0.4 * np.sin(2 * math.pi * times / PERIOD)
+    run = {"time": times, "vdc": vdc, "vrf": vrf, "irf": -vrf / 10e3}
+    run.update({name: np.full_like(times, 0.1) for name in operating.TAPS})
+    return run
+
+
+def test_unsettled_run_gives_no_figures():
+    assert figures(synthetic(5e-3)) is None
+
+
+def test_settled_run_gives_figures():
+    found = figures(synthetic(0.2e-3))
+    print(found)
+    assert found["vdc"] == pytest.approx(1.0, abs=1e-3)
+    assert found["pce"] == pytest.approx(1.0 * 4e-6 / (0.16 / 2e4) * 100, rel=1e-3)
+
+
+def test_tap_that_moves_holds_the_settle_point():
+    run = synthetic(0.2e-3)
+    run["vbp3"] = 0.1 + 0.01 * run["time"] / run["time"][-1]
+    assert figures(run) is None
+
+
+def test_source_power_sign():
+    times = np.linspace(0, 10 * PERIOD, 4001)
+    voltage = 0.4 * np.sin(2 * math.pi * times / PERIOD)
+    assert source_power(times, voltage, -voltage / 1e4, 0, 10 * PERIOD) == pytest.approx(8e-6, rel=1e-4)
+    assert source_power(times, voltage, voltage / 1e4, 0, 10 * PERIOD) == pytest.approx(-8e-6, rel=1e-4)
+
+
+def test_ripple_picks_the_worst_cycle_in_either_order():
+    times = np.linspace(0, 4 * PERIOD, 4 * 100 + 1)
+    small = 1e-3 * np.sin(2 * math.pi * times / PERIOD)
+    values = np.where(times < 2 * PERIOD, small, 3 * small)
+    assert ripple(times, values, 0, 4) == pytest.approx(6e-3, rel=1e-2)
+    assert ripple(times, values[::-1], 0, 4) == pytest.approx(6e-3, rel=1e-2)
+
+
+def test_missing_and_garbled_runs_fail(tmp_path, capsys):
+    assert operating.main(["--folder", str(tmp_path)]) == 1
+    assert "did not write" in capsys.readouterr().out
+    (tmp_path / operating.DATA_FILE).write_text("time v(vdc)\n0 1.0\n1e-9 x\n")
+    assert operating.main(["--folder", str(tmp_path)]) == 1
+    assert "garbled" in capsys.readouterr().out
+
+
+# Quiescent bench: the chain current against resistors
+
+STAND_IN_CHAIN = """* stand-in: resistors from each stage-node port of the chain to ground, and a block of one resistor
+.subckt bias_chain vdc v3 v2 v1 gnd vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4
+R4 vdc gnd 20meg
+R3 v3 gnd 30meg
+R2 v2 gnd 40meg
+R1 v1 gnd 50meg
+.ends bias_chain
+.subckt driven_gate_rectifier rf_p rf_n vdc gnd
+Rb vdc gnd 25meg
+Rrf rf_p rf_n 1meg
+.ends driven_gate_rectifier
+"""
+
+
+def test_chain_current_against_resistors(tmp_path):
+    output = run_ngspice(tmp_path, deck("quiescent.sp", STAND_IN_CHAIN))
+    found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", output, re.M)}
+    hand_chain = (1.0 ** 2 / 20e6 + 0.75 ** 2 / 30e6 + 0.5 ** 2 / 40e6 + 0.25 ** 2 / 50e6) / 1.0 * 1e9
+    hand_block = 1.0 / 25e6 * 1e9
+    print(found, f"hand chain {hand_chain:.4f} nA, block {hand_block:.4f} nA")
+    assert found["chain_current"] == pytest.approx(hand_chain, rel=1e-6)
+    assert found["block_current"] == pytest.approx(hand_block, rel=1e-6)
