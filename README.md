@@ -254,9 +254,9 @@ These times were measured on 2026-12-23 on a fresh clone of this tree, each comm
 
 | Command | Time |
 |---|---|
-| `env HOME=$(mktemp -d) bash .ci/run` | 165 s |
-| `make signoff` from a clean tree (`make clean` first) | 92 s |
-| `signoff run signoff/primitives.toml` alone, on a built tree | 69 s |
-| `make test` | 51 s |
+| `env HOME=$(mktemp -d) bash .ci/run` | 374 s |
+| `make signoff` from a clean tree (`make clean` first) | 319 s |
+| `signoff run signoff/primitives.toml` alone, on a built tree | 281 s |
+| `make test` | 57 s |
 
-In the `.ci/run` run, `signoff` reported drc 17 s, lvs 10 s, pex 10 s and faults 54 s for its checks, which run side by side.
+In the `.ci/run` run, `signoff` reported drc 125 s, lvs 110 s, pex 110 s, spec 222 s and faults 54 s for its checks, which run side by side. The spec check is the bridge bench, whose three corners run at once and take most of both cores, so the other checks take longer beside it.
