@@ -146,7 +146,7 @@ The post script, `python3 -m minrect.post.bridge`, then does the following at ea
 
 The targets keep every compared load in the range where the seminar says that the fixed-resistor model holds, the output slightly above the PMOS threshold. No parameter is fitted at a compared load. The bench simulates the netlist of `make extracted`, which is Magic's extraction of the layout with its wiring capacitance and with the ten fingers of each transistor merged into one device (`extracted` in `signoff/primitives.toml`). Magic's own netlist, with 44 devices in each of the 81 stages, ran for more than 17 minutes of one core at each corner without finishing. `tests/test_merge.py` simulates a stage with and without merged fingers and finds the same output to 0.01 %.
 
-These figures are from `signoff run signoff/primitives.toml` of 2026-12-23 (`build/signoff/primitives/spec/bridge/CORNER/post.log`).
+These figures are from `signoff run signoff/primitives.toml` of 2026-12-24 (`build/signoff/primitives/spec/bridge/CORNER/post.log`).
 
 | Corner | Vthp | R | Light: load, chi, error | Middle: load, chi, error | Heavy: load, chi, error |
 |---|---|---|---|---|---|
@@ -250,7 +250,7 @@ The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs
 
 ## Run times
 
-These times were measured on 2026-12-23 on a fresh clone of this tree, each command held to two cores with `taskset -c 0,1`. Python, klayout and pytest were already installed.
+These times were measured on 2026-12-24 on a fresh clone of this tree, each command held to two cores with `taskset -c 0,1`. Python, klayout and pytest were already installed.
 
 | Command | Time |
 |---|---|
