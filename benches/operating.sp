@@ -2,7 +2,15 @@
 * Starts from the DC point with .ic on the stage outputs and the x and y nodes
 * only; the taps and the driver outputs come from the DC solution.
 
-.include $ROOT/benches/states/operating.ic
+* Take the state of the corner, told apart by the kit's oxide scale of its process
+* (1.04 at ss, 0.96 at ff, 1.00 at tt)
+.if (sg13g2_lv_nmos_toxo > 1.02)
+.include $ROOT/benches/states/operating_ss_cold.ic
+.elseif (sg13g2_lv_nmos_toxo < 0.98)
+.include $ROOT/benches/states/operating_ff_hot.ic
+.else
+.include $ROOT/benches/states/operating_tt.ic
+.endif
 Xdut rf_p rf_n vdc 0 driven_gate_rectifier
 
 * Floating source; the 1 Gohm reference only gives the DC solution a path to ground

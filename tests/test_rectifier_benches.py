@@ -15,10 +15,10 @@ from minrect.post.operating import BenchError, figures, read_run, ripple, source
 PERIOD = operating.PERIOD
 
 
-def deck(name, stand_in):
-    """A bench deck with $ROOT filled in and a stand-in for the block before it"""
+def deck(name, stand_in, oxide=1.0):
+    """A bench deck with $ROOT filled in, and a stand-in for the block and the kit's oxide scale before it"""
     text = (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
-    return stand_in + text + "\n.end\n"
+    return stand_in + f".param sg13g2_lv_nmos_toxo={oxide:g}\n" + text + "\n.end\n"
 
 
 def run_ngspice(folder, text):
@@ -82,6 +82,17 @@ def test_ripple_against_i_over_2fc(stand_in_run):
     hand = 4e-6 / (2 * operating.FREQUENCY * 5e-12) * (1 - duty) * 1e3
     print(f"ripple {found['ripple']:.4f} mV, hand I/(2fC) (1 - {duty:.4f}) = {hand:.4f} mV")
     assert found["ripple"] == pytest.approx(hand, rel=0.02)
+
+
+@pytest.mark.parametrize("oxide, corner", [(1.0, "tt"), (1.04, "ss_cold"), (0.96, "ff_hot")])
+def test_state_file_of_the_corner_is_taken(tmp_path, oxide, corner):
+    # The stand-in's pulses balance the sink, so its output stays at the state's value
+    state = (ROOT / "benches" / "states" / f"operating_{corner}.ic").read_text()
+    start = float(re.search(r"v\(vdc\)=(\S+)", state).group(1))
+    run_ngspice(tmp_path, deck("operating.sp", stand_in_block(), oxide))
+    found = figures(read_run(tmp_path / operating.DATA_FILE))
+    print(f"{corner}: state {start} V, settled {found['vdc']:.4f} V")
+    assert found["vdc"] == pytest.approx(start, abs=5e-3)
 
 
 def test_settled_stand_in_drifts_less_than_1_mv(stand_in_run):
