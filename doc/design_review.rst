@@ -171,6 +171,89 @@ in the architecture.
        extracted ``mim_small`` (1 by 2 units of 7.0 um) measures 862 um2 per
        pF, against about 845 um2 per pF allowed for C1 and C2, so small
        capacitors use about 2 % more area than the estimate.
+   * - R12
+     - The schematic starts at ss_cold, but after layout the parasitics cut
+       the start current below what the chain and leakage take at 0.6 V, and
+       the warm-started benches still pass from an old state file.
+     - high
+     - The locked row ``start_margin`` holds the least current into the
+       output held at 0.30, 0.60 and 0.90 V, sink off, at 10 nA or more at
+       every corner on the extracted block. ``make states`` runs on the
+       extracted netlist and fails unless the block starts from zero.
+     - The ``start`` bench and ``make states`` (steps 4 and 5). Not built yet,
+       held open by ``rectifier:spec:start_margin*`` and
+       ``minrect:miss:zero_start_unjudged``.
+   * - R13
+     - At tt the output reaches 0.90 V in about 2 us, but lifting four NMOS
+       taps by 0.2 V takes about 288 fC, or 2.9 us at 100 nA, so the switch
+       can latch before the taps are up.
+     - high
+     - The taps are sized to be within 20 % of their operating values when
+       the switch closes, and ``startup_hold`` holds the output 2 us after
+       the switch at tt and ff_hot.
+     - The ``bias_chain`` design note in ``doc/rectifier.rst`` estimates the
+       tap rise. The startup bench is not built yet, held open by
+       ``rectifier:spec:startup_hold*`` and ``minrect:miss:latch_before_taps``.
+   * - R14
+     - The mismatch rows named no corner, so their 30 samples ran at tt
+       alone and an offset that fails at ss_cold went unseen.
+     - high
+     - The locked rows ``*_mismatch_extremes`` run 30 samples at ss_cold and
+       at ff_hot, 93 operating runs in all.
+     - ``signoff/rectifier.toml`` runs them on the schematic. Held open by
+       ``rectifier:spec:vdc_400*``, ``rectifier:spec:pce_400*`` and
+       ``rectifier:spec:settled*`` until they are met, and by
+       ``minrect:miss:mismatch_extreme_corners``.
+   * - R15
+     - The DC point is taken with the RF off, so every driver output starts
+       at its tap and C1 is uncharged. At ss_cold a short-channel driver pair
+       conducts only 8 nA, and the block collapses before it charges.
+     - high
+     - The driver pair is sized at ss_cold to charge C1 within 0.1 us after
+       the RF appears. The state files hold only the stage outputs and the x
+       and y nodes.
+     - The driver sizing run in ``doc/rectifier.rst``, and the operating
+       bench, whose state files (``benches/states/operating_*.ic``) set only
+       the stage outputs and the x and y nodes.
+   * - R16
+     - 360 us of simulated time at 38 s per microsecond did not fit CI, and
+       at the default reltol a tap settled to answers that depended on the
+       time step.
+     - high
+     - Every bench runs at reltol 1e-4, a warm-started run must settle within
+       a short cycle budget, and the extracted block must cost 20 s per
+       microsecond or less, with merged fingers as the first lever.
+     - ``[spice] options = "reltol=1e-4"`` in both configurations. The merged
+       extraction exists (``make extracted``, ``minrect.merge``) and serves
+       the bridge bench. The cost of the block per microsecond is given in
+       ``doc/rectifier.rst`` and the CI times in the README.
+   * - R17
+     - ``startup_hold`` leaves out ss_cold and ``start_margin`` runs with the
+       sink off, so nothing sees the output after the switch at ss_cold.
+     - high
+     - The locked row ``switch_hold`` holds the output 2 us after the switch
+       at ss_cold, from the recorded state at 0.90 V. The ss_cold Vos target
+       is about 175 mV or more.
+     - The switch bench and ``make states``. Not built yet, held open by
+       ``rectifier:spec:switch_hold*``.
+   * - R18
+     - The startup bench stopped 300 cycles after the switch and printed t90
+       only near the operating value, which a sound block could not reach
+       in time.
+     - medium
+     - The bench runs until 90 % of the operating value and 2 us past the
+       switch, or 12 us at most, and prints t90 when 90 % is first reached.
+     - The startup bench. Not built yet, held open by
+       ``rectifier:spec:startup_hold*``.
+   * - R19
+     - With the tap held by an ideal source, the tap current was 22.8 nA in
+       the first half microsecond and 0.02 pA at true DC, so the leakage
+       bench read charging as leakage.
+     - medium
+     - The leakage bench settles on the tap current itself, its one-cycle
+       mean moving less than 0.1 nA across 200 cycles.
+     - The leakage bench and a hand check of its settle rule. Not built yet,
+       held open by ``minrect:bench:leakage``.
 
 Second review of the plan
 -------------------------
