@@ -32,11 +32,13 @@ build/tcl/%.tcl build/netlist/%.spice: build/.generated
 # Netlist each schematic as a top-level subcircuit with the kit's symbols. The kit's
 # xschemrc takes its kit from PDK, which may name another kit here, so PDK is set.
 # xschem exits 0 even when a symbol is missing, so the netlist itself is checked.
+# Run xschem in the schematic folder, because it looks for a symbol that is on none
+# of its library paths (a block's own sub-cells) in its working folder.
 $(XSCHEM_DIR)/%.spice: $(SCHEMATIC_DIR)/%.sch
 	@mkdir -p $(XSCHEM_DIR)
 	rm -f $@
-	PDK=ihp-sg13g2 xschem -n -s -q --no_x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
-	  -o $(XSCHEM_DIR) -N $*.spice $< > $(XSCHEM_DIR)/$*.log 2>&1 </dev/null
+	cd $(SCHEMATIC_DIR) && PDK=ihp-sg13g2 xschem -n -s -q --no_x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	  -o $(abspath $(XSCHEM_DIR)) -N $*.spice $*.sch > $(abspath $(XSCHEM_DIR))/$*.log 2>&1 </dev/null
 	@grep -q '^\.subckt $* ' $@ 2>/dev/null || \
 	  { echo "xschem wrote no .subckt $* in $@, see $(XSCHEM_DIR)/$*.log"; rm -f $@; exit 1; }
 	@! grep 'IS MISSING' $@ || { echo "xschem found no symbol for the lines above"; rm -f $@; exit 1; }

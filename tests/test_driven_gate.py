@@ -1,0 +1,153 @@
+"""Driven-gate block, gate drivers and their symbols"""
+
+import re
+
+import pytest
+
+from conftest import ROOT, microns, parse_spice
+from minrect.models.driver import cmim
+from test_stages import make_netlist
+
+
+DRIVER_PORTS = {
+    "gate_driver_n": ["x", "y", "vb", "gx", "gy", "vl"],
+    "gate_driver_p": ["x", "y", "vb", "gx", "gy", "vh"],
+}
+SYMBOL_PINS = {
+    **DRIVER_PORTS,
+    "bias_chain": ["vdc", "v3", "v2", "v1", "gnd", "vbn1", "vbn2", "vbn3", "vbn4", "vbp1", "vbp2", "vbp3", "vbp4"],
+    "driven_gate_rectifier": ["rf_p", "rf_n", "vdc", "gnd"],
+}
+
+# Nominal coupling capacitors at cap_typ, and how far the drawn value may lie from them
+NOMINAL = {"gate_driver_n": 150e-15, "gate_driver_p": 220e-15, "cr": 1e-12}
+TOLERANCE = 0.01
+
+RAILS = ["gnd", "v1", "v2", "v3", "vdc"]
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """xschem netlists of the block and of both drivers, written at test time"""
+    output = tmp_path_factory.mktemp("xschem")
+    found = {}
+    for name in ("gate_driver_n", "gate_driver_p", "driven_gate_rectifier"):
+        code, _ = make_netlist(ROOT / "xschem", output, name)
+        assert code == 0, f"make could not netlist xschem/{name}.sch"
+        text = (output / f"{name}.spice").read_text()
+        print(text)
+        found[name] = parse_spice(text)
+    return found
+
+
+def capacitance(device, corner="typ"):
+    width = float(device["params"]["w"])
+    length = float(device["params"]["l"])
+    return cmim(width, length, corner)
+
+
+def symbol_pins(name):
+    """Pin names of a symbol in the order of their sim_pinnumber"""
+    text = (ROOT / "xschem" / f"{name}.sym").read_text()
+    pins = re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=\w+ sim_pinnumber=(\d+)\}", text, re.M)
+    boxes = re.findall(r"^B 5 ", text, re.M)
+    assert len(pins) == len(boxes), f"{name}.sym has a pin without a sim_pinnumber"
+    return [pin for pin, _ in sorted(pins, key=lambda pin: int(pin[1]))]
+
+
+@pytest.mark.parametrize("name", list(SYMBOL_PINS))
+def test_symbol_pin_order(name):
+    pins = symbol_pins(name)
+    print(name, pins)
+    assert pins == SYMBOL_PINS[name]
+
+
+@pytest.mark.parametrize("name, model", [("gate_driver_n", "sg13_lv_nmos"), ("gate_driver_p", "sg13_lv_pmos")])
+def test_driver_follows_interface(netlists, name, model):
+    circuit = netlists[name][name]
+    assert circuit["ports"] == DRIVER_PORTS[name]
+    rail = DRIVER_PORTS[name][-1]
+    caps = [device for device in circuit["devices"] if device["model"] == "cap_cmim"]
+    pairs = [device for device in circuit["devices"] if device["model"] == model]
+    assert len(caps) == 2 and len(pairs) == 2 and len(circuit["devices"]) == 4
+
+    # C1 from y to gx and C2 from x to gy, top plate first, both at the nominal value
+    assert sorted(tuple(device["terminals"]) for device in caps) == [("x", "gy"), ("y", "gx")]
+    for device in caps:
+        value = capacitance(device)
+        print(f"{name} {device['terminals']}: {value * 1e15:.2f} fF at cap_typ")
+        assert value == pytest.approx(NOMINAL[name], rel=TOLERANCE)
+
+    # M1 from vb to gx with its gate on gy, M2 the mirror image, bodies on the rail
+    assert sorted(tuple(device["terminals"]) for device in pairs) == [("vb", "gx", "gy", rail),
+                                                                       ("vb", "gy", "gx", rail)]
+    sizes = {(device["params"]["w"], device["params"]["l"], device["params"]["ng"]) for device in pairs}
+    print(name, "pair W, L, fingers:", sizes)
+    assert len(sizes) == 1
+
+
+def stage_nets(stage):
+    x, y = ("rf_p", "rf_n") if stage == 1 else (f"x{stage}", f"y{stage}")
+    return x, y, RAILS[stage - 1], RAILS[stage]
+
+
+def test_block_ports_and_device_count(netlists):
+    circuits = netlists["driven_gate_rectifier"]
+    block = circuits["driven_gate_rectifier"]
+    print("subcircuits:", list(circuits))
+    assert block["ports"] == ["rf_p", "rf_n", "vdc", "gnd"]
+    models = [device["model"] for device in block["devices"]]
+    assert models.count("sg13_lv_nmos") == 8
+    assert models.count("sg13_lv_pmos") == 8
+    assert models.count("cap_cmim") == 6
+    assert models.count("gate_driver_n") == 4
+    assert models.count("gate_driver_p") == 4
+    assert models.count("bias_chain") == 1
+    assert len(models) == 31
+
+
+@pytest.mark.parametrize("stage", [1, 2, 3, 4])
+def test_block_stage(netlists, stage):
+    block = netlists["driven_gate_rectifier"]["driven_gate_rectifier"]
+    x, y, low, high = stage_nets(stage)
+    found = {(device["model"], tuple(device["terminals"])): device for device in block["devices"]}
+    expected = {
+        ("sg13_lv_nmos", (x, f"gnx{stage}", low, low)): (10.0, 0.13, 10),
+        ("sg13_lv_nmos", (y, f"gny{stage}", low, low)): (10.0, 0.13, 10),
+        ("sg13_lv_pmos", (x, f"gpx{stage}", high, high)): (20.0, 0.13, 10),
+        ("sg13_lv_pmos", (y, f"gpy{stage}", high, high)): (20.0, 0.13, 10),
+    }
+    for key, (width, length, fingers) in expected.items():
+        assert key in found, f"stage {stage}: no {key}"
+        params = found[key]["params"]
+        assert (microns(params["w"]), microns(params["l"]), int(params["ng"])) == (width, length, fingers)
+
+    # Each driver sits on the stage's own x and y, its tap and its rail
+    assert ("gate_driver_n", (x, y, f"vbn{stage}", f"gnx{stage}", f"gny{stage}", low)) in found
+    assert ("gate_driver_p", (x, y, f"vbp{stage}", f"gpx{stage}", f"gpy{stage}", high)) in found
+
+    # Cr from rf_p to x and from rf_n to y on stages 2 to 4 only
+    couplers = [device for device in block["devices"] if device["model"] == "cap_cmim"
+                and device["terminals"][1] in (x, y)]
+    if stage == 1:
+        assert couplers == []
+    else:
+        assert sorted(tuple(device["terminals"]) for device in couplers) == [("rf_n", y), ("rf_p", x)]
+        for device in couplers:
+            print(f"Cr {device['terminals']}: {capacitance(device) * 1e15:.1f} fF at cap_typ")
+            assert capacitance(device) == pytest.approx(NOMINAL["cr"], rel=TOLERANCE)
+
+
+def test_block_bias_chain(netlists):
+    block = netlists["driven_gate_rectifier"]["driven_gate_rectifier"]
+    chains = [device for device in block["devices"] if device["model"] == "bias_chain"]
+    assert len(chains) == 1
+    assert chains[0]["terminals"] == SYMBOL_PINS["bias_chain"]
+
+
+def test_block_carries_its_drivers(netlists):
+    # The block's netlist holds each driver as netlisted on its own
+    circuits = netlists["driven_gate_rectifier"]
+    for name in DRIVER_PORTS:
+        print(name, circuits[name])
+        assert circuits[name] == netlists[name][name]
