@@ -6,6 +6,7 @@ S {}
 E {}
 T {gate_driver_n: NMOS gate driver} -200 -330 0 0 0.4 0.4 {}
 T {Section II, Figure 3(a), of "A High-Efficiency CMOS Rectifier for Low-Power RFID Tags"} -200 -290 0 0 0.25 0.25 {}
+T {C1 = C2 = 150 fF cap_cmim (9.95 um square at cap_typ), M1 = M2 W = 3 um, L = 0.75 um} -200 -265 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -180 -180 0 0 {name=p1 lab=x sim_pinnumber=1}
 C {devices/iopin.sym} -180 -150 0 0 {name=p2 lab=y sim_pinnumber=2}
 C {devices/iopin.sym} -180 -120 0 0 {name=p3 lab=vb sim_pinnumber=3}
