@@ -156,6 +156,21 @@ These figures are from `signoff run signoff/primitives.toml` of 2026-12-24 (`bui
 
 The limit of each row is 20 %. The error grows as chi moves away from the fitting load. In a first exploration on the schematic with a source of 1.0 V, where the outputs lie far above the threshold, the model was off by 100 % and more at most loads, because it lets current flow from Vthp upward while the stage conducts only above Vout. That is why the source is 0.7 V and the loads are chosen by chi. The bench takes about 110 s of one core at each corner.
 
+## Driven-gate rectifier
+
+The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, with its cells `gate_driver_n`, `gate_driver_p` and `bias_chain` beside it, and `make netlists` writes each into `build/xschem/`. It holds four four-transistor stages, an NMOS and a PMOS gate driver on each stage's own x and y nodes, Cr = 1 pF on stages 2 to 4, and the bias chain fed from vdc. The block is at schematic level and is not yet signed off. `doc/rectifier.rst` describes the block, the sizes of the drivers and what they were measured to do, and the attempts that did not meet the specification. The gate drivers do not charge their coupling capacitors in time at ss_cold, so the rows of `signoff/rectifier.limits.toml` all stay open in `signoff/pending`.
+
+| Cell | Ports, in order | Contents |
+|---|---|---|
+| `gate_driver_n` | x y vb gx gy vl | C1 (y to gx) = C2 (x to gy) = 150 fF, NMOS pair W 3 um, L 0.75 um, bodies on vl |
+| `gate_driver_p` | x y vb gx gy vh | C1 = C2 = 220 fF, PMOS pair W 5 um, L 0.25 um, bodies on vh |
+| `bias_chain` | vdc v3 v2 v1 gnd vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 | the tap network, fed from vdc |
+| `driven_gate_rectifier` | rf_p rf_n vdc gnd | the block |
+
+The benches `benches/operating.sp` and `benches/quiescent.sp` are written for the block. The operating bench starts from the DC point with `.ic` on the four stage outputs and the x and y nodes only, taken from the state file of its corner (`benches/states/operating_CORNER.ic`, estimates until `make states` exists), which it picks by the kit's oxide scale of the corner's process. Its post script, `python3 -m minrect.post.operating`, waits until the one-cycle means of vdc and of every tap move less than 1 mV across 200 cycles, and then prints `drift`, `vdc`, `pce` and `ripple`. A run that does not settle prints no value. The quiescent bench prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
+
+To rerun the driver sizing, run `make netlists` and then, for example, `python3 scripts/driver_sizing.py charge --corners ss_cold --cycles 6000 --out RUNS`. The `charge` mode prints each driver output's charge time and swing ratio beside the hand model, and the `operating` mode prints VDC, PCE, the settling time and the cost per simulated microsecond. Both put ideal taps in their scratch decks, which are no part of any cell, and use `vntol=1e-4`, because at ss_cold the DC point does not converge otherwise.
+
 ## Build targets
 
 | Target | What it does |
