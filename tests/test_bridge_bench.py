@@ -9,7 +9,8 @@ import pytest
 from conftest import ROOT
 from minrect.models.bridge import output_current
 from minrect.post import bridge
-from minrect.post.bridge import BenchError, heavy_branch, judge, load_points, pick
+from minrect.post.bridge import heavy_branch, judge, load_points, pick
+from minrect.post.waveform import WaveformError
 
 
 def test_committed_deck_is_the_generators():
@@ -169,6 +170,6 @@ def test_pick_refuses_a_miss_just_past_the_limit():
     assert pick(branch, 0.92 + bridge.TARGET_MISS + 1e-6, set()) is None
 
 
-def test_missing_file_is_a_bench_error(tmp_path):
-    with pytest.raises(BenchError, match="did not write"):
+def test_missing_file_is_a_waveform_error(tmp_path):
+    with pytest.raises(WaveformError, match="did not write"):
         load_points(tmp_path, [1e3])

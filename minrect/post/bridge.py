@@ -18,7 +18,7 @@ import numpy as np
 
 from minrect.models import ModelError
 from minrect.models.bridge import fit_resistance, output_current, threshold
-from minrect.post.waveform import WaveformError, cycle_means, settled_cycle
+from minrect.post.waveform import WaveformError, cycle_means, read_wrdata, settled_cycle
 
 
 # Source, loads and run length
@@ -47,10 +47,6 @@ TARGET_MISS = 0.02
 
 THRESHOLD_FILE = "bridge_threshold.txt"
 LADDER_FILE = "bridge_ladder.txt"
-
-
-class BenchError(Exception):
-    """A bench run that cannot be judged"""
 
 
 def loads(count=LOAD_COUNT, least=LOAD_LEAST, most=LOAD_MOST):
@@ -94,15 +90,7 @@ def deck(ladder=None, stop=STOP, title="bridge stage against the differential-br
 
 def read_table(path, columns):
     """Numbers of a wrdata file with a header line, as an array of the given column count"""
-    if not path.is_file():
-        raise BenchError(f"no {path.name} in {path.parent}: the deck did not write it")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from None
-    if table.shape[1] != columns or table.shape[0] < 2:
-        raise BenchError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, not rows of {columns}")
-    return table
+    return read_wrdata(path, columns)
 
 
 def pmos_threshold(folder):
@@ -207,7 +195,7 @@ def main(argv=None):
     # Report a run that cannot be judged as a failure
     try:
         return judge(Path(args.folder))
-    except (BenchError, WaveformError, ModelError) as error:
+    except (WaveformError, ModelError) as error:
         print(f"bridge: FAIL: {error}")
         return 1
 

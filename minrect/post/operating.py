@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from minrect.post.waveform import WaveformError, checked, cycle_means, integral, settled_together
+from minrect.post.waveform import WaveformError, checked, cycle_means, integral, read_wrdata, settled_together
 
 
 FREQUENCY = 915e6
@@ -32,15 +32,7 @@ class BenchError(Exception):
 
 def read_run(path):
     """Columns of the deck's wrdata file by name"""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no {path.name} in {path.parent}: the deck did not write it")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from None
-    if table.shape[1] != len(COLUMNS) or table.shape[0] < 2:
-        raise BenchError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, not rows of {len(COLUMNS)}")
+    table = read_wrdata(path, len(COLUMNS))
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 

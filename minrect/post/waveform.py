@@ -14,6 +14,21 @@ class WaveformError(Exception):
     """A waveform that cannot be measured"""
 
 
+def read_wrdata(path, columns):
+    """Numbers of an ngspice wrdata file with a header line, refusing a missing or garbled file"""
+    from pathlib import Path
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"no {path.name} in {path.parent}: the deck did not write it")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise WaveformError(f"{path} is garbled: {error}") from None
+    if table.shape[1] != columns or table.shape[0] < 2:
+        raise WaveformError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, not rows of {columns}")
+    return table
+
+
 def checked(times, values):
     """Return times and values as arrays, refusing a garbled waveform"""
     try:
