@@ -134,6 +134,102 @@ the NMOS pair charge in less than about 0.24 us at ss_cold. Stages 2 to 4 are
 about three times slower than stage 1, because Cr at cap_bcs (0.9 pF) against
 about 85 fF on x\ *i* leaves only about 0.36 V of swing.
 
+Bias chain
+----------
+
+``xschem/bias_chain.sch`` is written by ``scripts/bias_chain_schematic.py``
+from the sizes in ``xschem/bias_chain.json``. A long PMOS, MF (0.15/400 um,
+gate at v1, in strong inversion), gives a nearly corner-independent current of
+2.6 to 4.1 nA. It feeds a stack of three short NMOS replicas (0.15/0.13 um), so
+node g0 sits one short-channel Vgs above gnd, and that Vgs follows the
+rectifier NMOS threshold in full. The tap vbn1 is the midpoint of a follower MT
+(0.3/8 um, gate at g0) over a diode MB (0.15/40 um), which puts Vos at about
+half of that Vgs. Stages 2 and 3 copy the arrangement, with a local replica
+stack on VL\ *i* fed by a copy of the reference current. The PMOS taps of
+stages 2 to 4 are the mirror image, with a stack of 14 short PMOS replicas and
+a follower (8/1 um) over a diode (3/2 um). vbn4 and vbp1 sit within 10 to
+25 mV of their rails at ss_cold and 0.9 V, which leaves no room for a follower,
+so they take a mirrored current into a diode with 600 fF to vdc or gnd.
+Bootstrap capacitors on the replica gates let them follow a supply ramp.
+
+.. list-table:: Bias chain
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Transistors
+     - 183, of which 157 are 0.15/0.13 um stack devices
+   * - Total gate area
+     - 166 um2
+   * - cap_cmim
+     - 8 units, 1.6 pF at cap_typ, 1,058 um2 of plate
+
+The chain's Vos and current come from
+``taskset -c 2-7 python3 scripts/bias_chain_corners.py`` on the netlist of
+``make netlists``, with the ports held at vdc = 0.9, 1.0 and 1.25 V and v3,
+v2, v1 at 3/4, 1/2 and 1/4 of it. The current is the power that the cell draws
+divided by vdc, which at 1.00 V is the ``bias_current`` row.
+
+.. list-table:: Vos of every tap and the chain current at vdc = 1.00 V
+   :header-rows: 1
+
+   * - Corner
+     - Vos,n of stages 1 to 4
+     - Vos,p of stages 1 to 4
+     - Chain current
+     - Window of the study
+   * - tt
+     - 170.2, 170.9, 169.1, 185.3 mV
+     - 193.7, 197.5, 198.7, 200.4 mV
+     - 22.91 nA
+     - 0.045 to 0.26 V
+   * - ss_cold
+     - 233.9, 233.3, 229.2, 235.4 mV
+     - 238.8, 242.5, 261.9, 263.1 mV
+     - 9.46 nA
+     - about 0.19 V and up
+   * - ff_hot
+     - 114.1, 116.6, 114.8, 127.9 mV
+     - 133.2, 131.8, 132.6, 134.7 mV
+     - 56.00 nA
+     - 0.09 to 0.165 V
+
+Over vdc = 0.9 to 1.25 V every Vos stays inside the study's window at its
+corner (tt 160.8 to 214.2 mV, ss_cold 215.7 to 276.7 mV, ff_hot 106.7 to
+147.6 mV), and the chain current stays at 82 nA or less. Vos moves by about
+0.6 of the threshold shift, against the aim of one half, and sits at 0.17 to
+0.20 V at tt, above the 0.15 V aim.
+
+The taps are not all up in time (finding R13). On a supply ramp, with each
+tap loaded by the drivers' charge, some taps are below 80 % of their DC value
+when vdc first reaches 0.90 V: vbn3 (65 %) and vbp1 and vbp2 (69 and 45 %) at
+tt, vbn4, vbp1 and vbp2 (64, 55 and 53 %) at ss_cold, and vbn1, vbn3 and vbp2
+(43, 61 and 77 %) at ff_hot. The chain cannot supply the drivers' first charge
+either: supplying 50 fC within 0.1 us would need about 500 nA. After a start
+the taps overshoot, by up to 190 % at ff_hot, and decay at only 10 to
+20 mV/us.
+
+These chains were tried before it, with what each gave:
+
+.. list-table:: Bias chains tried
+   :header-rows: 1
+
+   * - Chain
+     - Result
+   * - A long PMOS source (gate at gnd, L 100 um) into a long NMOS diode per
+       tap
+     - 247 nA at tt, Vos 0.26 to 0.33 V (tt), 0.36 to 0.43 V (ss_cold),
+       0.16 to 0.23 V (ff_hot)
+   * - The same with the source's gate at v1 or v2
+     - Vos rose by 65 to 90 mV from vdc 0.9 to 1.25 V
+   * - A current-mode core with constant-current copies to every tap
+     - 49 nA and a good DC point, but a block start dragged the NMOS taps of
+       stages 2 to 4 to about -0.2 V, and tt stalled at 0.45 V
+   * - That core with 300 to 600 fF between taps and to the rails
+     - the taps overshot to 0.35 V and were still 0.31 V 1.5 us later
+   * - Followers with 300 fF from each tap to its own rail
+     - vbn3 at 56 % of its value when vdc reached 0.9 V at tt
+
 Block with ideal taps
 ---------------------
 
@@ -192,3 +288,17 @@ driver interface and the chain's taps, and it was not simulated here. The
 other levers are state files that hold the drivers' charge, which finding R15
 rejected because a held output hides ``bias_chain_open``, and a higher Vos at
 ss_cold.
+
+Sign-off configuration
+----------------------
+
+There is no ``signoff/rectifier.toml`` yet. A trial configuration with the
+four cells at ``layout = ""`` and the two benches ended SIGNOFF FAIL before any
+simulation, because ``signoff`` reports the locked pending rows
+``rectifier:drc:*``, ``rectifier:lvs:*`` and the three ``rectifier:faults:*``
+rows as stale when no layout and no planted fault exist ("nothing fails under
+the pending row ...: remove the row"). Those rows leave ``signoff/pending``
+only as they pass, so the configuration waits for the planted faults of the
+rectifier and a first layout, or for that conflict to be settled. The benches
+``operating`` and ``quiescent`` are ready for it, and the configuration will
+need ``[spice] options = "reltol=1e-4 vntol=1e-4"``.

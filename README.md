@@ -158,7 +158,7 @@ The limit of each row is 20 %. The error grows as chi moves away from the fittin
 
 ## Driven-gate rectifier
 
-The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, with its cells `gate_driver_n`, `gate_driver_p` and `bias_chain` beside it, and `make netlists` writes each into `build/xschem/`. It holds four four-transistor stages, an NMOS and a PMOS gate driver on each stage's own x and y nodes, Cr = 1 pF on stages 2 to 4, and the bias chain fed from vdc. The block is at schematic level and is not yet signed off. `doc/rectifier.rst` describes the block, the sizes of the drivers and what they were measured to do, and the attempts that did not meet the specification. The gate drivers do not charge their coupling capacitors in time at ss_cold, so the rows of `signoff/rectifier.limits.toml` all stay open in `signoff/pending`.
+The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, with its cells `gate_driver_n`, `gate_driver_p` and `bias_chain` beside it, and `make netlists` writes each into `build/xschem/`. It holds four four-transistor stages, an NMOS and a PMOS gate driver on each stage's own x and y nodes, Cr = 1 pF on stages 2 to 4, and the bias chain fed from vdc. The block is at schematic level and is not yet signed off. `doc/rectifier.rst` describes the block, the sizes of the drivers and what they were measured to do, and the attempts that did not meet the specification. The bias chain keeps every Vos inside the window that the ideal-offset study found at each corner, and draws 56 nA or less at vdc = 1.00 V, but the gate drivers do not charge their coupling capacitors in time at ss_cold and some taps lag on a supply ramp, so the rows of `signoff/rectifier.limits.toml` all stay open in `signoff/pending`. There is no `signoff/rectifier.toml` yet (see the note in `doc/rectifier.rst`).
 
 | Cell | Ports, in order | Contents |
 |---|---|---|
@@ -168,6 +168,8 @@ The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, 
 | `driven_gate_rectifier` | rf_p rf_n vdc gnd | the block |
 
 The benches `benches/operating.sp` and `benches/quiescent.sp` are written for the block. The operating bench starts from the DC point with `.ic` on the four stage outputs and the x and y nodes only, taken from the state file of its corner (`benches/states/operating_CORNER.ic`, estimates until `make states` exists), which it picks by the kit's oxide scale of the corner's process. Its post script, `python3 -m minrect.post.operating`, waits until the one-cycle means of vdc and of every tap move less than 1 mV across 200 cycles, and then prints `drift`, `vdc`, `pce` and `ripple`. A run that does not settle prints no value. The quiescent bench prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
+
+The bias chain's schematic is written by `python3 scripts/bias_chain_schematic.py "$(cat xschem/bias_chain.json)" xschem/bias_chain` from the sizes in `xschem/bias_chain.json`, and a test fails when the committed schematic differs from what it writes. To characterise the chain, run `make netlists` and then `taskset -c 2-7 python3 scripts/bias_chain_corners.py`. It runs a DC deck and a supply-ramp deck at tt, ss_cold and ff_hot in `build/bias_chain/CORNER/`, prints Vos of every tap and the chain current at vdc = 0.9, 1.0 and 1.25 V, and prints each tap's share of its DC value when vdc first reaches 0.90 V on the ramp. It exits 1 when a tap is more than 20 % short, which it is today (`doc/rectifier.rst`).
 
 To rerun the driver sizing, run `make netlists` and then, for example, `python3 scripts/driver_sizing.py charge --corners ss_cold --cycles 6000 --out RUNS`. The `charge` mode prints each driver output's charge time and swing ratio beside the hand model, and the `operating` mode prints VDC, PCE, the settling time and the cost per simulated microsecond. Both put ideal taps in their scratch decks, which are no part of any cell, and use `vntol=1e-4`, because at ss_cold the DC point does not converge otherwise.
 
