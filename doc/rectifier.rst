@@ -302,3 +302,13 @@ only as they pass, so the configuration waits for the planted faults of the
 rectifier and a first layout, or for that conflict to be settled. The benches
 ``operating`` and ``quiescent`` are ready for it, and the configuration will
 need ``[spice] options = "reltol=1e-4 vntol=1e-4"``.
+
+A first run of the two benches on the whole block with the real chain was made
+with ``signoff sim`` on a trial configuration (``reltol=1e-4 vntol=1e-4``),
+and its nominal decks were rerun alone with ngspice when the mismatch samples
+would not fit the session. The quiescent bench gave a chain current of
+22.91 nA at tt and 56.00 nA at ff_hot, and a block current (the stretch row
+``standby_current``, 100 nA at most) of 36.0 nA at tt and 228.2 nA at
+ff_hot. At ss_cold its DC point printed no value. The operating bench, 2 us
+from the estimated state files, did not settle at tt or at ss_cold, so it
+printed no value there.
