@@ -310,5 +310,6 @@ would not fit the session. The quiescent bench gave a chain current of
 22.91 nA at tt and 56.00 nA at ff_hot, and a block current (the stretch row
 ``standby_current``, 100 nA at most) of 36.0 nA at tt and 228.2 nA at
 ff_hot. At ss_cold its DC point printed no value. The operating bench, 2 us
-from the estimated state files, did not settle at tt or at ss_cold, so it
-printed no value there.
+from the estimated state files, did not settle at tt or at ff_hot, so it
+printed no value there, and the ss_cold run had not finished when this note
+was written.
