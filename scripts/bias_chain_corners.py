@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from minrect import spice  # noqa: E402
 from minrect.post import chain  # noqa: E402
 
 
@@ -21,17 +22,11 @@ PARALLEL = 3
 
 
 def kit_folder():
-    """The kit's ngspice folder, refusing a missing kit"""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise chain.ChainError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (folder / "models" / "cornerMOSlv.lib").is_file():
-        raise chain.ChainError(f"no kit models in {folder / 'models'}")
-    osdi = sorted((folder / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise chain.ChainError(f"no compiled models in {folder / 'osdi'}")
-    return folder, osdi
+    """The kit's ngspice folder and compiled models, refusing a missing kit"""
+    try:
+        return spice.kit_folder()
+    except spice.KitError as error:
+        raise chain.ChainError(str(error)) from None
 
 
 def prepare(folder, corner, netlist, kit, osdi):
@@ -40,7 +35,7 @@ def prepare(folder, corner, netlist, kit, osdi):
     chain.write_decks(folder)
     shutil.copy(netlist, folder / "bias_chain.spice")
     (folder / "corner.spi").write_text(chain.corner_file(corner, kit / "models"))
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    spice.write_spiceinit(folder)
 
 
 def simulate(folder, deck):

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
+from minrect import spice  # noqa: E402
 from minrect.models.driver import cmim, gate_load, swing_ratio  # noqa: E402
 from minrect.post.driver import (charge_time, column, cycle_extremes, operating_point, read_raw,  # noqa: E402
                                  slowest, swing)
@@ -54,7 +55,6 @@ CORES = "2-7"
 STAGES = range(1, 5)
 RAILS = ["gnd", "v1", "v2", "v3", "vdc"]
 NETLIST = ROOT / "build" / "xschem" / "driven_gate_rectifier.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # Rectifier devices of one stage (W, L in um, fingers)
 RECTIFIER_N = (10.0, 0.13, 10)
@@ -183,10 +183,14 @@ def guess_state(corner):
 def header(title, corner, vntol=None):
     mos, cap, _, temp = CORNERS[corner]
     option = f".option reltol=1e-4 vntol={VNTOL if vntol is None else vntol:g}"
+    try:
+        kit, _ = spice.kit_folder()
+    except spice.KitError as error:
+        raise SizingError(str(error)) from None
     return "\n".join([
         title,
-        f".lib {KIT}/models/cornerMOSlv.lib {mos}",
-        f".lib {KIT}/models/cornerCAP.lib {cap}",
+        f".lib {kit}/models/cornerMOSlv.lib {mos}",
+        f".lib {kit}/models/cornerCAP.lib {cap}",
         f".temp {temp}",
         option,
     ])
@@ -260,11 +264,10 @@ def operating_deck(corner, state, vos_n, vos_p, cycles, netlist, vntol=None, pre
 
 
 def write_spiceinit(folder):
-    models = sorted((KIT / "osdi").glob("*.osdi"))
-    if not models:
-        raise SizingError(f"no compiled models in {KIT / 'osdi'}")
-    lines = ["set num_threads=1"] + [f"osdi {path}" for path in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    try:
+        spice.write_spiceinit(folder)
+    except spice.KitError as error:
+        raise SizingError(str(error)) from None
 
 
 LOCK = threading.Lock()

@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from minrect.rules import RuleError  # noqa: E402
+from minrect.spice import write_spiceinit  # noqa: E402,F401
 
 
 def parse_spice(text):
@@ -106,15 +107,6 @@ def assert_fails(code, output, cell, *words):
     for word in words:
         assert word in line, f"{word!r} not in: {line}"
 
-
-def write_spiceinit(folder):
-    """A .spiceinit that loads the kit's compiled models and runs one thread"""
-    import os
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    models = sorted(osdi.glob("*.osdi"))
-    assert models, f"no compiled models in {osdi}"
-    lines = ["set num_threads=1"] + [f"osdi {path}" for path in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def merged_region(cell, layers):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from minrect.post.waveform import WaveformError, read_wrdata
+
 
 PORTS = ("vdc", "v3", "v2", "v1", "gnd", "vbn1", "vbn2", "vbn3", "vbn4", "vbp1", "vbp2", "vbp3", "vbp4")
 FRACTIONS = {"vdc": 1.0, "v3": 0.75, "v2": 0.5, "v1": 0.25}
@@ -194,15 +196,12 @@ def least(values):
 
 def read_ramp(path):
     """Times, vdc and tap voltages of a ramp run"""
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"no {path.name} in {path.parent}: the deck did not write it")
     try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise ChainError(f"{path} is garbled: {error}") from None
-    if table.shape[1] != 2 + len(TAPS) or table.shape[0] < 2 or not np.all(np.isfinite(table)):
-        raise ChainError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, not rows of {2 + len(TAPS)}")
+        table = read_wrdata(path, 2 + len(TAPS))
+    except WaveformError as error:
+        raise ChainError(str(error)) from None
+    if not np.all(np.isfinite(table)):
+        raise ChainError(f"{path} holds NaN or infinite values")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise ChainError(f"{path}: times do not rise strictly")
     return table[:, 0], table[:, 1], {tap: table[:, 2 + index] for index, tap in enumerate(TAPS)}
