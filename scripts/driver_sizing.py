@@ -130,28 +130,63 @@ def driver_cap(lines):
     return sides.pop()
 
 
-def block_netlist(driver_n=None, driver_p=None):
-    """The block's elements at top level, its drivers as subcircuits, and no bias_chain"""
-    if not NETLIST.is_file():
-        raise SizingError(f"no {NETLIST}: run make netlists first")
-    circuits = subcircuits(NETLIST.read_text())
-    for name in ("driven_gate_rectifier", "gate_driver_n", "gate_driver_p"):
-        if name not in circuits:
-            raise SizingError(f"{NETLIST} holds no subcircuit {name}")
+# Driver cells of the block by the short name of their sizes: the cross-coupled pairs,
+# and the pairs whose clamp gates are taken from the neighbouring stage
+DRIVERS = {"n": "gate_driver_n", "p": "gate_driver_p", "nb": "gate_driver_nb", "pb": "gate_driver_pb"}
+
+
+def resized_cap(lines, side):
+    """Driver lines with C1 and C2 made squares of side um"""
+    if side is None:
+        return lines
+    changed = []
+    for line in lines:
+        if re.match(r"^XC[12]\s", line):
+            line = re.sub(r"\bw=\S+", f"w={side}e-6", line)
+            line = re.sub(r"\bl=\S+", f"l={side}e-6", line)
+        changed.append(line)
+    return changed
+
+
+def block_netlist(pairs=None, caps=None, netlist=None):
+    """The block's elements at top level, its drivers as subcircuits, and no bias_chain
+
+    pairs and caps map a short driver name (n, p, nb, pb) to a new W, L of its pair
+    in um or a new side of its C1 and C2 in um.
+    """
+    pairs = pairs or {}
+    caps = caps or {}
+    netlist = NETLIST if netlist is None else Path(netlist)
+    if not netlist.is_file():
+        raise SizingError(f"no {netlist}: run make netlists first")
+    circuits = subcircuits(netlist.read_text())
+    if "driven_gate_rectifier" not in circuits:
+        raise SizingError(f"{netlist} holds no subcircuit driven_gate_rectifier")
     if circuits["driven_gate_rectifier"]["ports"] != ["rf_p", "rf_n", "vdc", "gnd"]:
         raise SizingError(f"block ports are {circuits['driven_gate_rectifier']['ports']}")
+
+    # Take every driver cell that the block instantiates
+    used = {line.split()[-1] for line in circuits["driven_gate_rectifier"]["lines"] if line.startswith("X")}
+    present = {short: name for short, name in DRIVERS.items() if name in used}
+    if not any(short.startswith("n") for short in present) or not any(short.startswith("p") for short in present):
+        raise SizingError(f"the block uses no NMOS or no PMOS driver cell: {sorted(used)}")
+    for short in set(pairs) | set(caps):
+        if short not in present:
+            raise SizingError(f"a size is given for {DRIVERS.get(short, short)}, which the block does not use")
     text = []
-    for name, size in (("gate_driver_n", driver_n), ("gate_driver_p", driver_p)):
+    sizes = {}
+    for short, name in present.items():
+        if name not in circuits:
+            raise SizingError(f"{netlist} holds no subcircuit {name}")
         circuit = circuits[name]
+        lines = resized_cap(resized(circuit["lines"], pairs.get(short)), caps.get(short))
         text.append(f".subckt {name} {' '.join(circuit['ports'])}")
-        text += resized(circuit["lines"], size)
+        text += lines
         text.append(".ends")
+        sizes[f"driver_{short}"] = driver_size(lines)
+        sizes[f"cap_{short}"] = driver_cap(lines)
     text.append("* block elements at top level, so that the stage nodes can be held")
     text += circuits["driven_gate_rectifier"]["lines"]
-    n_lines = resized(circuits["gate_driver_n"]["lines"], driver_n)
-    p_lines = resized(circuits["gate_driver_p"]["lines"], driver_p)
-    sizes = {"driver_n": driver_size(n_lines), "driver_p": driver_size(p_lines),
-             "cap_n": driver_cap(n_lines), "cap_p": driver_cap(p_lines)}
     return "\n".join(text), sizes
 
 
@@ -273,6 +308,14 @@ def write_spiceinit(folder):
 LOCK = threading.Lock()
 
 
+def set_cores(cores):
+    """Pin every later ngspice run to cores, a taskset list such as 2-4"""
+    global CORES
+    if not re.fullmatch(r"\d+(-\d+)?(,\d+(-\d+)?)*", cores):
+        raise SystemExit(f"--cores {cores!r} is not a core list such as 2-4")
+    CORES = cores
+
+
 def simulate(folder, deck, output, stop):
     """Run ngspice on one deck in its folder; return the CPU seconds of the run"""
     folder.mkdir(parents=True, exist_ok=True)
@@ -351,49 +394,61 @@ def judge_operating(folder, corner, seconds, cycles):
     return report
 
 
+# Step from the x node of one stage to that of its neighbour, at which the hand model
+# puts the clamp gates of a boosted pair
+STAGE_STEP = 0.25
+
+
 def hand_caps(corner, sizes, vos_n, vos_p, ratio_guess, folder):
-    """Gate loads of the NMOS and PMOS driver outputs from the kit's operating-point capacitances
+    """Gate loads of every driver's outputs from the kit's operating-point capacitances
 
     Each device is put at three phases of the swing (the driven gate low, at the
     middle and high, with the rectifier drain and the other driver output in
     antiphase), and the capacitances are averaged with weights 1/4, 1/2, 1/4.
-    Capacitance to a node that swings in antiphase is counted twice.
+    Capacitance to a node that swings in antiphase is counted twice. The clamp
+    gate of a boosted pair (kx) sits STAGE_STEP beyond the antiphase output and is
+    counted twice as well, since it swings with the x node of the stage.
     """
-    swing_n = VRF * ratio_guess["n"]
-    swing_p = VRF * ratio_guess["p"]
+    kinds = [kind for kind in DRIVERS if f"driver_{kind}" in sizes]
     top = 1.2
     phases = [(0.0, 0.25), (0.5, 0.5), (1.0, 0.25)]
-    (wn, ln), (wp, lp) = sizes["driver_n"], sizes["driver_p"]
-    lines = [header(f"* driver gate loads at {corner}", corner)]
+    lines = [header(f"* driver gate loads at {corner}", corner), f"Vtop top 0 {top}"]
     probes = []
-    for index, (u, _) in enumerate(phases):
-        gate_n = vos_n + swing_n * u
-        other_n = vos_n + swing_n * (1 - u)
-        drain_n = VRF * (1 - u)
-        gate_p = top - vos_p - swing_p * u
-        other_p = top - vos_p - swing_p * (1 - u)
-        drain_p = top - VRF * (1 - u)
-        lines += [
-            f"Vgn{index} gn{index} 0 {gate_n:.4f}", f"Von{index} on{index} 0 {other_n:.4f}",
-            f"Vdn{index} dn{index} 0 {drain_n:.4f}", f"Vbn{index} bn{index} 0 {vos_n:.4f}",
-            f"Vgp{index} gp{index} 0 {gate_p:.4f}", f"Vop{index} op{index} 0 {other_p:.4f}",
-            f"Vdp{index} dp{index} 0 {drain_p:.4f}", f"Vbp{index} bp{index} 0 {top - vos_p:.4f}",
-            # Rectifier devices
-            f"XRN{index} dn{index} gn{index} 0 0 sg13_lv_nmos w={RECTIFIER_N[0]}u l={RECTIFIER_N[1]}u ng={RECTIFIER_N[2]}",
-            f"XRP{index} dp{index} gp{index} top top sg13_lv_pmos w={RECTIFIER_P[0]}u l={RECTIFIER_P[1]}u ng={RECTIFIER_P[2]}",
-            # Driver M1 with its source on the output, M2 with its gate on it
-            f"XAN{index} bn{index} on{index} gn{index} 0 sg13_lv_nmos w={wn}u l={ln}u ng=1",
-            f"XBN{index} bn{index} gn{index} on{index} 0 sg13_lv_nmos w={wn}u l={ln}u ng=1",
-            f"XAP{index} bp{index} op{index} gp{index} top sg13_lv_pmos w={wp}u l={lp}u ng=1",
-            f"XBP{index} bp{index} gp{index} op{index} top sg13_lv_pmos w={wp}u l={lp}u ng=1",
-        ]
-        for device, model in (("rn", "nmos"), ("rp", "pmos"), ("an", "nmos"), ("bn", "nmos"), ("ap", "pmos"),
-                              ("bp", "pmos")):
-            probes.append((index, device, f"@n.x{device}{index}.nsg13_lv_{model}"))
-    lines.append(f"Vtop top 0 {top}")
+    for kind in kinds:
+        width, length = sizes[f"driver_{kind}"]
+        swing = VRF * ratio_guess[kind]
+        boosted = kind.endswith("b")
+        for index, (u, _) in enumerate(phases):
+            tag = f"{kind}{index}"
+            if kind.startswith("n"):
+                gate = vos_n + swing * u
+                other = vos_n + swing * (1 - u)
+                clamp = other + STAGE_STEP if boosted else other
+                levels = {"g": gate, "o": other, "k": clamp, "d": VRF * (1 - u), "b": vos_n}
+                rectifier = f"XR{tag} d{tag} g{tag} 0 0 sg13_lv_nmos w={RECTIFIER_N[0]}u l={RECTIFIER_N[1]}u " \
+                            f"ng={RECTIFIER_N[2]}"
+                model, body = "nmos", "0"
+            else:
+                gate = top - vos_p - swing * u
+                other = top - vos_p - swing * (1 - u)
+                clamp = other - STAGE_STEP if boosted else other
+                levels = {"g": gate, "o": other, "k": clamp, "d": top - VRF * (1 - u), "b": top - vos_p}
+                rectifier = f"XR{tag} d{tag} g{tag} top top sg13_lv_pmos w={RECTIFIER_P[0]}u l={RECTIFIER_P[1]}u " \
+                            f"ng={RECTIFIER_P[2]}"
+                model, body = "pmos", "top"
+            lines += [f"V{node}{tag} {node}{tag} 0 {level:.4f}" for node, level in levels.items()]
+            lines.append(rectifier)
+
+            # Put M1 with its source on the output and its gate on the antiphase output or
+            # the clamp gate, M2 with its gate on the output
+            lines.append(f"XA{tag} b{tag} k{tag} g{tag} {body} sg13_lv_{model} w={width}u l={length}u ng=1")
+            if not boosted:
+                lines.append(f"XB{tag} b{tag} g{tag} o{tag} {body} sg13_lv_{model} w={width}u l={length}u ng=1")
+            devices = ["r", "a"] if boosted else ["r", "a", "b"]
+            probes += [f"@n.x{device}{tag}.nsg13_lv_{model}" for device in devices]
     fields = ["cgg", "cgs", "cgd", "cgb", "cgsol", "cgdol", "css", "csg", "cjs"]
     lines += [".control", "op"]
-    for _, _, device in probes:
+    for device in probes:
         lines.append("print " + " ".join(f"{device}[{field}]" for field in fields))
     lines += ["quit", ".endc", ".end"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -406,43 +461,45 @@ def hand_caps(corner, sizes, vos_n, vos_p, ratio_guess, folder):
     for device, field, value in re.findall(r"^@n\.x(\w+?)\.nsg13_lv_\w+\[(\w+)\]\s*=\s*(\S+)", result.stdout, re.M):
         values[(device, field)] = float(value)
     loads = {}
-    for kind in ("n", "p"):
+    for kind in kinds:
         load = {"c_gs": 0.0, "c_gd": 0.0, "c_other": 0.0}
         for index, (_, weight) in enumerate(phases):
             def get(device, field):
-                key = (f"{device}{index}", field)
+                key = (f"{device}{kind}{index}", field)
                 if key not in values:
-                    raise SizingError(f"no {field} of {device}{index} in {folder / 'driver_caps.log'}")
+                    raise SizingError(f"no {field} of {key[0]} in {folder / 'driver_caps.log'}")
                 return values[key]
-            rect, first, second = f"r{kind}", f"a{kind}", f"b{kind}"
-            c_gd = get(rect, "cgd") + get(rect, "cgdol")
-            c_gs = get(rect, "cgg") + get(rect, "cgsol") - get(rect, "cgd")
-            # M1: source on the output, gate on the antiphase output
-            c_m1_anti = get(first, "csg") + get(first, "cgsol")
-            c_m1_fixed = get(first, "css") - get(first, "csg") + get(first, "cjs")
-            # M2: gate on the output, source on the antiphase output
-            c_m2_anti = get(second, "cgs") + get(second, "cgsol")
-            c_m2_fixed = get(second, "cgg") - get(second, "cgs") + get(second, "cgdol")
+            c_gd = get("r", "cgd") + get("r", "cgdol")
+            c_gs = get("r", "cgg") + get("r", "cgsol") - get("r", "cgd")
+            # M1: source on the output, gate on the antiphase output or the clamp gate
+            c_m1_anti = get("a", "csg") + get("a", "cgsol")
+            c_m1_fixed = get("a", "css") - get("a", "csg") + get("a", "cjs")
             load["c_gs"] += weight * c_gs
             load["c_gd"] += weight * c_gd
-            load["c_other"] += weight * (2 * (c_m1_anti + c_m2_anti) + c_m1_fixed + c_m2_fixed)
+            load["c_other"] += weight * (2 * c_m1_anti + c_m1_fixed)
+            # M2: gate on the output, source on the antiphase output
+            if not kind.endswith("b"):
+                c_m2_anti = get("b", "cgs") + get("b", "cgsol")
+                c_m2_fixed = get("b", "cgg") - get("b", "cgs") + get("b", "cgdol")
+                load["c_other"] += weight * (2 * c_m2_anti + c_m2_fixed)
         loads[kind] = load
     return loads
 
 
 def hand_ratios(corner, sizes, vos_n, vos_p, folder):
     """Swing ratio of equations 2 and 4 with C1 at cap_bcs and at the corner's own cap"""
-    guess = {"n": 0.83, "p": 0.83}
+    kinds = [kind for kind in DRIVERS if f"driver_{kind}" in sizes]
+    guess = {kind: 0.83 for kind in kinds}
     for _ in range(3):
         loads = hand_caps(corner, sizes, vos_n, vos_p, guess, folder)
         bcs = {}
-        for kind in ("n", "p"):
+        for kind in kinds:
             width, length = sizes[f"cap_{kind}"]
             c_load = gate_load(**loads[kind])
             bcs[kind] = swing_ratio(cmim(width, length, "bcs"), c_load)
         guess = bcs
     report = {}
-    for kind in ("n", "p"):
+    for kind in kinds:
         width, length = sizes[f"cap_{kind}"]
         c_load = gate_load(**loads[kind])
         own = cmim(width, length, CORNERS[corner][2])
@@ -467,7 +524,11 @@ def load_state(path, corner):
 def task(arguments, corner):
     vos_n = arguments.vos_n if arguments.vos_n is not None else VOS[corner]
     vos_p = arguments.vos_p if arguments.vos_p is not None else VOS[corner]
-    netlist, sizes = block_netlist(arguments.driver_n, arguments.driver_p)
+    pairs = {kind: getattr(arguments, f"driver_{kind}") for kind in DRIVERS}
+    caps = {kind: getattr(arguments, f"cap_{kind}") for kind in DRIVERS}
+    netlist, sizes = block_netlist({kind: size for kind, size in pairs.items() if size is not None},
+                                   {kind: side for kind, side in caps.items() if side is not None},
+                                   arguments.netlist)
     state = load_state(arguments.state, corner)
     folder = Path(arguments.out) / f"{arguments.mode}_{corner}"
     if arguments.mode == "charge":
@@ -488,8 +549,9 @@ def task(arguments, corner):
 
 def print_charge(report):
     corner = report["corner"]
-    print(f"{corner}: NMOS driver W/L {report['sizes']['driver_n']}, PMOS driver W/L {report['sizes']['driver_p']}, "
-          f"Vos {report['vos_n']} / {report['vos_p']} V")
+    pairs = ", ".join(f"{DRIVERS[kind]} W/L {report['sizes'][f'driver_{kind}']}" for kind in DRIVERS
+                      if f"driver_{kind}" in report["sizes"])
+    print(f"{corner}: {pairs}, Vos {report['vos_n']} / {report['vos_p']} V")
     for name, entry in report["outputs"].items():
         time = "not charged" if entry["charge_time"] is None else f"{entry['charge_time'] * 1e6:.3f} us"
         settled = "unsettled" if entry["settled"] is None else f"{entry['settled']:.4f} V"
@@ -499,8 +561,7 @@ def print_charge(report):
         ratio = "" if entry["ratio"] is None else f", swing ratio {entry['ratio']:.3f}"
         print(f"  {name}: one-cycle {entry['kind']} first {entry['first']:.4f} V, settled {settled}{offset}, "
               f"charged at {time}{ratio}")
-    for kind in ("n", "p"):
-        hand = report["hand"][kind]
+    for kind, hand in report["hand"].items():
         print(f"  hand model {kind}: C1 {hand['c1_bcs'] * 1e15:.1f} fF (bcs), {hand['c1_own'] * 1e15:.1f} fF (own), "
               f"Cload {hand['c_load'] * 1e15:.1f} fF (Cgs {hand['c_gs'] * 1e15:.1f}, Cgd {hand['c_gd'] * 1e15:.1f} "
               f"twice, driver {hand['c_other'] * 1e15:.1f}), ratio {hand['ratio_bcs']:.3f} (bcs), "
@@ -538,8 +599,11 @@ def main():
     parser.add_argument("--cycles", type=int, required=True, help="length of each run in RF cycles")
     parser.add_argument("--stages", type=int, nargs="+", default=list(STAGES), choices=list(STAGES),
                         help="stages whose driver outputs a charge run saves and judges")
-    parser.add_argument("--driver-n", type=size, help="W,L in um of the NMOS driver pair (default: the schematic)")
-    parser.add_argument("--driver-p", type=size, help="W,L in um of the PMOS driver pair (default: the schematic)")
+    for kind, name in DRIVERS.items():
+        parser.add_argument(f"--driver-{kind}", type=size, help=f"W,L in um of the pair of {name} "
+                            "(default: the schematic)")
+        parser.add_argument(f"--cap-{kind}", type=float, metavar="UM", help=f"side in um of the square C1 and C2 "
+                            f"of {name} (default: the schematic)")
     parser.add_argument("--vos-n", type=float, help="Vos of the NMOS drivers (default: 0.15, 0.20, 0.10 V)")
     parser.add_argument("--vos-p", type=float, help="Vos of the PMOS drivers (default: as the NMOS)")
     parser.add_argument("--state", help="JSON of the stage outputs and x and y nodes at each corner")
@@ -548,11 +612,17 @@ def main():
     parser.add_argument("--preset-drivers", type=float, metavar="VOLTS",
                         help="diagnostic only: also set each driver output VOLTS beyond its tap by .ic")
     parser.add_argument("--out", required=True, help="folder for the run folders")
+    parser.add_argument("--netlist", help=f"netlist of the block (default: {NETLIST.relative_to(ROOT)})")
+    parser.add_argument("--cores", default=CORES, help=f"cores that ngspice may use (default: {CORES})")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once (default: {JOBS})")
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    set_cores(arguments.cores)
 
     status = 0
     reports = {}
-    with ThreadPoolExecutor(max_workers=min(JOBS, len(arguments.corners))) as pool:
+    with ThreadPoolExecutor(max_workers=min(arguments.jobs, len(arguments.corners))) as pool:
         futures = {corner: pool.submit(task, arguments, corner) for corner in arguments.corners}
         for corner, future in futures.items():
             try:

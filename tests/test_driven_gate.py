@@ -12,6 +12,8 @@ from test_stages import make_netlist
 DRIVER_PORTS = {
     "gate_driver_n": ["x", "y", "vb", "gx", "gy", "vl"],
     "gate_driver_p": ["x", "y", "vb", "gx", "gy", "vh"],
+    "gate_driver_nb": ["x", "y", "vb", "gx", "gy", "vl", "kx", "ky"],
+    "gate_driver_pb": ["x", "y", "vb", "gx", "gy", "vh", "kx", "ky"],
 }
 SYMBOL_PINS = {
     **DRIVER_PORTS,
@@ -20,7 +22,8 @@ SYMBOL_PINS = {
 }
 
 # Nominal coupling capacitors at cap_typ, and how far the drawn value may lie from them
-NOMINAL = {"gate_driver_n": 150e-15, "gate_driver_p": 220e-15, "cr": 1e-12}
+NOMINAL = {"gate_driver_n": 150e-15, "gate_driver_p": 220e-15, "gate_driver_nb": 150e-15, "gate_driver_pb": 220e-15,
+           "cr": 1e-12}
 TOLERANCE = 0.01
 
 RAILS = ["gnd", "v1", "v2", "v3", "vdc"]
@@ -31,7 +34,7 @@ def netlists(tmp_path_factory):
     """xschem netlists of the block and of both drivers, written at test time"""
     output = tmp_path_factory.mktemp("xschem")
     found = {}
-    for name in ("gate_driver_n", "gate_driver_p", "driven_gate_rectifier"):
+    for name in (*DRIVER_PORTS, "driven_gate_rectifier"):
         code, _ = make_netlist(ROOT / "xschem", output, name)
         assert code == 0, f"make could not netlist xschem/{name}.sch"
         text = (output / f"{name}.spice").read_text()
@@ -62,11 +65,12 @@ def test_symbol_pin_order(name):
     assert pins == SYMBOL_PINS[name]
 
 
-@pytest.mark.parametrize("name, model", [("gate_driver_n", "sg13_lv_nmos"), ("gate_driver_p", "sg13_lv_pmos")])
+@pytest.mark.parametrize("name, model", [("gate_driver_n", "sg13_lv_nmos"), ("gate_driver_p", "sg13_lv_pmos"),
+                                         ("gate_driver_nb", "sg13_lv_nmos"), ("gate_driver_pb", "sg13_lv_pmos")])
 def test_driver_follows_interface(netlists, name, model):
     circuit = netlists[name][name]
     assert circuit["ports"] == DRIVER_PORTS[name]
-    rail = DRIVER_PORTS[name][-1]
+    rail = DRIVER_PORTS[name][5]
     caps = [device for device in circuit["devices"] if device["model"] == "cap_cmim"]
     pairs = [device for device in circuit["devices"] if device["model"] == model]
     assert len(caps) == 2 and len(pairs) == 2 and len(circuit["devices"]) == 4
@@ -78,9 +82,10 @@ def test_driver_follows_interface(netlists, name, model):
         print(f"{name} {device['terminals']}: {value * 1e15:.2f} fF at cap_typ")
         assert value == pytest.approx(NOMINAL[name], rel=TOLERANCE)
 
-    # M1 from vb to gx with its gate on gy, M2 the mirror image, bodies on the rail
-    assert sorted(tuple(device["terminals"]) for device in pairs) == [("vb", "gx", "gy", rail),
-                                                                       ("vb", "gy", "gx", rail)]
+    # M1 from vb to gx with its gate on gy (kx when boosted), M2 the mirror image, bodies on the rail
+    gate_x, gate_y = ("kx", "ky") if name.endswith("b") else ("gy", "gx")
+    assert sorted(tuple(device["terminals"]) for device in pairs) == sorted([("vb", gate_x, "gx", rail),
+                                                                              ("vb", gate_y, "gy", rail)])
     sizes = {(device["params"]["w"], device["params"]["l"], device["params"]["ng"]) for device in pairs}
     print(name, "pair W, L, fingers:", sizes)
     assert len(sizes) == 1
@@ -100,8 +105,10 @@ def test_block_ports_and_device_count(netlists):
     assert models.count("sg13_lv_nmos") == 8
     assert models.count("sg13_lv_pmos") == 8
     assert models.count("cap_cmim") == 6
-    assert models.count("gate_driver_n") == 4
-    assert models.count("gate_driver_p") == 4
+    assert models.count("gate_driver_nb") == 3
+    assert models.count("gate_driver_n") == 1
+    assert models.count("gate_driver_pb") == 3
+    assert models.count("gate_driver_p") == 1
     assert models.count("bias_chain") == 1
     assert len(models) == 31
 
@@ -122,9 +129,18 @@ def test_block_stage(netlists, stage):
         params = found[key]["params"]
         assert (microns(params["w"]), microns(params["l"]), int(params["ng"])) == (width, length, fingers)
 
-    # Each driver sits on the stage's own x and y, its tap and its rail
-    assert ("gate_driver_n", (x, y, f"vbn{stage}", f"gnx{stage}", f"gny{stage}", low)) in found
-    assert ("gate_driver_p", (x, y, f"vbp{stage}", f"gpx{stage}", f"gpy{stage}", high)) in found
+    # Each driver sits on the stage's own x and y, its tap and its rail. The NMOS driver
+    # of stages 1 to 3 takes its clamp gates from x and y of the stage above, the PMOS
+    # driver of stages 2 to 4 from the stage below.
+    n_driver = ("gate_driver_n", (x, y, f"vbn{stage}", f"gnx{stage}", f"gny{stage}", low))
+    p_driver = ("gate_driver_p", (x, y, f"vbp{stage}", f"gpx{stage}", f"gpy{stage}", high))
+    if stage < 4:
+        n_driver = ("gate_driver_nb", n_driver[1] + stage_nets(stage + 1)[:2])
+    if stage > 1:
+        p_driver = ("gate_driver_pb", p_driver[1] + stage_nets(stage - 1)[:2])
+    print(f"stage {stage}:", n_driver, p_driver)
+    assert n_driver in found
+    assert p_driver in found
 
     # Cr from rf_p to x and from rf_n to y on stages 2 to 4 only
     couplers = [device for device in block["devices"] if device["model"] == "cap_cmim"

@@ -7,6 +7,7 @@ E {}
 T {driven_gate_rectifier: four driven-gate stages with their bias chain} -400 -700 0 0 0.5 0.5 {}
 T {Section II, Figure 2, and Section III.B, Figure 5, of "A High-Efficiency CMOS Rectifier for Low-Power RFID Tags"} -400 -650 0 0 0.25 0.25 {}
 T {MN 10 fingers of 1 um, MP 10 fingers of 2 um, L = 0.13 um; Cr = 1 pF on stages 2 to 4; stage 1 has x = rf_p, y = rf_n} -400 -625 0 0 0.25 0.25 {}
+T {NMOS drivers of stages 1 to 3 clamp from x and y of the stage above, PMOS drivers of stages 2 to 4 from x and y of the stage below} -400 -600 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -380 -560 0 0 {name=p1 lab=rf_p sim_pinnumber=1}
 C {devices/iopin.sym} -380 -530 0 0 {name=p2 lab=rf_n sim_pinnumber=2}
 C {devices/iopin.sym} -380 -500 0 0 {name=p3 lab=vdc sim_pinnumber=3}
@@ -89,7 +90,11 @@ N 250 275 270 275 {lab=gpy1}
 C {devices/lab_pin.sym} 270 275 0 1 {name=l21 lab=gpy1}
 N 160 175 160 195 {lab=v1}
 C {devices/lab_pin.sym} 160 175 3 0 {name=l22 lab=v1}
-C {gate_driver_n.sym} 560 260 0 0 {name=Xdn1}
+C {gate_driver_nb.sym} 560 260 0 0 {name=Xdn1}
+N 450 225 470 225 {lab=x2}
+C {devices/lab_pin.sym} 450 225 0 0 {name=l200 lab=x2}
+N 450 295 470 295 {lab=y2}
+C {devices/lab_pin.sym} 450 295 0 0 {name=l201 lab=y2}
 N 450 245 470 245 {lab=rf_p}
 C {devices/lab_pin.sym} 450 245 0 0 {name=l23 lab=rf_p}
 N 450 275 470 275 {lab=rf_n}
@@ -187,7 +192,11 @@ N 1420 50 1420 70 {lab=v1}
 C {devices/lab_pin.sym} 1420 70 1 0 {name=l47 lab=v1}
 N 1420 20 1440 20 {lab=v1}
 C {devices/lab_pin.sym} 1440 20 0 1 {name=l48 lab=v1}
-C {gate_driver_p.sym} 1060 260 0 0 {name=Xdp2}
+C {gate_driver_pb.sym} 1060 260 0 0 {name=Xdp2}
+N 950 225 970 225 {lab=rf_p}
+C {devices/lab_pin.sym} 950 225 0 0 {name=l202 lab=rf_p}
+N 950 295 970 295 {lab=rf_n}
+C {devices/lab_pin.sym} 950 295 0 0 {name=l203 lab=rf_n}
 N 950 245 970 245 {lab=x2}
 C {devices/lab_pin.sym} 950 245 0 0 {name=l49 lab=x2}
 N 950 275 970 275 {lab=y2}
@@ -200,7 +209,11 @@ N 1150 275 1170 275 {lab=gpy2}
 C {devices/lab_pin.sym} 1170 275 0 1 {name=l53 lab=gpy2}
 N 1060 175 1060 195 {lab=v2}
 C {devices/lab_pin.sym} 1060 175 3 0 {name=l54 lab=v2}
-C {gate_driver_n.sym} 1460 260 0 0 {name=Xdn2}
+C {gate_driver_nb.sym} 1460 260 0 0 {name=Xdn2}
+N 1350 225 1370 225 {lab=x3}
+C {devices/lab_pin.sym} 1350 225 0 0 {name=l204 lab=x3}
+N 1350 295 1370 295 {lab=y3}
+C {devices/lab_pin.sym} 1350 295 0 0 {name=l205 lab=y3}
 N 1350 245 1370 245 {lab=x2}
 C {devices/lab_pin.sym} 1350 245 0 0 {name=l55 lab=x2}
 N 1350 275 1370 275 {lab=y2}
@@ -298,7 +311,11 @@ N 2320 50 2320 70 {lab=v2}
 C {devices/lab_pin.sym} 2320 70 1 0 {name=l79 lab=v2}
 N 2320 20 2340 20 {lab=v2}
 C {devices/lab_pin.sym} 2340 20 0 1 {name=l80 lab=v2}
-C {gate_driver_p.sym} 1960 260 0 0 {name=Xdp3}
+C {gate_driver_pb.sym} 1960 260 0 0 {name=Xdp3}
+N 1850 225 1870 225 {lab=x2}
+C {devices/lab_pin.sym} 1850 225 0 0 {name=l206 lab=x2}
+N 1850 295 1870 295 {lab=y2}
+C {devices/lab_pin.sym} 1850 295 0 0 {name=l207 lab=y2}
 N 1850 245 1870 245 {lab=x3}
 C {devices/lab_pin.sym} 1850 245 0 0 {name=l81 lab=x3}
 N 1850 275 1870 275 {lab=y3}
@@ -311,7 +328,11 @@ N 2050 275 2070 275 {lab=gpy3}
 C {devices/lab_pin.sym} 2070 275 0 1 {name=l85 lab=gpy3}
 N 1960 175 1960 195 {lab=v3}
 C {devices/lab_pin.sym} 1960 175 3 0 {name=l86 lab=v3}
-C {gate_driver_n.sym} 2360 260 0 0 {name=Xdn3}
+C {gate_driver_nb.sym} 2360 260 0 0 {name=Xdn3}
+N 2250 225 2270 225 {lab=x4}
+C {devices/lab_pin.sym} 2250 225 0 0 {name=l208 lab=x4}
+N 2250 295 2270 295 {lab=y4}
+C {devices/lab_pin.sym} 2250 295 0 0 {name=l209 lab=y4}
 N 2250 245 2270 245 {lab=x3}
 C {devices/lab_pin.sym} 2250 245 0 0 {name=l87 lab=x3}
 N 2250 275 2270 275 {lab=y3}
@@ -409,7 +430,11 @@ N 3220 50 3220 70 {lab=v3}
 C {devices/lab_pin.sym} 3220 70 1 0 {name=l111 lab=v3}
 N 3220 20 3240 20 {lab=v3}
 C {devices/lab_pin.sym} 3240 20 0 1 {name=l112 lab=v3}
-C {gate_driver_p.sym} 2860 260 0 0 {name=Xdp4}
+C {gate_driver_pb.sym} 2860 260 0 0 {name=Xdp4}
+N 2750 225 2770 225 {lab=x3}
+C {devices/lab_pin.sym} 2750 225 0 0 {name=l210 lab=x3}
+N 2750 295 2770 295 {lab=y3}
+C {devices/lab_pin.sym} 2750 295 0 0 {name=l211 lab=y3}
 N 2750 245 2770 245 {lab=x4}
 C {devices/lab_pin.sym} 2750 245 0 0 {name=l113 lab=x4}
 N 2750 275 2770 275 {lab=y4}
