@@ -148,11 +148,90 @@ def resized_cap(lines, side):
     return changed
 
 
-def block_netlist(pairs=None, caps=None, netlist=None):
+def instance(lines, name):
+    """Index and words of the one block line of an instance"""
+    found = [index for index, line in enumerate(lines) if line.split()[0] == name]
+    if len(found) != 1:
+        raise SizingError(f"the block holds {len(found)} instances {name}, a variant needs exactly one")
+    return found[0], lines[found[0]].split()
+
+
+def stage1_driver(lines):
+    """Index and words of Xdp1, which must be the cross-coupled PMOS driver of stage 1"""
+    index, words = instance(lines, "Xdp1")
+    if words[1:] != ["rf_p", "rf_n", "vbp1", "gpx1", "gpy1", "v1", "gate_driver_p"]:
+        raise SizingError(f"Xdp1 is not the stage-1 gate_driver_p: {' '.join(words)}")
+    return index, words
+
+
+def body_on_gate(circuits, cell):
+    """Pair of a driver cell with each body on its own gate, for a cell that the block uses once"""
+    uses = [line for line in circuits["driven_gate_rectifier"]["lines"] if line.split()[-1] == cell]
+    if len(uses) != 1 or cell not in circuits:
+        raise SizingError(f"the block uses {cell} {len(uses)} times, the variant needs exactly one")
+    changed = []
+    for line in circuits[cell]["lines"]:
+        if re.match(r"^XM[12]\s", line):
+            words = line.split()
+            words[4] = words[2]
+            line = " ".join(words)
+        changed.append(line)
+    circuits[cell] = {**circuits[cell], "lines": changed}
+
+
+def apply_variant(circuits, variant, vos_p):
+    """Rewrite the edge-stage drivers of the block's netlist for one variant
+
+    Every variant is for scratch decks only. stage1-nmos-driver puts an ideal source
+    in the block for the negative tap that the chain does not have.
+    """
+    lines = list(circuits["driven_gate_rectifier"]["lines"])
+    if variant == "stage1-conventional":
+        # Put each stage-1 PMOS gate on the other RF node, as in the plain four-transistor cell
+        for name, gate, other in (("XMP1x", "gpx1", "rf_n"), ("XMP1y", "gpy1", "rf_p")):
+            index, words = instance(lines, name)
+            if words[2] != gate:
+                raise SizingError(f"{name} has its gate on {words[2]}, not {gate}")
+            words[2] = other
+            lines[index] = " ".join(words)
+    elif variant == "stage1-bodies-gnd":
+        index, words = stage1_driver(lines)
+        words[6] = "gnd"
+        lines[index] = " ".join(words)
+    elif variant == "stage1-rf-clamps":
+        index, words = stage1_driver(lines)
+        lines[index] = " ".join(words[:7] + ["rf_p", "rf_n", "gate_driver_pb"])
+    elif variant == "stage1-rf-clamps-parallel":
+        index, words = stage1_driver(lines)
+        width, length = driver_size(circuits["gate_driver_p"]["lines"])
+        lines[index + 1:index + 1] = [
+            f"XM3s1 vbp1 rf_p gpx1 v1 sg13_lv_pmos w={width}u l={length}u ng=1 m=1",
+            f"XM4s1 vbp1 rf_n gpy1 v1 sg13_lv_pmos w={width}u l={length}u ng=1 m=1",
+        ]
+    elif variant == "stage1-nmos-driver":
+        # Drive the stage-1 PMOS gates from an NMOS driver on a tap at -Vos,p
+        index, words = stage1_driver(lines)
+        lines[index] = "Xdp1 rf_p rf_n vneg1 gpx1 gpy1 vneg1 rf_p rf_n gate_driver_nb"
+        lines.insert(index + 1, f"Vneg1 vneg1 gnd DC {-vos_p:g}")
+    elif variant == "stage1-dtmos":
+        body_on_gate(circuits, "gate_driver_p")
+    elif variant == "stage4-dtmos":
+        body_on_gate(circuits, "gate_driver_n")
+    else:
+        raise SizingError(f"no variant {variant!r}; the variants are {', '.join(VARIANTS)}")
+    circuits["driven_gate_rectifier"] = {**circuits["driven_gate_rectifier"], "lines": lines}
+
+
+VARIANTS = ["stage1-conventional", "stage1-bodies-gnd", "stage1-rf-clamps", "stage1-rf-clamps-parallel",
+            "stage1-nmos-driver", "stage1-dtmos", "stage4-dtmos"]
+
+
+def block_netlist(pairs=None, caps=None, netlist=None, variants=(), vos_p=None):
     """The block's elements at top level, its drivers as subcircuits, and no bias_chain
 
     pairs and caps map a short driver name (n, p, nb, pb) to a new W, L of its pair
-    in um or a new side of its C1 and C2 in um.
+    in um or a new side of its C1 and C2 in um. variants rewrite the edge-stage
+    drivers for a scratch deck (see apply_variant).
     """
     pairs = pairs or {}
     caps = caps or {}
@@ -164,6 +243,10 @@ def block_netlist(pairs=None, caps=None, netlist=None):
         raise SizingError(f"{netlist} holds no subcircuit driven_gate_rectifier")
     if circuits["driven_gate_rectifier"]["ports"] != ["rf_p", "rf_n", "vdc", "gnd"]:
         raise SizingError(f"block ports are {circuits['driven_gate_rectifier']['ports']}")
+    for variant in variants:
+        if variant == "stage1-nmos-driver" and vos_p is None:
+            raise SizingError("the variant stage1-nmos-driver needs Vos,p for its tap")
+        apply_variant(circuits, variant, vos_p)
 
     # Take every driver cell that the block instantiates
     used = {line.split()[-1] for line in circuits["driven_gate_rectifier"]["lines"] if line.startswith("X")}
@@ -528,7 +611,7 @@ def task(arguments, corner):
     caps = {kind: getattr(arguments, f"cap_{kind}") for kind in DRIVERS}
     netlist, sizes = block_netlist({kind: size for kind, size in pairs.items() if size is not None},
                                    {kind: side for kind, side in caps.items() if side is not None},
-                                   arguments.netlist)
+                                   arguments.netlist, arguments.variant, vos_p)
     state = load_state(arguments.state, corner)
     folder = Path(arguments.out) / f"{arguments.mode}_{corner}"
     if arguments.mode == "charge":
@@ -542,7 +625,7 @@ def task(arguments, corner):
         seconds = simulate(folder, deck, "operating.raw", arguments.cycles * PERIOD)
         report = judge_operating(folder, corner, seconds, arguments.cycles)
     report.update({"corner": corner, "vos_n": vos_n, "vos_p": vos_p, "sizes": sizes, "cpu_seconds": seconds,
-                   "cycles": arguments.cycles})
+                   "cycles": arguments.cycles, "variants": list(arguments.variant)})
     (folder / "report.json").write_text(json.dumps(report, indent=1))
     return report
 
@@ -551,7 +634,8 @@ def print_charge(report):
     corner = report["corner"]
     pairs = ", ".join(f"{DRIVERS[kind]} W/L {report['sizes'][f'driver_{kind}']}" for kind in DRIVERS
                       if f"driver_{kind}" in report["sizes"])
-    print(f"{corner}: {pairs}, Vos {report['vos_n']} / {report['vos_p']} V")
+    variants = f", variants {' '.join(report['variants'])}" if report.get("variants") else ""
+    print(f"{corner}: {pairs}, Vos {report['vos_n']} / {report['vos_p']} V{variants}")
     for name, entry in report["outputs"].items():
         time = "not charged" if entry["charge_time"] is None else f"{entry['charge_time'] * 1e6:.3f} us"
         settled = "unsettled" if entry["settled"] is None else f"{entry['settled']:.4f} V"
@@ -572,6 +656,8 @@ def print_charge(report):
 def print_operating(report):
     corner = report["corner"]
     line = f"{corner}: Vos {report['vos_n']} / {report['vos_p']} V, "
+    if report.get("variants"):
+        line += f"variants {' '.join(report['variants'])}, "
     if report["settled"]:
         line += (f"VDC {report['vdc']:.4f} V, PCE {report['pce'] * 100:.1f} %, settled from "
                  f"{report['settled_from'] * 1e6:.3f} us, proven at {report['proven_at'] * 1e6:.3f} us, ")
@@ -613,6 +699,9 @@ def main():
                         help="diagnostic only: also set each driver output VOLTS beyond its tap by .ic")
     parser.add_argument("--out", required=True, help="folder for the run folders")
     parser.add_argument("--netlist", help=f"netlist of the block (default: {NETLIST.relative_to(ROOT)})")
+    parser.add_argument("--variant", nargs="+", default=[], choices=VARIANTS,
+                        help="rewrite the edge-stage drivers in the scratch deck (stage1-nmos-driver adds an ideal "
+                             "tap at -Vos,p)")
     parser.add_argument("--cores", default=CORES, help=f"cores that ngspice may use (default: {CORES})")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once (default: {JOBS})")
     arguments = parser.parse_args()
