@@ -33,8 +33,10 @@ build/tcl/%.tcl build/netlist/%.spice: build/.generated
 # xschemrc takes its kit from PDK, which may name another kit here, so PDK is set.
 # xschem exits 0 even when a symbol is missing, so the netlist itself is checked.
 # Run xschem in the schematic folder, because it looks for a symbol that is on none
-# of its library paths (a block's own sub-cells) in its working folder.
-$(XSCHEM_DIR)/%.spice: $(SCHEMATIC_DIR)/%.sch
+# of its library paths (a block's own sub-cells) in its working folder. A block's
+# netlist holds its sub-cells, so every netlist is rewritten when any schematic or
+# symbol of the folder changes.
+$(XSCHEM_DIR)/%.spice: $(SCHEMATIC_DIR)/%.sch $(wildcard $(SCHEMATIC_DIR)/*.sch $(SCHEMATIC_DIR)/*.sym)
 	@mkdir -p $(XSCHEM_DIR)
 	rm -f $@
 	cd $(SCHEMATIC_DIR) && PDK=ihp-sg13g2 xschem -n -s -q --no_x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \

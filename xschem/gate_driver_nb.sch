@@ -6,7 +6,7 @@ S {}
 E {}
 T {gate_driver_nb: NMOS gate driver with its clamp gates on kx and ky} -200 -330 0 0 0.4 0.4 {}
 T {Section II, Figure 3(a), of "A High-Efficiency CMOS Rectifier for Low-Power RFID Tags", with M1 and M2 gated from x and y of the stage above} -200 -290 0 0 0.25 0.25 {}
-T {C1 = C2 = 150 fF cap_cmim (9.95 um square at cap_typ), M1 = M2 W = 3 um, L = 0.75 um} -200 -265 0 0 0.25 0.25 {}
+T {C1 = C2 = 150 fF cap_cmim (9.95 um square at cap_typ), M1 = M2 W = 0.5 um, L = 0.75 um} -200 -265 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -180 -180 0 0 {name=p1 lab=x sim_pinnumber=1}
 C {devices/iopin.sym} -180 -150 0 0 {name=p2 lab=y sim_pinnumber=2}
 C {devices/iopin.sym} -180 -120 0 0 {name=p3 lab=vb sim_pinnumber=3}
@@ -37,7 +37,7 @@ N 360 -130 360 -110 {lab=gy}
 C {devices/lab_pin.sym} 360 -110 1 0 {name=l4 lab=gy}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 20 0 0 {name=M1
 l=0.75u
-w=3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -53,7 +53,7 @@ N 80 20 100 20 {lab=vl}
 C {devices/lab_pin.sym} 100 20 0 1 {name=l8 lab=vl}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 20 0 0 {name=M2
 l=0.75u
-w=3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
