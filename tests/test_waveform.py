@@ -102,6 +102,33 @@ def test_series_settle_together_at_the_later(slow_first):
     assert found == max(alone)
 
 
+def dip(cycles=1200, bottom=500, curvature=1e-8):
+    """Cycle means that fall to a flat bottom and rise again, in V"""
+    index = np.arange(cycles, dtype=float)
+    return 1.0 + curvature * (index - bottom) ** 2
+
+
+def test_flat_bottom_of_a_dip_is_not_settled():
+    # Over the 200 cycles about the bottom the means move by 0.1 mV, but the output rises by 0.24 V after it
+    means = dip()
+    window = means[400:601]
+    print(f"bottom window {np.ptp(window) * 1e3:.3f} mV, rise to the end {(means[-1] - means[500]) * 1e3:.1f} mV")
+    assert np.ptp(window) < 1e-3
+    assert settled_together([means]) is None
+
+
+@pytest.mark.parametrize("dip_first", [False, True])
+def test_dip_that_levels_out_settles_after_it(dip_first):
+    # A dip whose bottom alone would pass, rising to cycle 700 and flat after it, beside a flat series
+    rising = dip(cycles=700, curvature=5e-8)
+    means = np.concatenate([rising, np.full(500, rising[-1])])
+    flat = np.full(len(means), 0.1)
+    series = [means, flat] if dip_first else [flat, means]
+    found = settled_together(series)
+    print("settled at", found)
+    assert found is not None and 700 < found < 900
+
+
 def test_one_unsettled_series_holds_the_rest():
     assert settled_together([exponential(0.9e-3), exponential(1.1e-3)]) is None
 

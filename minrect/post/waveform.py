@@ -92,7 +92,7 @@ def settled_cycle(means, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
 
 
 def settled_together(series, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
-    """First cycle at which the one-cycle means of every series have settled at once, or None"""
+    """First cycle from which the one-cycle means of every series stay settled to the end, or None"""
     if not series:
         raise WaveformError("no series to settle")
     lengths = {len(means) for means in series}
@@ -101,10 +101,15 @@ def settled_together(series, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
     arrays = [np.asarray(means, dtype=float) for means in series]
     if not all(np.all(np.isfinite(means)) for means in arrays):
         raise WaveformError("cycle means hold NaN or infinite values")
-    for last in range(cycles, lengths.pop()):
-        if all(np.ptp(means[last - cycles:last + 1]) < tolerance for means in arrays):
-            return last
-    return None
+
+    # Walk back from the end of the run, so that the flat bottom of a dip that
+    # later recovers is never taken as the settle point
+    found = None
+    for last in range(lengths.pop() - 1, cycles - 1, -1):
+        if not all(np.ptp(means[last - cycles:last + 1]) < tolerance for means in arrays):
+            break
+        found = last
+    return found
 
 
 def settled_mean(times, values, period, cycles_after, start=None):
