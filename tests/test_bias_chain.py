@@ -225,3 +225,44 @@ def test_committed_schematic_is_its_generators(tmp_path):
     written = (tmp_path / "bias_chain.sch").read_text()
     committed = (ROOT / "xschem" / "bias_chain.sch").read_text()
     assert written == committed, "xschem/bias_chain.sch is not what scripts/bias_chain_schematic.py writes"
+
+
+# Reservoirs and gate capacitors of the generator
+
+def generated(over):
+    import sys
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from bias_chain_netlist import build
+    text, _ = build(over)
+    return [line.split() for line in text.splitlines() if line.startswith("C")]
+
+
+def test_reservoirs_sit_on_the_own_and_far_rails():
+    over = {"Cn_own": ["1p", "2p", "3p", "4p"], "Cn_far": ["5p", "6p", "7p", "8p"],
+            "Cp_own": ["9p", "10p", "11p", "12p"], "Cp_far": ["13p", "14p", "15p", "16p"]}
+    caps = {(words[1], words[2]): words[3] for words in generated(over) if words[0][:3] in ("CRN", "CFN", "CRP", "CFP")}
+    print(caps)
+    # Own rail VL or VH of the tap's stage, far rail vdc (NMOS) or gnd (PMOS)
+    for index, (low, high) in enumerate((("gnd", "v1"), ("v1", "v2"), ("v2", "v3"), ("v3", "vdc"))):
+        assert caps[(f"vbn{index + 1}", low)] == over["Cn_own"][index]
+        assert caps[(f"vbn{index + 1}", "vdc")] == over["Cn_far"][index]
+        assert caps[(f"vbp{index + 1}", high)] == over["Cp_own"][index]
+        assert caps[(f"vbp{index + 1}", "gnd")] == over["Cp_far"][index]
+    assert len(caps) == 16
+
+
+def test_no_reservoir_by_default():
+    names = [words[0] for words in generated({})]
+    print(names)
+    assert not [name for name in names if name[:3] in ("CRN", "CFN", "CRP", "CFP")]
+
+
+@pytest.mark.parametrize("boot, rails", [
+    ("vdc", {"CG0": ("vdc", "g0"), "CH0": ("h0", "gnd"), "CGN2": ("vdc", "gn2"), "CGP3": ("gp3", "gnd")}),
+    ("rail", {"CG0": ("g0", "gnd"), "CH0": ("h0", "vdc"), "CGN2": ("gn2", "v1"), "CGP3": ("gp3", "v3")}),
+])
+def test_gate_capacitors_follow_the_boot_choice(boot, rails):
+    caps = {words[0]: (words[1], words[2]) for words in generated({"boot": boot})}
+    print(boot, caps)
+    for name, nets in rails.items():
+        assert caps[name] == nets
