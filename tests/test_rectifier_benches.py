@@ -130,6 +130,17 @@ def test_settled_run_gives_figures():
     assert found["pce"] == pytest.approx(1.0 * 4e-6 / (0.16 / 2e4) * 100, rel=1e-3)
 
 
+@pytest.mark.xfail(strict=True, reason="minrect:miss:slow_tap_tail: a tap 20 mV short of its level that recovers "
+                   "with a 40 us time constant moves 0.1 mV per 200 cycles, so the settle rule takes it as settled")
+def test_tap_far_below_its_level_on_a_slow_tail_is_not_settled():
+    # Reservoir taps recover at a few nA, which is a tail of tens of microseconds
+    run = synthetic(0.2e-3)
+    run["vbn2"] = 0.45 - 0.02 * np.exp(-run["time"] / 40e-6)
+    found = figures(run)
+    print(found)
+    assert found is None
+
+
 def test_tap_that_moves_holds_the_settle_point():
     run = synthetic(0.2e-3)
     run["vbp3"] = 0.1 + 0.01 * run["time"] / run["time"][-1]
