@@ -16,8 +16,11 @@ sign-off configuration, with the planted faults ``pair_metal_spacing``,
 ``wide_metal_gap``. The own checks cover closed rings, the latch-up tie
 distance (LU.b) and the wide-metal spacing. The hand models and the bridge
 stage with its bench are built, and the three bridge rows are met at every
-corner. The rectifier, its benches, the bias chain cell, the drivers, the
-state files and the CI time measurements of the rectifier do not exist yet.
+corner. The rectifier, its gate drivers and its bias chain exist at schematic
+level under ``signoff/rectifier.toml``, with the operating and quiescent
+benches and the three rectifier faults planted in the schematics. The layout
+of the rectifier, ``make states`` and the start, startup, switch, sweep,
+sensitivity and leakage benches do not exist yet.
 Where a cover is not built yet, the last column says so, and you will find
 there the row of ``signoff/pending`` that holds it open. Step numbers refer to the order of work
 in the architecture.
@@ -39,8 +42,10 @@ in the architecture.
        power it draws with its ports held at 1.00, 0.75, 0.50 and 0.25 V,
        divided by 1.00 V. The RF-off current of the whole block is printed as
        ``block_current`` under the stretch row ``standby_current``.
-     - The quiescent bench at schematic level (step 4) and in sign-off. Not
-       built yet, held open by ``rectifier:spec:bias_current*``.
+     - The quiescent bench (``benches/quiescent.sp``) in
+       ``signoff/rectifier.toml``. The schematic meets the row at every corner
+       (51.8 nA at ff_hot), and ``rectifier:spec:bias_current`` holds the
+       layout item open.
    * - R2
      - tt, VRF 0.40 V, 5 pF, 4 uA, with C1 and C2 on rf_p and rf_n. The
        switch closed at 2.42 us and vdc settled at 0.787 V, with VBN4 214 mV
@@ -58,8 +63,11 @@ in the architecture.
      - high
      - A threshold-tracking bias, with each tap set by a diode-connected
        replica, designed at ss_cold and ff_hot together.
-     - A schematic run of the Vos window at both corners (step 4). Not built
-       yet, held open by ``minrect:cell:bias_chain``.
+     - ``scripts/bias_chain_corners.py`` on the chain's schematic, which
+       puts every Vos inside the study's window at tt, ss_cold and ff_hot
+       over vdc 0.9 to 1.25 V (``doc/rectifier.rst``). The block still
+       collapses at ss_cold, held open by ``minrect:cell:bias_chain`` and
+       ``minrect:cell:driven_gate_rectifier``.
    * - R4
      - ss_cold, VRF 0.40 V, 5 pF, from the zero state. The block delivers 15
        to 22 nA, so reaching 0.90 V takes 200 us or more.
@@ -98,10 +106,12 @@ in the architecture.
        ``rectifier:faults:bias_chain_open``, and ``rectifier:drc:*`` and
        ``rectifier:lvs:*`` for the first layout. Each row is dropped once
        nothing fails under it.
-     - ``signoff lock`` in every CI run. This cover exists in part. The locked
-       pending list holds the ``rectifier:faults:*`` rows and the
-       ``rectifier:drc:*`` and ``rectifier:lvs:*`` rows, and ``signoff run``
-       checks the lock. Its lock item passes today.
+     - ``signoff lock`` in every CI run. The three ``rectifier:faults:*`` rows
+       hold the planted faults of ``signoff/rectifier.toml`` open. The
+       ``rectifier:drc:*`` and ``rectifier:lvs:*`` rows were dropped, because
+       with no layout ``signoff`` judges nothing under them and refuses a
+       row under which nothing fails, so the first layout must come in
+       clean.
    * - R7
      - A block delivering 3.8 uA at 0.90 V falls only 0.87 mV in the 20 cycles
        after the switch closes, so it reads as settled while it heads below
@@ -110,8 +120,11 @@ in the architecture.
      - A bench takes its figures only after the one-cycle means of vdc and
        every tap move less than 1 mV across 200 cycles. It then prints the
        20-cycle drift of the specification.
-     - A test of the settle detector on a synthetic exponential. Not built
-       yet, held open by ``rectifier:spec:settled*``.
+     - ``tests/test_waveform.py`` and ``tests/test_rectifier_benches.py``
+       test the settle detector on synthetic exponentials that move by 0.9 and
+       1.1 mV across 200 cycles, and on a dip whose flat bottom is not taken
+       as settled. A slow tap tail still passes it
+       (``minrect:miss:slow_tap_tail``).
    * - R8
      - Vin = 0.6 V and Vthp = 0.30 V. The chi of 0.75 fitted at Vout = 0.40 V
        and reused at Vout = 0.45 V makes the model current 20 % high, the
@@ -135,9 +148,10 @@ in the architecture.
      - The effect of every planted fault is simulated at every corner at
        schematic level before layout. If this one stays uncaught it is a
        listed miss, and the design is not weakened to catch it.
-     - The schematic fault runs in step 4. Not built yet, held open by
-       ``minrect:fault:vbn_short_vdc`` and
-       ``rectifier:faults:vbn_short_vdc``.
+     - The schematic fault runs in ``doc/rectifier.rst``. With the boosted
+       drivers the short drops vdc to 0.537 V at tt and 0.953 V at ff_hot.
+       Held open by ``rectifier:faults:vbn_short_vdc`` until ``vdc_400`` is
+       met.
    * - R10
      - cap_bcs, C1 = 135 fF against a PMOS gate load of 34 to 44 fF gives a
        swing ratio of 0.75 to 0.80. At ss_cold a 0.28 V swing instead of
@@ -191,9 +205,11 @@ in the architecture.
      - The taps are sized to be within 20 % of their operating values when
        the switch closes, and ``startup_hold`` holds the output 2 us after
        the switch at tt and ff_hot.
-     - The ``bias_chain`` design note in ``doc/rectifier.rst`` estimates the
-       tap rise. The startup bench is not built yet, held open by
-       ``rectifier:spec:startup_hold*`` and ``minrect:miss:latch_before_taps``.
+     - The ramp deck of ``scripts/bias_chain_corners.py`` prints each tap's
+       share when vdc reaches 0.90 V: 86 to 104 % at tt, 110 to 166 % at
+       ff_hot, but 67 to 72 % at ss_cold. The startup bench is not built yet,
+       held open by ``rectifier:spec:startup_hold*``,
+       ``minrect:cell:bias_chain`` and ``minrect:miss:latch_before_taps``.
    * - R14
      - The mismatch rows named no corner, so their 30 samples ran at tt
        alone and an offset that fails at ss_cold went unseen.
@@ -212,9 +228,12 @@ in the architecture.
      - The driver pair is sized at ss_cold to charge C1 within 0.1 us after
        the RF appears. The state files hold only the stage outputs and the x
        and y nodes.
-     - The driver sizing run in ``doc/rectifier.rst``, and the operating
-       bench, whose state files (``benches/states/operating_*.ic``) set only
-       the stage outputs and the x and y nodes.
+     - The driver sizing run in ``doc/rectifier.rst``: the boosted drivers
+       charge in 0.045 to 0.092 us at ss_cold, but the stage-4 NMOS driver
+       takes 1.68 us and the stage-1 PMOS driver does not charge, held open by
+       ``minrect:cell:gate_drivers``. The operating bench's state files
+       (``benches/states/operating_*.ic``) set only the stage outputs and the
+       x and y nodes.
    * - R16
      - 360 us of simulated time at 38 s per microsecond did not fit CI, and
        at the default reltol a tap settled to answers that depended on the
@@ -223,10 +242,13 @@ in the architecture.
      - Every bench runs at reltol 1e-4, a warm-started run must settle within
        a short cycle budget, and the extracted block must cost 20 s per
        microsecond or less, with merged fingers as the first lever.
-     - ``[spice] options = "reltol=1e-4"`` in both configurations. The merged
+     - ``[spice] options = "reltol=1e-4"`` in the primitives configuration
+       and ``"reltol=1e-4 vntol=1e-4"`` in the rectifier's. The merged
        extraction exists (``make extracted``, ``minrect.merge``) and serves
-       the bridge bench. The cost of the block per microsecond is given in
-       ``doc/rectifier.rst`` and the CI times in the README.
+       the bridge bench. The block costs about 17 s of one core per simulated
+       microsecond at schematic level with the 54 ps step
+       (``doc/rectifier.rst``), and the CI times are in the README. The
+       extracted block's cost is not measured yet.
    * - R17
      - ``startup_hold`` leaves out ss_cold and ``start_margin`` runs with the
        sink off, so nothing sees the output after the switch at ss_cold.

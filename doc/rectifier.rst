@@ -2,11 +2,11 @@ Driven-gate rectifier at schematic level
 ========================================
 
 This note describes the four-stage driven-gate block as it stands at
-schematic level, the gate drivers and the bias chain, and what each was
+schematic level, with its gate drivers and its bias chain, and what each was
 measured to do. Each figure names the command that made it. The block is not
-finished: the gate drivers do not charge fast enough at ss_cold, and the
-rows of the specification stay open in ``signoff/pending`` with the best
-figures below.
+finished. It collapses at ss_cold, and at tt it does not settle within the
+operating bench, so the rows of the specification stay open in
+``signoff/pending`` with the best figures below.
 
 The block
 ---------
@@ -17,7 +17,8 @@ II, Figure 2). Each stage has MN (10 fingers of 1 um) and MP (10 fingers of
 2 um) at L = 0.13 um, an NMOS and a PMOS gate driver on the stage's own x and y
 nodes, and, on stages 2 to 4, Cr = 1 pF from rf_p and rf_n. The bias chain is
 fed from vdc. ``make netlists`` writes every schematic in ``xschem/`` into
-``build/xschem/``.
+``build/xschem/``, and rewrites a netlist whenever any schematic or symbol of
+the folder changes.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -25,13 +26,22 @@ fed from vdc. ``make netlists`` writes every schematic in ``xschem/`` into
    * - Cell
      - Ports, in order
      - Contents
+   * - ``gate_driver_nb``
+     - x y vb gx gy vl kx ky
+     - C1 (y to gx) = C2 (x to gy) = 150 fF, NMOS pair W 0.5 um, L 0.75 um,
+       gates on kx and ky, bodies on vl (stages 1 to 3)
+   * - ``gate_driver_pb``
+     - x y vb gx gy vh kx ky
+     - C1 = C2 = 220 fF, PMOS pair W 7 um, L 0.25 um, gates on kx and ky,
+       bodies on vh (stages 2 to 4)
    * - ``gate_driver_n``
      - x y vb gx gy vl
-     - C1 (y to gx) = C2 (x to gy) = 150 fF, NMOS pair W 3 um, L 0.75 um,
-       bodies on vl
+     - C1 = C2 = 150 fF, cross-coupled NMOS pair W 3 um, L 0.75 um, bodies on
+       vl (stage 4)
    * - ``gate_driver_p``
      - x y vb gx gy vh
-     - C1 = C2 = 220 fF, PMOS pair W 5 um, L 0.25 um, bodies on vh
+     - C1 = C2 = 220 fF, cross-coupled PMOS pair W 5 um, L 0.25 um, bodies on
+       vh (stage 1)
    * - ``bias_chain``
      - vdc v3 v2 v1 gnd vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4
      - the tap network, fed from vdc
@@ -46,126 +56,129 @@ driver outputs gnx\ *i*, gny\ *i*, gpx\ *i* and gpy\ *i*.
 Gate drivers
 ------------
 
-Each driver pair was sized at ss_cold to charge its coupling capacitor after
-the RF appears, with the swing ratio of equations 1 to 4 checked against the
-hand model (``minrect.models.driver``, C1 at cap_bcs, the Miller-doubled gate
-load). The figures come from
-``python3 scripts/driver_sizing.py charge --corners C --cycles N --out DIR``
-with N = 3000 at tt, 6000 at ss_cold and 1500 at ff_hot, with the stage
-outputs held, the taps held by ideal sources in the scratch deck, and
-``vntol=1e-4`` (see below). The charge time runs from the RF turning on to
-the end of the first cycle after which every one-cycle minimum (NMOS) or
-maximum (PMOS) stays within 10 % of its settled distance from its tap.
+The DC point of every bench is taken with the RF off, so each driver output
+starts at its tap with its coupling capacitor uncharged. The clamp pair of a
+cross-coupled driver then sees only the coupled swing, about 0.165 V at first
+and 0.33 V once charged, far below the 0.53 V threshold at ss_cold. The NMOS
+drivers of stages 1 to 3 (``gate_driver_nb``) therefore take the gates of
+their clamps from x and y of the stage above. That node is in phase with the
+stage's own x node and sits about one stage voltage higher, so the clamp sees
+about 0.45 V from the first cycle and little or none in the other half cycle.
+The PMOS drivers of stages 2 to 4 (``gate_driver_pb``) take theirs from x and
+y of the stage below (rf_p and rf_n for stage 2). Stage 4's NMOS driver and
+stage 1's PMOS driver have no such neighbour and keep the cross-coupled cells.
 
-.. list-table:: Driver charge time and swing ratio
+The charge times come from
+``python3 scripts/driver_sizing.py charge --corners C --cycles N --cores 2-4 --jobs 1 --out DIR``
+with N = 3000 at tt, 6000 at ss_cold and 1500 at ff_hot, with the stage
+outputs held and ideal taps at Vos = 0.15, 0.20 and 0.10 V in the scratch deck.
+A charge time runs from the RF turning on to the end of the first cycle after
+which every one-cycle minimum (NMOS) or maximum (PMOS) stays within 10 % of its
+settled distance from its tap. The hand model of the swing ratio
+(``minrect.models.driver``, C1 at cap_bcs, the Miller-doubled gate load) is
+given in brackets.
+
+.. list-table:: Charge time and swing ratio
    :header-rows: 1
 
    * - Corner
-     - NMOS driver, stage 1 / stages 2 to 4
-     - PMOS driver, stage 1 / stages 2 to 4
-     - Ratio simulated, NMOS / PMOS
-     - Ratio of the hand model, NMOS / PMOS
+     - NMOS, stages 1 to 3 / stage 4
+     - PMOS, stage 1 / stages 2 to 4
+     - Ratio, boosted NMOS / PMOS
    * - tt
-     - 0.046 / 0.072 us
-     - 0.973 / 1.918 us
-     - 0.822 to 0.829 / 0.828 to 0.830
-     - 0.791 / 0.813
+     - 0.019 to 0.021 / 0.071 us
+     - 0.968 / 0.013 to 0.014 us
+     - 0.898 (0.880) / 0.839 to 0.842 (0.818)
    * - ss_cold
-     - 0.576 / 1.710 us
-     - not charged after 40 us
-     - 0.829 to 0.831 / 0.823
-     - 0.823 / 0.821
+     - 0.045 to 0.058 / 1.678 us
+     - not charged / 0.078 to 0.092 us
+     - 0.896 (0.886) / 0.839 to 0.840 (0.832)
    * - ff_hot
-     - 0.052 / 0.020 us
-     - 0.101 / 0.160 us
-     - 0.778 to 0.787 / 0.801 to 0.806
-     - 0.755 / 0.800
+     - 0.015 to 0.044 / 0.022 us
+     - 0.096 / 0.007 to 0.008 us
+     - 0.882 (0.873) / 0.810 to 0.814 (0.804)
 
-The hand model lies 0.006 to 0.03 below the simulation, on the safe side, and
-the PMOS ratio stays at 0.80 or more at every corner (finding R10). The 0.1 us
-goal of finding R15 is not met at ss_cold: the NMOS driver is 6 to 17 times
-slower, and the PMOS driver does not charge in 40 us. At 0.33 V of drive the
-PMOS pair conducts 25 to 100 times less per um than the NMOS pair at ss_cold
-(2.16 nA/um at its best length, against 135 nA/um for an NMOS of L = 1 um),
-which is the case that the driven-gate paper names in Section II, where it
-prefers NMOS drivers.
+Because the second clamp no longer hangs on each output, the NMOS swing ratio
+rises from 0.82 to about 0.90. A smaller NMOS pair gave a higher ratio and a
+higher PCE at every corner tried (3/0.75, 1/0.75 and 0.5/0.75 um), so the pair
+is the smallest one that still charges well within 0.1 us at ss_cold. The PMOS
+pair is the smallest that charges every boosted output within 0.1 us at ss_cold
+(5/0.25 um took up to 0.119 us) while the hand model keeps the ratio at 0.80 or
+more at ff_hot (finding R10).
 
-These sizes were tried and set aside, with the charge time at ss_cold
-(stage 1 / stage 2) and the NMOS swing ratio at ss_cold and ff_hot:
+Note that the boosted clamp also conducts in part of the other half cycle at
+ff_hot, where its gate sits about one stage voltage above the tap. The boosted
+NMOS outputs then settle only 23 to 29 mV above their rail with a 100 mV tap,
+and the boosted PMOS outputs lose about 29 mV. A longer channel made this
+worse.
 
-.. list-table:: Driver sizes tried
-   :header-rows: 1
-
-   * - Pair, W/L in um
-     - Charge time at ss_cold
-     - Ratio at ss_cold
-     - Ratio at ff_hot
-   * - NMOS 8/1
-     - 0.266 us (stage 1)
-     - 0.720
-     -
-   * - NMOS 4/1
-     - 0.417 us (stage 1)
-     - 0.799
-     -
-   * - NMOS 8/0.75
-     - 0.341 us (stage 1)
-     - 0.732
-     -
-   * - NMOS 3/1
-     - 0.503 / 1.362 us
-     - 0.822
-     - 0.757
-   * - NMOS 4/0.5
-     - 0.729 / 2.219 us
-     - 0.815
-     - 0.777
-   * - NMOS 5/0.5
-     - 0.644 / 1.970 us
-     - 0.796
-     -
-   * - PMOS 4/0.25, 6/0.25, 4/0.35, 4/0.5
-     - not charged
-     -
-     - 0.814, 0.792, 0.808, 0.800 (PMOS ratio)
-
-A rough bound from the same runs says that at a swing ratio of 0.8 no C1 lets
-the NMOS pair charge in less than about 0.24 us at ss_cold. Stages 2 to 4 are
-about three times slower than stage 1, because Cr at cap_bcs (0.9 pF) against
-about 85 fF on x\ *i* leaves only about 0.36 V of swing.
+The cross-coupled sizes of the first design (NMOS 3/0.75 um on every stage,
+PMOS 5/0.25 um) charged in 0.58 to 1.71 us (NMOS) at ss_cold, and the PMOS
+drivers did not charge within 40 us.
 
 Bias chain
 ----------
 
 ``xschem/bias_chain.sch`` is written by ``scripts/bias_chain_schematic.py``
 from the sizes in ``xschem/bias_chain.json``. A long PMOS, MF (0.15/400 um,
-gate at v1, in strong inversion), gives a nearly corner-independent current of
-2.6 to 4.1 nA. It feeds a stack of three short NMOS replicas (0.15/0.13 um), so
-node g0 sits one short-channel Vgs above gnd, and that Vgs follows the
-rectifier NMOS threshold in full. The tap vbn1 is the midpoint of a follower MT
-(0.3/8 um, gate at g0) over a diode MB (0.15/40 um), which puts Vos at about
-half of that Vgs. Stages 2 and 3 copy the arrangement, with a local replica
-stack on VL\ *i* fed by a copy of the reference current. The PMOS taps of
-stages 2 to 4 are the mirror image, with a stack of 14 short PMOS replicas and
-a follower (8/1 um) over a diode (3/2 um). vbn4 and vbp1 sit within 10 to
-25 mV of their rails at ss_cold and 0.9 V, which leaves no room for a follower,
-so they take a mirrored current into a diode with 600 fF to vdc or gnd.
-Bootstrap capacitors on the replica gates let them follow a supply ramp.
+gate at v1), gives a nearly corner-independent current of a few nA. It feeds
+one short NMOS replica (0.15/0.13 um), so node g0 sits one short-channel Vgs
+above gnd, and that Vgs follows the rectifier NMOS threshold. The tap vbn1 is
+the midpoint of a follower MT (0.3/4 um, gate at g0) over a diode MB
+(0.15/55 um), which puts Vos at about half of that Vgs. Stages 2 and 3 copy
+the arrangement with a local replica on VL\ *i* fed by a copy of the
+reference current. The PMOS taps of stages 2 to 4 are the mirror image, with
+one short PMOS replica and a follower (20/1 um) over a diode (3/3 um). vbn4
+and vbp1 take a mirrored current into a diode. The replica gates are held to
+their own rails by small capacitors, so a step of vdc does not move them.
 
-.. list-table:: Bias chain
+Every tap has a reservoir, one cap_cmim to the stage's own rail and one to vdc
+(NMOS taps) or gnd (PMOS taps). When the RF appears, each driver draws the
+charge of its coupling capacitors, 40 to 60 fC, from its tap. The reservoir
+holds the sag of the tap to that charge divided by its capacitance, and the
+share to the far rail lifts the tap to about 0.65 of its stage voltage on a
+supply ramp.
+
+.. list-table:: Reservoirs, in pF
    :header-rows: 1
 
-   * - Item
-     - Value
-   * - Transistors
-     - 183, of which 157 are 0.15/0.13 um stack devices
-   * - Total gate area
-     - 166 um2
-   * - cap_cmim
-     - 8 units, 1.6 pF at cap_typ, 1,058 um2 of plate
+   * - Tap
+     - vbn1
+     - vbn2
+     - vbn3
+     - vbn4
+     - vbp1
+     - vbp2
+     - vbp3
+     - vbp4
+   * - To the own rail
+     - 1.03
+     - 0.95
+     - 0.77
+     - 0.24
+     - 0
+     - 0.40
+     - 0.565
+     - 0.65
+   * - To the far rail
+     - 0.27
+     - 0.35
+     - 0.53
+     - 1.06
+     - 1.00
+     - 0.50
+     - 0.335
+     - 0.25
+
+The chain has 32 transistors and 21 cap_cmim units (9.3 pF, 6,165 um2 of
+plate, of which the reservoirs are 7.7 pF). The first chain had 183
+transistors, 157 of them 0.15/0.13 um devices in series stacks, and the block
+then cost about 130 s of one core per simulated microsecond at tt and about
+720 s at ss_cold. With one device for each replica it costs about 17 s per
+microsecond at every corner (below).
 
 The chain's Vos and current come from
-``taskset -c 2-7 python3 scripts/bias_chain_corners.py`` on the netlist of
+``taskset -c 5-7 python3 scripts/bias_chain_corners.py`` on the netlist of
 ``make netlists``, with the ports held at vdc = 0.9, 1.0 and 1.25 V and v3,
 v2, v1 at 3/4, 1/2 and 1/4 of it. The current is the power that the cell draws
 divided by vdc, which at 1.00 V is the ``bias_current`` row.
@@ -179,137 +192,234 @@ divided by vdc, which at 1.00 V is the ``bias_current`` row.
      - Chain current
      - Window of the study
    * - tt
-     - 170.2, 170.9, 169.1, 185.3 mV
-     - 193.7, 197.5, 198.7, 200.4 mV
-     - 22.91 nA
+     - 155.4, 163.8, 157.7, 181.4 mV
+     - 162.7, 161.3, 165.4, 168.5 mV
+     - 23.84 nA
      - 0.045 to 0.26 V
    * - ss_cold
-     - 233.9, 233.3, 229.2, 235.4 mV
-     - 238.8, 242.5, 261.9, 263.1 mV
-     - 9.46 nA
+     - 216.9, 215.0, 209.5, 228.6 mV
+     - 216.9, 223.5, 228.1, 231.1 mV
+     - 11.26 nA
      - about 0.19 V and up
    * - ff_hot
-     - 114.1, 116.6, 114.8, 127.9 mV
-     - 133.2, 131.8, 132.6, 134.7 mV
-     - 56.00 nA
+     - 104.4, 126.1, 119.7, 136.9 mV
+     - 108.1, 97.8, 101.5, 104.5 mV
+     - 51.81 nA
      - 0.09 to 0.165 V
 
 Over vdc = 0.9 to 1.25 V every Vos stays inside the study's window at its
-corner (tt 160.8 to 214.2 mV, ss_cold 215.7 to 276.7 mV, ff_hot 106.7 to
-147.6 mV), and the chain current stays at 82 nA or less. Vos moves by about
-0.6 of the threshold shift, against the aim of one half, and sits at 0.17 to
-0.20 V at tt, above the 0.15 V aim.
+corner (tt 147.6 to 202.3 mV, ss_cold 200.7 to 254.2 mV, ff_hot 92.2 to
+155.0 mV), and the chain current stays at 88.3 nA or less.
 
-The taps are not all up in time (finding R13). On a supply ramp, with each
-tap loaded by the drivers' charge, some taps are below 80 % of their DC value
-when vdc first reaches 0.90 V: vbn3 (65 %) and vbp1 and vbp2 (69 and 45 %) at
-tt, vbn4, vbp1 and vbp2 (64, 55 and 53 %) at ss_cold, and vbn1, vbn3 and vbp2
-(43, 61 and 77 %) at ff_hot. The chain cannot supply the drivers' first charge
-either: supplying 50 fC within 0.1 us would need about 500 nA. After a start
-the taps overshoot, by up to 190 % at ff_hot, and decay at only 10 to
-20 mV/us.
+On a supply ramp (the same command), every tap is within 14 % of its DC value
+or above it when vdc first reaches 0.90 V at tt (86 to 104 %) and ff_hot (110
+to 166 %), but at ss_cold, where the followers carry only 0.1 to 0.4 nA, every
+tap is 28 to 33 % short (67 to 72 %), against the 20 % of finding R13. The
+command exits 1 for that reason.
 
-These chains were tried before it, with what each gave:
+The reservoirs lower the sag but lengthen the recovery. After the drivers
+have drawn their charge, a tap returns at the few nA of its follower, which is
+a tail of tens of microseconds. Taps then end 20 to 40 mV below their DC values
+and rise by 0.2 to 0.9 mV per 200 cycles, so the settle rule can take a run as
+settled before its taps have recovered (``minrect:miss:slow_tap_tail``). A chain
+with the reservoirs to the own rails alone settled sooner (2.66 us at tt, 1.74
+us at ff_hot), but then no tap was up on a ramp at any corner.
 
-.. list-table:: Bias chains tried
+.. list-table:: Reservoir variants tried, operating bench of 4 us from the state files
    :header-rows: 1
 
-   * - Chain
-     - Result
-   * - A long PMOS source (gate at gnd, L 100 um) into a long NMOS diode per
-       tap
-     - 247 nA at tt, Vos 0.26 to 0.33 V (tt), 0.36 to 0.43 V (ss_cold),
-       0.16 to 0.23 V (ff_hot)
-   * - The same with the source's gate at v1 or v2
-     - Vos rose by 65 to 90 mV from vdc 0.9 to 1.25 V
-   * - A current-mode core with constant-current copies to every tap
-     - 49 nA and a good DC point, but a block start dragged the NMOS taps of
-       stages 2 to 4 to about -0.2 V, and tt stalled at 0.45 V
-   * - That core with 300 to 600 fF between taps and to the rails
-     - the taps overshot to 0.35 V and were still 0.31 V 1.5 us later
-   * - Followers with 300 fF from each tap to its own rail
-     - vbn3 at 56 % of its value when vdc reached 0.9 V at tt
+   * - Variant
+     - tt settled at
+     - ff_hot settled at
+     - Taps at 0.90 V on a ramp
+   * - First chain, no reservoir
+     - not within 4 us (vdc 0.954 V)
+     - not within 4 us
+     - some taps short at every corner
+   * - One-device chain, no reservoir
+     - not within 4 us (vbn2 Vos down to -20 mV)
+     - not within 4 us
+     - not run
+   * - 1 pF to the own rail (first chain)
+     - 2.81 us, 1.1838 V, 64.4 %
+     - 2.52 us, 1.1608 V, 42.5 %
+     - 0 to 1 %
+   * - 1 pF to the far rail (first chain)
+     - 3.06 us
+     - not within 4 us
+     - tt 78 to 105 %
+   * - 1.3 / 0.7 pF to the own rail (one-device chain)
+     - 2.66 us, 1.1591 V, 70.5 %
+     - 1.74 us, 1.1698 V, 52.4 %
+     - 0 to 3 %
+   * - Split reservoirs (committed)
+     - 3.64 us, 1.1690 V, 67.8 %
+     - 2.53 us, 1.1644 V, 52.0 %
+     - tt 86 to 104 %, ss_cold 67 to 72 %
+
+These runs used the cross-coupled drivers and a 27 ps step.
+
+Operating and quiescent benches
+-------------------------------
+
+``benches/operating.sp`` starts from the DC point with ``.ic`` on the four
+stage outputs and the x and y nodes only, from the state file of its corner,
+and runs 2.75 us at a step of 54 ps, a twentieth of the RF period. Against a
+fortieth, the 54 ps step moved the output's cycle means by less than 0.1 mV
+and the PCE by less than 0.1 % (1 us runs of the block with ideal taps: tt
+60.15 against 60.14 %, ff_hot 52.76 against 52.69 %) at half the cost.
+``python3 -m minrect.post.operating`` takes its figures from the first cycle
+from which the one-cycle means of vdc and of every tap stay within 1 mV across
+every window of 200 cycles to the end of the run, so that the flat bottom of a
+dip that later recovers is never taken as settled.
+
+FIGURES_OPERATING
+
+The quiescent bench (``benches/quiescent.sp``) gives the chain current of the
+``bias_current`` row and the RF-off current of the whole block, the stretch
+row ``standby_current``.
+
+FIGURES_QUIESCENT
+
+At ss_cold the DC point of the block does not converge at reltol 1e-4 with
+ngspice's default vntol of 1 uV, and ngspice then falls back to a transient
+operating point that drops every ``.ic``. With ``vntol=1e-4`` it converges,
+and at tt and ff_hot the waveforms at both tolerances agreed to 0.36 uV. The
+rectifier configuration therefore runs with ``reltol=1e-4 vntol=1e-4``.
+
+The state files still hold estimates. Starting from the measured end state of
+a 4 us run did not settle the runs sooner, because the drivers draw their
+charge from the taps at every start from the DC point.
 
 Block with ideal taps
 ---------------------
 
-As a reference for the bias chain, the block was run with ideal taps at
+As a reference for the chain, the block was run with ideal taps at
 Vos = 0.15 V (tt), 0.20 V (ss_cold) and 0.10 V (ff_hot) in a scratch deck,
-at VRF 0.40 V, 5 pF and 4 uA from the DC point with ``.ic`` on the stage
-outputs and the x and y nodes, with
-``python3 scripts/driver_sizing.py operating --cycles 8000`` (a first pass
-from a guessed state, then a second from that state).
+with ``python3 scripts/driver_sizing.py operating --cycles 8000`` (a first
+pass from a guessed state, then a second from that state), 27 ps step.
 
 .. list-table:: Block with ideal taps
    :header-rows: 1
 
-   * - Corner
-     - VDC
-     - PCE
-     - Settled from / proven at
-     - Cost, one core per simulated us
-   * - tt
-     - 1.1644 V
-     - 70.7 %
-     - 2.485 / 2.727 us (dips to 0.9935 V at 0.55 us)
-     - 17.9 s
-   * - ss_cold
-     - collapses, never settles
+   * - Drivers
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cross-coupled, first design
+     - 1.1644 V, 70.7 %, settled from 2.485 us
+     - collapses
+     - 1.1587 V, 52.4 %, settled from 0.212 us
+   * - Boosted (committed)
+     - 1.1749 V, 69.6 %, settled from 1.279 us
+     - collapses to 0.453 V, 0.653 V at 8.74 us
+     - 1.1544 V, 48.2 %, settled from 0.567 us
+
+With the taps at the Vos that the chain gives (``--vos-n 0.17 --vos-p 0.197``
+at tt, ``0.118 / 0.133`` at ff_hot) the boosted block gave 1.2099 V and
+62.8 % at tt and 1.1683 V and 43.0 % at ff_hot.
+
+ss_cold
+-------
+
+The block does not reach 0.90 V at ss_cold with any driver tried, even with
+ideal taps. These are the three attempts, each with its best figure.
+
+1. Cross-coupled drivers sized at ss_cold (NMOS 3/0.75 um, PMOS 5/0.25 um).
+   The NMOS drivers charged in 0.58 to 1.71 us and the PMOS drivers not in
+   40 us. With ideal taps the output fell below 0.90 V at 0.443 us from a
+   1.25 V start. With every driver output preset 0.15 V beyond its tap (a
+   diagnostic), it settled at 0.800 V and 56.0 %.
+2. Boosted drivers on every stage that has a neighbour. Six of the eight
+   drivers then charge within 0.1 us, but with ideal taps the output still
+   collapses to 0.453 V, and is back at only 0.653 V after 8.74 us. The DC
+   point leaves the stage-1 PMOS driver outputs about 0.1 V above their tap,
+   so MP1 has about 0.2 V of drive, v1 falls, and the output goes down at about
+   0.65 V/us from the first cycles. Presetting only those two outputs (a
+   diagnostic) gave a dip to 0.738 V, and presetting the stage-4 NMOS outputs
+   as well a dip to 0.917 V, so the stage-1 PMOS driver comes first and the
+   stage-4 NMOS driver second.
+3. Other drives for the stage-1 PMOS gates (scratch decks, ideal taps):
+   the plain four-transistor gate connection, forward body bias, each body on
+   its gate (also with a wider pair), clamps gated from rf_p and rf_n, both of
+   those together, and a tap at gnd. The output fell to between 0.19 and 0.45
+   V in each, and with the bodies on the gates it recovered to 1.017 V only
+   after 17.5 us. The tap at gnd also gave only 23.2 % PCE at ff_hot.
+
+The arrangement that worked needs a tap the chain cannot give. It drives the
+stage-1 PMOS gates from an NMOS driver (``gate_driver_nb`` with its clamp gates
+on rf_p and rf_n) at VB = -Vos,p, as Section II of the driven-gate paper
+describes for NMOS-only drivers. With an ideal -0.25 V source and the taps at
+the chain's ss_cold Vos (0.23 and 0.25 V), the block settled at 1.1772 V and
+74.2 % at ss_cold, but only after 5.5 us and a dip to 0.874 V. When the
+stage-4 NMOS pair also had each body on its gate (one isolated p-well for each
+transistor), it never fell below 1.064 V. At tt and ff_hot that arrangement
+gave 1.1746 V and 66.9 %, and 1.1485 V and 44.4 %. A real version needs a tap
+below gnd (-0.10 V at ff_hot, -0.15 V at tt, -0.20 to -0.25 V at ss_cold),
+fed by a negative generator from the RF that charges within about 0.1 us from
+the DC point, and an isolated p-well for that NMOS pair. Neither was designed.
+``python3 scripts/driver_sizing.py operating --variant stage1-nmos-driver stage4-dtmos``
+writes these scratch netlists.
+
+Planted faults at schematic level
+---------------------------------
+
+The three faults of the rectifier are planted in the schematics until the
+layout exists, as patches in ``tests/faults/`` that ``signoff`` applies to a
+copy of the project before ``make netlists``. Each was run with
+``signoff sim signoff/rectifier.toml operating --corner C --schematic --samples 0``
+on a patched copy, for 2.75 us.
+
+.. list-table:: Effect of each fault on vdc at schematic level
+   :header-rows: 1
+
+   * - Fault
+     - What the patch does
+     - tt
+     - ss_cold
+     - ff_hot
+   * - none
+     -
+     - 1.165 V, not settled
+     - collapses
+     - 1.160 V, settled
+   * - ``driver_c1_cut``
+     - C1 of the stage-2 NMOS driver at 2 fF
+     - 1.138 V, not settled
+     - collapses (0.27 V)
+     - 1.140 V, settled
+   * - ``vbn_short_vdc``
+     - vbn1 shorted to gnd by a rsil strip of about 6 ohm
+     - 0.537 V
+     - collapses (-0.18 V)
+     - 0.953 V
+   * - ``bias_chain_open``
+     - the strap from MF to g0 opened
+     - not simulated: its target row, ``sensitivity``, has no bench yet
      -
      -
-     - 15.9 s
-   * - ff_hot
-     - 1.1587 V
-     - 52.4 %
-     - 0.212 / 0.454 us
-     - 18.1 s
 
-At ss_cold the output fell below 0.90 V at 0.443 us from a 1.25 V start. With
-every driver output preset 0.15 V beyond its tap (a diagnostic, never a
-reference), the output settled at 0.800 V with a PCE of 56.0 % and was still
-drifting upward at 8.7 us, so even charged drivers with taps at 0.20 V do not
-reach 0.90 V at ss_cold with these sizes. The ideal-offset study had no loss
-of swing ratio, which this block has.
-
-At ss_cold the DC point of the block does not converge at reltol 1e-4 with
-ngspice's default vntol of 1 uV, because of the PMOS driver nodes, and ngspice
-then falls back to a transient operating point that drops every ``.ic``. With
-``vntol=1e-4`` it converges, and at tt and ff_hot the waveforms at both
-tolerances agreed to 0.36 uV. The rectifier configuration therefore runs with
-``reltol=1e-4 vntol=1e-4``.
-
-Next attempts
--------------
-
-The driven-gate paper drives PMOS gates from NMOS drivers where it can
-(Section II), with the driver's bias at VL\ *i* - Vos,p. That is possible for
-stages 2 to 4, whose VL is above ground, and not for stage 1. It changes the
-driver interface and the chain's taps, and it was not simulated here. The
-other levers are state files that hold the drivers' charge, which finding R15
-rejected because a held output hides ``bias_chain_open``, and a higher Vos at
-ss_cold.
+``vbn_short_vdc`` would fail ``vdc_400`` at tt. ``driver_c1_cut`` lowers vdc by
+only 21 to 27 mV at tt and ff_hot, so ``vdc_400`` cannot catch it there
+(``minrect:miss:driver_c1_cut_uncaught``). Each fault stays pending until its
+target row is met without it.
 
 Sign-off configuration
 ----------------------
 
-There is no ``signoff/rectifier.toml`` yet. A trial configuration with the
-four cells at ``layout = ""`` and the two benches ended SIGNOFF FAIL before any
-simulation, because ``signoff`` reports the locked pending rows
-``rectifier:drc:*``, ``rectifier:lvs:*`` and the three ``rectifier:faults:*``
-rows as stale when no layout and no planted fault exist ("nothing fails under
-the pending row ...: remove the row"). Those rows leave ``signoff/pending``
-only as they pass, so the configuration waits for the planted faults of the
-rectifier and a first layout, or for that conflict to be settled. The benches
-``operating`` and ``quiescent`` are ready for it, and the configuration will
-need ``[spice] options = "reltol=1e-4 vntol=1e-4"``.
+``signoff/rectifier.toml`` lists the six cells with ``layout = ""`` and runs
+the two benches at the three corners, with the 30 mismatch samples of the
+mismatch rows at tt and of the ``*_mismatch_extremes`` rows at ss_cold and
+ff_hot, 93 operating runs in all. Until the layout exists, ``signoff`` holds
+the schematic to each row as the item ROW/schematic. The ``bias_current`` row
+is met on the schematic, so its pending row now covers the layout item alone
+and ``bias_current/schematic`` gates CI.
 
-A first run of the two benches on the whole block with the real chain was made
-with ``signoff sim`` on a trial configuration (``reltol=1e-4 vntol=1e-4``),
-and its nominal decks were rerun alone with ngspice when the mismatch samples
-would not fit the session. The quiescent bench gave a chain current of
-22.91 nA at tt and 56.00 nA at ff_hot, and a block current (the stretch row
-``standby_current``, 100 nA at most) of 36.0 nA at tt and 228.2 nA at
-ff_hot. At ss_cold its DC point printed no value. The operating bench, 2 us
-from the estimated state files, did not settle at tt or at ff_hot, so it
-printed no value there, and the ss_cold run had not finished when this note
-was written.
+With no layout, ``signoff`` judges no cell in drc and lvs and reports the
+locked pending rows ``rectifier:drc:*`` and ``rectifier:lvs:*`` as rows under
+which nothing fails, which it refuses. Both rows were therefore dropped. The
+first layout of the rectifier must then be DRC- and LVS-clean when it is
+added to the configuration, because only ``tool:`` rows may be added to the
+pending list.
+
+FIGURES_SIGNOFF

@@ -158,20 +158,34 @@ The limit of each row is 20 %. The error grows as chi moves away from the fittin
 
 ## Driven-gate rectifier
 
-The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, with its cells `gate_driver_n`, `gate_driver_p` and `bias_chain` beside it, and `make netlists` writes each into `build/xschem/`. It holds four four-transistor stages, an NMOS and a PMOS gate driver on each stage's own x and y nodes, Cr = 1 pF on stages 2 to 4, and the bias chain fed from vdc. The block is at schematic level and is not yet signed off. `doc/rectifier.rst` describes the block, the sizes of the drivers and what they were measured to do, and the attempts that did not meet the specification. The bias chain keeps every Vos inside the window that the ideal-offset study found at each corner, and draws 56 nA or less at vdc = 1.00 V, but the gate drivers do not charge their coupling capacitors in time at ss_cold and some taps lag on a supply ramp, so the rows of `signoff/rectifier.limits.toml` all stay open in `signoff/pending`. There is no `signoff/rectifier.toml` yet (see the note in `doc/rectifier.rst`).
+The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, with its cells beside it, and `make netlists` writes each into `build/xschem/`. It holds four four-transistor stages, an NMOS and a PMOS gate driver on each stage's own x and y nodes, Cr = 1 pF on stages 2 to 4, and the bias chain fed from vdc. `signoff/rectifier.toml` holds the block and its cells at schematic level until the layout exists. `doc/rectifier.rst` describes the block, the drivers, the chain and the attempts that did not meet the specification, with the command behind each figure.
 
 | Cell | Ports, in order | Contents |
 |---|---|---|
-| `gate_driver_n` | x y vb gx gy vl | C1 (y to gx) = C2 (x to gy) = 150 fF, NMOS pair W 3 um, L 0.75 um, bodies on vl |
-| `gate_driver_p` | x y vb gx gy vh | C1 = C2 = 220 fF, PMOS pair W 5 um, L 0.25 um, bodies on vh |
-| `bias_chain` | vdc v3 v2 v1 gnd vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 | the tap network, fed from vdc |
+| `gate_driver_nb` | x y vb gx gy vl kx ky | C1 (y to gx) = C2 (x to gy) = 150 fF, NMOS pair W 0.5 um, L 0.75 um, gates on kx and ky, bodies on vl |
+| `gate_driver_pb` | x y vb gx gy vh kx ky | C1 = C2 = 220 fF, PMOS pair W 7 um, L 0.25 um, gates on kx and ky, bodies on vh |
+| `gate_driver_n` | x y vb gx gy vl | C1 = C2 = 150 fF, cross-coupled NMOS pair W 3 um, L 0.75 um, bodies on vl |
+| `gate_driver_p` | x y vb gx gy vh | C1 = C2 = 220 fF, cross-coupled PMOS pair W 5 um, L 0.25 um, bodies on vh |
+| `bias_chain` | vdc v3 v2 v1 gnd vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 | the tap network, fed from vdc, 32 transistors and a reservoir on every tap |
 | `driven_gate_rectifier` | rf_p rf_n vdc gnd | the block |
 
-The benches `benches/operating.sp` and `benches/quiescent.sp` are written for the block. The operating bench starts from the DC point with `.ic` on the four stage outputs and the x and y nodes only, taken from the state file of its corner (`benches/states/operating_CORNER.ic`, estimates until `make states` exists), which it picks by the kit's oxide scale of the corner's process. Its post script, `python3 -m minrect.post.operating`, waits until the one-cycle means of vdc and of every tap move less than 1 mV across 200 cycles, and then prints `drift`, `vdc`, `pce` and `ripple`. A run that does not settle prints no value. The quiescent bench prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
+The NMOS drivers of stages 1 to 3 and the PMOS drivers of stages 2 to 4 are boosted cells. Each takes the gates of its clamp pair from x and y of the neighbouring stage (the stage above for an NMOS driver, the stage below for a PMOS driver, so rf_p and rf_n for stage 2), which lets them charge within 0.1 us at ss_cold. Stage 4's NMOS driver and stage 1's PMOS driver keep the cross-coupled cells. At ss_cold the stage-1 PMOS driver does not charge, and the block collapses there even with ideal taps.
 
-The bias chain's schematic is written by `python3 scripts/bias_chain_schematic.py "$(cat xschem/bias_chain.json)" xschem/bias_chain` from the sizes in `xschem/bias_chain.json`, and a test fails when the committed schematic differs from what it writes. To characterise the chain, run `make netlists` and then `taskset -c 2-7 python3 scripts/bias_chain_corners.py`. It runs a DC deck and a supply-ramp deck at tt, ss_cold and ff_hot in `build/bias_chain/CORNER/`, prints Vos of every tap and the chain current at vdc = 0.9, 1.0 and 1.25 V, and prints each tap's share of its DC value when vdc first reaches 0.90 V on the ramp. It exits 1 when a tap is more than 20 % short, which it is today (`doc/rectifier.rst`).
+FIGURES_README
 
-To rerun the driver sizing, run `make netlists` and then, for example, `python3 scripts/driver_sizing.py charge --corners ss_cold --cycles 6000 --out RUNS`. The `charge` mode prints each driver output's charge time and swing ratio beside the hand model, and the `operating` mode prints VDC, PCE, the settling time and the cost per simulated microsecond. Both put ideal taps in their scratch decks, which are no part of any cell, and use `vntol=1e-4`, because at ss_cold the DC point does not converge otherwise.
+The operating bench (`benches/operating.sp`) starts from the DC point with `.ic` on the four stage outputs and the x and y nodes only, taken from the state file of its corner (`benches/states/operating_CORNER.ic`, estimates until `make states` exists), which it picks by the kit's oxide scale of the corner's process. It runs 2.75 us at a step of a twentieth of the RF period. Its post script, `python3 -m minrect.post.operating`, takes its figures from the first cycle from which the one-cycle means of vdc and of every tap stay within 1 mV across every window of 200 cycles to the end of the run, and then prints `drift`, `vdc`, `pce`, `ripple` and each tap. A run that does not settle prints no value. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
+
+To run one bench at one corner while you design, use `signoff sim signoff/rectifier.toml operating --corner ss_cold --schematic --samples 0 --out build/signoff/NAME`. Without `--samples 0` it also runs the 30 mismatch samples.
+
+The bias chain's schematic is written by `python3 scripts/bias_chain_schematic.py "$(cat xschem/bias_chain.json)" xschem/bias_chain` from the sizes in `xschem/bias_chain.json`, and a test fails when the committed schematic differs from what it writes. The script also writes a plain `xschem/bias_chain.sym`, while the block is drawn against the committed symbol, so restore that file with `git checkout xschem/bias_chain.sym` afterwards. To characterise the chain, run `make netlists` and then `taskset -c 2-7 python3 scripts/bias_chain_corners.py`. It runs a DC deck and a supply-ramp deck at tt, ss_cold and ff_hot in `build/bias_chain/CORNER/`, prints Vos of every tap and the chain current at vdc = 0.9, 1.0 and 1.25 V, and prints each tap's share of its DC value when vdc first reaches 0.90 V on the ramp. It exits 1 when a tap is more than 20 % short, which every tap is at ss_cold today. To see which series holds back an operating run, run `python3 -m minrect.post.taps --folder RUN` on its folder.
+
+| Chain parameter in `xschem/bias_chain.json` | Meaning |
+|---|---|
+| `boot` | "rail" holds each replica gate to its own rail; "vdc" couples it to vdc |
+| `Cn_own`, `Cp_own` | reservoir of taps 1 to 4 to the stage's own rail (VL for NMOS, VH for PMOS) |
+| `Cn_far`, `Cp_far` | reservoir of taps 1 to 4 to vdc (NMOS) or gnd (PMOS) |
+
+To rerun the driver sizing, run `make netlists` and then, for example, `python3 scripts/driver_sizing.py charge --corners ss_cold --cycles 6000 --out RUNS`. The `charge` mode prints each driver output's charge time and swing ratio beside the hand model, and the `operating` mode prints VDC, PCE, the settling time and the cost per simulated microsecond. Both put ideal taps in their scratch decks, which are no part of any cell, and use `vntol=1e-4`, because at ss_cold the DC point does not converge otherwise. You can resize a driver cell's pair with `--driver-n`, `--driver-p`, `--driver-nb` or `--driver-pb` (W,L in um) and its coupling capacitors with `--cap-n`, `--cap-p`, `--cap-nb` or `--cap-pb` (side in um). `--netlist` takes another netlist of the block, and `--cores` and `--jobs` set the taskset core list and the number of runs at once. `--variant` rewrites the edge-stage drivers in the scratch deck only, and every result line names the variants it ran with.
 
 ## Build targets
 
