@@ -24,6 +24,6 @@ set wr_singlescale
 set wr_vecnames
 * Step at a twentieth of the RF period: against a fortieth, the output's cycle
 * means moved by less than 0.1 mV and the PCE by less than 0.1 % at half the cost
-tran 54p 2.75u
+tran 54p 2.5u
 wrdata operating.txt v(vdc) v(rf_p,rf_n) i(vrf) v(xdut.vbn1) v(xdut.vbn2) v(xdut.vbn3) v(xdut.vbn4) v(xdut.vbp1) v(xdut.vbp2) v(xdut.vbp3) v(xdut.vbp4)
 .endc

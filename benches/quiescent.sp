@@ -11,6 +11,13 @@ Vc2 cv2 0 dc 0.5
 Vc1 cv1 0 dc 0.25
 
 Xblock brf_p brf_n bvdc 0 driven_gate_rectifier
+
+* Start the DC search of the block's stage nodes at even shares of its output.
+* With the RF off they hang on off transistors, and at ss_cold the search failed
+* without this and fell back to a transient that printed nonsense for both figures.
+.nodeset v(xblock.v1)=0.25 v(xblock.v2)=0.5 v(xblock.v3)=0.75 v(brf_p)=0.125 v(brf_n)=0.125
+.nodeset v(xblock.x2)=0.375 v(xblock.y2)=0.375 v(xblock.x3)=0.625 v(xblock.y3)=0.625
+.nodeset v(xblock.x4)=0.875 v(xblock.y4)=0.875
 Vb bvdc 0 dc 1.0
 Vrf brf_p brf_n dc 0
 Rref brf_n 0 1g

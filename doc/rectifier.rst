@@ -273,13 +273,71 @@ from which the one-cycle means of vdc and of every tap stay within 1 mV across
 every window of 200 cycles to the end of the run, so that the flat bottom of a
 dip that later recovers is never taken as settled.
 
-FIGURES_OPERATING
+The figures below come from ``signoff run signoff/rectifier.toml`` on the
+schematic (its post logs in ``build/signoff/rectifier/spec/operating/``), with
+the 30 mismatch samples at each corner. "Settled" counts the runs that settled
+within the 2.75 us by the rule above and so printed figures.
+
+.. list-table:: Operating bench, VRF 0.40 V, 5 pF, 4 uA
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Mismatch samples settled
+     - VDC and PCE of the settled samples
+     - vdc at the end of the run, every run
+   * - tt
+     - not settled, vdc 1.167 V and still rising by about 1 mV per 200
+       cycles at 2.75 us
+     - 10 of 30 (from cycle 1349 to 2280)
+     - 1.176 to 1.211 V, 59.3 to 68.0 %
+     - 0.962 to 1.213 V
+   * - ss_cold
+     - collapses, 0.400 V at 2.75 us
+     - 0 of 30
+     -
+     - 0.086 to 0.765 V
+   * - ff_hot
+     - settled at cycle 2236 (2.44 us), 1.1603 V, 47.17 %, drift 0.060 mV,
+       ripple 0.33 mV
+     - 19 of 30 (from cycle 1505 to 2467)
+     - 1.147 to 1.179 V, 37.5 to 49.4 %
+     - 1.094 to 1.179 V
+
+At tt the output dips to about 1.14 V while the drivers draw their charge
+from the taps, and then rises with the taps' slow recovery, so most runs are
+still moving when the bench ends. In every settled run the drift over the 20
+cycles before the measurement was 0.003 to 0.083 mV and the ripple 0.26 to
+0.68 mV.
 
 The quiescent bench (``benches/quiescent.sp``) gives the chain current of the
 ``bias_current`` row and the RF-off current of the whole block, the stretch
 row ``standby_current``.
 
-FIGURES_QUIESCENT
+.. list-table:: Quiescent bench, from the same run
+   :header-rows: 1
+
+   * - Corner
+     - chain_current
+     - block_current
+   * - tt
+     - 23.84 nA
+     - 18.85 nA
+   * - ss_cold
+     - 11.26 nA
+     - 0.74 nA
+   * - ff_hot
+     - 51.81 nA
+     - 151.22 nA
+
+The chain meets the ``bias_current`` row (100 nA at most) at every corner.
+The whole block draws 151 nA at ff_hot with the RF off, against the 100 nA of
+the stretch row ``standby_current``, because each stage's transistors sit
+about one Vos into weak inversion (finding R1). The ss_cold figures come from
+a rerun of that corner's deck with the ``.nodeset`` lines that the bench now
+holds. Without them the DC search failed at ss_cold and ngspice's transient
+fallback printed -5779 nA for the chain, which ``signoff`` refused by its
+sign. With them tt and ff_hot give the same figures to six digits.
 
 At ss_cold the DC point of the block does not converge at reltol 1e-4 with
 ngspice's default vntol of 1 uV, and ngspice then falls back to a transient
@@ -380,8 +438,8 @@ on a patched copy, for 2.75 us.
      - ff_hot
    * - none
      -
-     - 1.165 V, not settled
-     - collapses
+     - 1.167 V, not settled
+     - collapses (0.40 V)
      - 1.160 V, settled
    * - ``driver_c1_cut``
      - C1 of the stage-2 NMOS driver at 2 fF
@@ -422,4 +480,9 @@ first layout of the rectifier must then be DRC- and LVS-clean when it is
 added to the configuration, because only ``tool:`` rows may be added to the
 pending list.
 
-FIGURES_SIGNOFF
+The whole configuration took 46 min 48 s on two cores (``taskset -c 2,3``),
+of which the spec check, 93 operating runs and three quiescent runs, took
+2,637 s, about 21 s of one core per simulated microsecond. The faults check
+runs no simulation while the target rows fail without the faults. That run
+ended SIGNOFF FAIL, on the quiescent fallback at ss_cold described above.
+FIGURES_VERDICT

@@ -171,7 +171,15 @@ The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, 
 
 The NMOS drivers of stages 1 to 3 and the PMOS drivers of stages 2 to 4 are boosted cells. Each takes the gates of its clamp pair from x and y of the neighbouring stage (the stage above for an NMOS driver, the stage below for a PMOS driver, so rf_p and rf_n for stage 2), which lets them charge within 0.1 us at ss_cold. Stage 4's NMOS driver and stage 1's PMOS driver keep the cross-coupled cells. At ss_cold the stage-1 PMOS driver does not charge, and the block collapses there even with ideal taps.
 
-FIGURES_README
+These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` (operating bench of 2.75 us, 30 mismatch samples at each corner; quiescent bench at ss_cold rerun with its `.nodeset` lines, see `doc/rectifier.rst`). No operating row is met, because the block collapses at ss_cold.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vdc, nominal run | not settled in the run, 1.167 V at its end | collapses, 0.400 V at its end | 1.1603 V |
+| pce, nominal run | not settled | collapses | 47.17 % |
+| mismatch samples settled | 10 of 30, 1.176 to 1.211 V, 59.3 to 68.0 % | 0 of 30 | 19 of 30, 1.147 to 1.179 V, 37.5 to 49.4 % |
+| chain_current (`bias_current`, 100 nA at most) | 23.84 nA | 11.26 nA | 51.81 nA |
+| block_current (stretch `standby_current`, 100 nA at most) | 18.85 nA | 0.74 nA | 151.22 nA |
 
 The operating bench (`benches/operating.sp`) starts from the DC point with `.ic` on the four stage outputs and the x and y nodes only, taken from the state file of its corner (`benches/states/operating_CORNER.ic`, estimates until `make states` exists), which it picks by the kit's oxide scale of the corner's process. It runs 2.75 us at a step of a twentieth of the RF period. Its post script, `python3 -m minrect.post.operating`, takes its figures from the first cycle from which the one-cycle means of vdc and of every tap stay within 1 mV across every window of 200 cycles to the end of the run, and then prints `drift`, `vdc`, `pce`, `ripple` and each tap. A run that does not settle prints no value. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
 
