@@ -174,8 +174,9 @@ The chain has 32 transistors and 21 cap_cmim units (9.3 pF, 6,165 um2 of
 plate, of which the reservoirs are 7.7 pF). The first chain had 183
 transistors, 157 of them 0.15/0.13 um devices in series stacks, and the block
 then cost about 130 s of one core per simulated microsecond at tt and about
-720 s at ss_cold. With one device for each replica it costs about 17 s per
-microsecond at every corner (below).
+720 s at ss_cold, at a 27 ps step. With one device for each replica, 0.3 us
+runs of the block cost 19 to 24 s per microsecond at the bench's 54 ps step,
+and the whole operating bench about 19 s per microsecond in CI (below).
 
 The chain's Vos and current come from
 ``taskset -c 5-7 python3 scripts/bias_chain_corners.py`` on the netlist of
@@ -264,7 +265,7 @@ Operating and quiescent benches
 
 ``benches/operating.sp`` starts from the DC point with ``.ic`` on the four
 stage outputs and the x and y nodes only, from the state file of its corner,
-and runs 2.75 us at a step of 54 ps, a twentieth of the RF period. Against a
+and runs 2.5 us at a step of 54 ps, a twentieth of the RF period. Against a
 fortieth, the 54 ps step moved the output's cycle means by less than 0.1 mV
 and the PCE by less than 0.1 % (1 us runs of the block with ideal taps: tt
 60.15 against 60.14 %, ff_hot 52.76 against 52.69 %) at half the cost.
@@ -273,10 +274,11 @@ from which the one-cycle means of vdc and of every tap stay within 1 mV across
 every window of 200 cycles to the end of the run, so that the flat bottom of a
 dip that later recovers is never taken as settled.
 
-The figures below come from ``signoff run signoff/rectifier.toml`` on the
-schematic (its post logs in ``build/signoff/rectifier/spec/operating/``), with
-the 30 mismatch samples at each corner. "Settled" counts the runs that settled
-within the 2.75 us by the rule above and so printed figures.
+The figures below come from the ``signoff run signoff/rectifier.toml`` of a
+``.ci/run`` on a fresh clone on 2026-12-24 (its post logs in
+``build/signoff/rectifier/spec/operating/``), with the 30 mismatch samples at
+each corner. "Settled" counts the runs that settled within the 2.5 us by the
+rule above and so printed figures.
 
 .. list-table:: Operating bench, VRF 0.40 V, 5 pF, 4 uA
    :header-rows: 1
@@ -287,28 +289,30 @@ within the 2.75 us by the rule above and so printed figures.
      - VDC and PCE of the settled samples
      - vdc at the end of the run, every run
    * - tt
-     - not settled, vdc 1.167 V and still rising by about 1 mV per 200
-       cycles at 2.75 us
-     - 10 of 30 (from cycle 1349 to 2280)
-     - 1.176 to 1.211 V, 59.3 to 68.0 %
-     - 0.962 to 1.213 V
+     - not settled, vdc 1.166 V at 2.5 us and still rising by about 1 mV per
+       200 cycles
+     - 8 of 30 (from cycle 1349 to 1949)
+     - 1.186 to 1.211 V, 59.3 to 65.5 %
+     - 0.961 to 1.212 V
    * - ss_cold
-     - collapses, 0.400 V at 2.75 us
+     - collapses, 0.425 V at 2.5 us
      - 0 of 30
      -
-     - 0.086 to 0.765 V
+     - 0.152 to 0.742 V
    * - ff_hot
      - settled at cycle 2236 (2.44 us), 1.1603 V, 47.17 %, drift 0.060 mV,
        ripple 0.33 mV
-     - 19 of 30 (from cycle 1505 to 2467)
-     - 1.147 to 1.179 V, 37.5 to 49.4 %
-     - 1.094 to 1.179 V
+     - 14 of 30 (from cycle 1505 to 2171)
+     - 1.148 to 1.179 V, 37.5 to 46.8 %
+     - 1.090 to 1.179 V
 
 At tt the output dips to about 1.14 V while the drivers draw their charge
 from the taps, and then rises with the taps' slow recovery, so most runs are
 still moving when the bench ends. In every settled run the drift over the 20
-cycles before the measurement was 0.003 to 0.083 mV and the ripple 0.26 to
-0.68 mV.
+cycles before the measurement was 0.003 to 0.083 mV and the ripple 0.32 to
+0.68 mV. An earlier run of the same design with a 2.75 us bench settled 10 tt
+samples and 19 ff_hot samples, and took 54 min for ``.ci/run`` on two cores,
+so the bench was cut to 2.5 us to keep CI well within its 60 minutes.
 
 The quiescent bench (``benches/quiescent.sp``) gives the chain current of the
 ``bias_current`` row and the RF-off current of the whole block, the stretch
@@ -333,11 +337,11 @@ row ``standby_current``.
 The chain meets the ``bias_current`` row (100 nA at most) at every corner.
 The whole block draws 151 nA at ff_hot with the RF off, against the 100 nA of
 the stretch row ``standby_current``, because each stage's transistors sit
-about one Vos into weak inversion (finding R1). The ss_cold figures come from
-a rerun of that corner's deck with the ``.nodeset`` lines that the bench now
-holds. Without them the DC search failed at ss_cold and ngspice's transient
-fallback printed -5779 nA for the chain, which ``signoff`` refused by its
-sign. With them tt and ff_hot give the same figures to six digits.
+about one Vos into weak inversion (finding R1). The bench starts the DC search
+of the block's stage nodes at even shares of its output with ``.nodeset``.
+Without it the search failed at ss_cold, and ngspice's transient fallback
+printed -5779 nA for the chain, which ``signoff`` refused by its sign. At tt
+and ff_hot both give the same figures to six digits.
 
 At ss_cold the DC point of the block does not converge at reltol 1e-4 with
 ngspice's default vntol of 1 uV, and ngspice then falls back to a transient
@@ -480,9 +484,9 @@ first layout of the rectifier must then be DRC- and LVS-clean when it is
 added to the configuration, because only ``tool:`` rows may be added to the
 pending list.
 
-The whole configuration took 46 min 48 s on two cores (``taskset -c 2,3``),
-of which the spec check, 93 operating runs and three quiescent runs, took
-2,637 s, about 21 s of one core per simulated microsecond. The faults check
-runs no simulation while the target rows fail without the faults. That run
-ended SIGNOFF FAIL, on the quiescent fallback at ss_cold described above.
-FIGURES_VERDICT
+In that ``.ci/run`` the rectifier configuration took 38.5 min of the 46.5 min
+on two cores (``taskset -c 2,3``), of which the spec check, 93 operating runs
+and three quiescent runs, took 2,179 s, about 19 s of one core per simulated
+microsecond. The faults check runs no simulation while the target rows fail
+without the faults. The verdict is SIGNOFF OPEN, with every failing item under
+a row of ``signoff/pending``.

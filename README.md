@@ -171,17 +171,17 @@ The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, 
 
 The NMOS drivers of stages 1 to 3 and the PMOS drivers of stages 2 to 4 are boosted cells. Each takes the gates of its clamp pair from x and y of the neighbouring stage (the stage above for an NMOS driver, the stage below for a PMOS driver, so rf_p and rf_n for stage 2), which lets them charge within 0.1 us at ss_cold. Stage 4's NMOS driver and stage 1's PMOS driver keep the cross-coupled cells. At ss_cold the stage-1 PMOS driver does not charge, and the block collapses there even with ideal taps.
 
-These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` (operating bench of 2.75 us, 30 mismatch samples at each corner; quiescent bench at ss_cold rerun with its `.nodeset` lines, see `doc/rectifier.rst`). No operating row is met, because the block collapses at ss_cold.
+These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` in the `.ci/run` of 2026-12-24 (operating bench of 2.5 us, 30 mismatch samples at each corner). No operating row is met, because the block collapses at ss_cold.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdc, nominal run | not settled in the run, 1.167 V at its end | collapses, 0.400 V at its end | 1.1603 V |
+| vdc, nominal run | not settled in the run, 1.166 V at its end | collapses, 0.425 V at its end | 1.1603 V |
 | pce, nominal run | not settled | collapses | 47.17 % |
-| mismatch samples settled | 10 of 30, 1.176 to 1.211 V, 59.3 to 68.0 % | 0 of 30 | 19 of 30, 1.147 to 1.179 V, 37.5 to 49.4 % |
+| mismatch samples settled | 8 of 30, 1.186 to 1.211 V, 59.3 to 65.5 % | 0 of 30 | 14 of 30, 1.148 to 1.179 V, 37.5 to 46.8 % |
 | chain_current (`bias_current`, 100 nA at most) | 23.84 nA | 11.26 nA | 51.81 nA |
 | block_current (stretch `standby_current`, 100 nA at most) | 18.85 nA | 0.74 nA | 151.22 nA |
 
-The operating bench (`benches/operating.sp`) starts from the DC point with `.ic` on the four stage outputs and the x and y nodes only, taken from the state file of its corner (`benches/states/operating_CORNER.ic`, estimates until `make states` exists), which it picks by the kit's oxide scale of the corner's process. It runs 2.75 us at a step of a twentieth of the RF period. Its post script, `python3 -m minrect.post.operating`, takes its figures from the first cycle from which the one-cycle means of vdc and of every tap stay within 1 mV across every window of 200 cycles to the end of the run, and then prints `drift`, `vdc`, `pce`, `ripple` and each tap. A run that does not settle prints no value. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
+The operating bench (`benches/operating.sp`) starts from the DC point with `.ic` on the four stage outputs and the x and y nodes only, taken from the state file of its corner (`benches/states/operating_CORNER.ic`, estimates until `make states` exists), which it picks by the kit's oxide scale of the corner's process. It runs 2.5 us at a step of a twentieth of the RF period. Its post script, `python3 -m minrect.post.operating`, takes its figures from the first cycle from which the one-cycle means of vdc and of every tap stay within 1 mV across every window of 200 cycles to the end of the run, and then prints `drift`, `vdc`, `pce`, `ripple` and each tap. A run that does not settle prints no value. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
 
 To run one bench at one corner while you design, use `signoff sim signoff/rectifier.toml operating --corner ss_cold --schematic --samples 0 --out build/signoff/NAME`. Without `--samples 0` it also runs the 30 mismatch samples.
 
@@ -287,15 +287,16 @@ The extracted capacitance includes 1 to 7 fF of wiring between the plates, which
 
 The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs of the via and ring cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device. A via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal. A guard ring is a tap and its metal alone, so `make check-rings` stands in for it with its `--rings` test.
 
+`signoff run signoff/rectifier.toml` holds the rectifier's six cells at schematic level (`layout = ""`). It runs the operating and quiescent benches at tt, ss_cold and ff_hot with the 30 mismatch samples of each mismatch row, and it plants the three rectifier faults in the schematics. The verdict is SIGNOFF OPEN. The schematic meets the `bias_current` row at every corner, and that item gates CI. Every operating row stays open in `signoff/pending` with its best figure, because the block collapses at ss_cold, and the three faults stay open until their target rows are met. With no layout, `signoff` judges nothing under the locked rows `rectifier:drc:*` and `rectifier:lvs:*` and refuses a row under which nothing fails, so both rows were dropped, and the first layout of the rectifier must come in DRC- and LVS-clean.
+
 ## Run times
 
-These times were measured on 2026-12-24 on a fresh clone of this tree, each command held to two cores with `taskset -c 0,1`. Python, klayout and pytest were already installed.
+These times were measured on 2026-12-24 on a fresh clone of this tree, each command held to two cores with `taskset`. Python, klayout and pytest were already installed.
 
 | Command | Time |
 |---|---|
-| `env HOME=$(mktemp -d) bash .ci/run` | 374 s |
-| `make signoff` from a clean tree (`make clean` first) | 319 s |
-| `signoff run signoff/primitives.toml` alone, on a built tree | 281 s |
-| `make test` | 57 s |
+| `env HOME=$(mktemp -d) bash .ci/run` | 46 min 33 s |
+| `signoff run signoff/rectifier.toml` within it | 38 min 31 s |
+| `make test` within it | 91 s |
 
-In the `.ci/run` run, `signoff` reported drc 125 s, lvs 110 s, pex 110 s, spec 222 s and faults 54 s for its checks, which run side by side. The spec check is the bridge bench, whose three corners run at once and take most of both cores, so the other checks take longer beside it.
+In that run `signoff` reported drc 143 s, lvs 133 s, pex 133 s, spec 270 s and faults 74 s for the primitives, whose checks run side by side, and spec 2,179 s and faults 132 s for the rectifier. The rectifier's spec check is 93 operating runs of 2.5 us and three quiescent runs, about 19 s of one core per simulated microsecond. The same tree with a 2.75 us operating bench took 54 min for `.ci/run`.
