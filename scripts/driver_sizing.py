@@ -90,18 +90,23 @@ def subcircuits(text):
     return found
 
 
+def replaced(lines, device, width, length):
+    """Driver lines with w and l of the pair device (XM or XC, 1 and 2) replaced"""
+    changed = []
+    for line in lines:
+        if re.match(rf"^{device}[12]\s", line):
+            line = re.sub(r"\bw=\S+", f"w={width}", line)
+            line = re.sub(r"\bl=\S+", f"l={length}", line)
+        changed.append(line)
+    return changed
+
+
 def resized(lines, size):
     """Driver lines with the W and L of M1 and M2 replaced"""
     if size is None:
         return lines
     width, length = size
-    changed = []
-    for line in lines:
-        if re.match(r"^XM[12]\s", line):
-            line = re.sub(r"\bw=\S+", f"w={width}u", line)
-            line = re.sub(r"\bl=\S+", f"l={length}u", line)
-        changed.append(line)
-    return changed
+    return replaced(lines, "XM", f"{width}u", f"{length}u")
 
 
 def driver_size(lines):
@@ -139,13 +144,7 @@ def resized_cap(lines, side):
     """Driver lines with C1 and C2 made squares of side um"""
     if side is None:
         return lines
-    changed = []
-    for line in lines:
-        if re.match(r"^XC[12]\s", line):
-            line = re.sub(r"\bw=\S+", f"w={side}e-6", line)
-            line = re.sub(r"\bl=\S+", f"l={side}e-6", line)
-        changed.append(line)
-    return changed
+    return replaced(lines, "XC", f"{side}e-6", f"{side}e-6")
 
 
 def instance(lines, name):

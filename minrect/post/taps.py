@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from minrect.post.operating import DATA_FILE, PERIOD, TAPS, read_run
-from minrect.post.waveform import SETTLE_CYCLES, SETTLE_TOLERANCE, WaveformError, cycle_means
+from minrect.post.waveform import SETTLE_CYCLES, SETTLE_TOLERANCE, WaveformError, cycle_means, settled_together
 
 
 SERIES = ["vdc"] + TAPS
@@ -21,17 +21,9 @@ SERIES = ["vdc"] + TAPS
 def settled_for_good(means, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
     """First cycle from which every window up to the end moves less than tolerance, or None"""
     means = np.asarray(means, dtype=float)
-    if not np.all(np.isfinite(means)):
-        raise WaveformError("cycle means hold NaN or infinite values")
     if len(means) <= cycles:
         raise WaveformError(f"{len(means)} cycles hold no settle window of {cycles} cycles")
-    spans = np.ptp(np.lib.stride_tricks.sliding_window_view(means, cycles + 1), axis=1)
-    moving = np.nonzero(spans >= tolerance)[0]
-    if moving.size == 0:
-        return cycles
-    if moving[-1] == spans.size - 1:
-        return None
-    return int(moving[-1]) + 1 + cycles
+    return settled_together([means], cycles, tolerance)
 
 
 def recovery(times, values, period=PERIOD, cycles=SETTLE_CYCLES):
