@@ -245,7 +245,7 @@ in the architecture.
      - ``[spice] options = "reltol=1e-4"`` in the primitives configuration
        and ``"reltol=1e-4 vntol=1e-4"`` in the rectifier's. The merged
        extraction exists (``make extracted``, ``minrect.merge``) and serves
-       the bridge bench. The block costs about 19 s of one core per simulated
+       the bridge bench. The block costs 16 to 19 s of one core per simulated
        microsecond at schematic level with the 54 ps step in CI
        (``doc/rectifier.rst``), and the CI times are in the README. The
        extracted block's cost is not measured yet.

@@ -484,9 +484,10 @@ first layout of the rectifier must then be DRC- and LVS-clean when it is
 added to the configuration, because only ``tool:`` rows may be added to the
 pending list.
 
-In that ``.ci/run`` the rectifier configuration took 38.5 min of the 46.5 min
-on two cores (``taskset -c 2,3``), of which the spec check, 93 operating runs
-and three quiescent runs, took 2,179 s, about 19 s of one core per simulated
-microsecond. The faults check runs no simulation while the target rows fail
-without the faults. The verdict is SIGNOFF OPEN, with every failing item under
-a row of ``signoff/pending``.
+In a ``.ci/run`` of the same tree held to two cores (``taskset -c 0,1``), the
+rectifier configuration took 33 min 46 s of the 40 min 12 s, of which the spec
+check, 93 operating runs and three quiescent runs, took 1,904 s, about 16 s of
+one core per simulated microsecond (2,179 s in the run on cores 2 and 3 that
+gave the figures above, which were the same). The faults check runs no
+simulation while the target rows fail without the faults. The verdict is
+SIGNOFF OPEN, with every failing item under a row of ``signoff/pending``.

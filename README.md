@@ -291,12 +291,12 @@ The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs
 
 ## Run times
 
-These times were measured on 2026-12-24 on a fresh clone of this tree, each command held to two cores with `taskset`. Python, klayout and pytest were already installed.
+These times were measured on 2026-12-24 on a fresh clone of this tree, with `.ci/run` held to two cores by `taskset -c 0,1`. Python, klayout and pytest were already installed.
 
 | Command | Time |
 |---|---|
-| `env HOME=$(mktemp -d) bash .ci/run` | 46 min 33 s |
-| `signoff run signoff/rectifier.toml` within it | 38 min 31 s |
-| `make test` within it | 91 s |
+| `env HOME=$(mktemp -d) bash .ci/run` | 40 min 12 s |
+| `signoff run signoff/rectifier.toml` within it | 33 min 46 s |
+| `make test` within it | 68 s |
 
-In that run `signoff` reported drc 143 s, lvs 133 s, pex 133 s, spec 270 s and faults 74 s for the primitives, whose checks run side by side, and spec 2,179 s and faults 132 s for the rectifier. The rectifier's spec check is 93 operating runs of 2.5 us and three quiescent runs, about 19 s of one core per simulated microsecond. The same tree with a 2.75 us operating bench took 54 min for `.ci/run`.
+In that run `signoff` reported drc 117 s, lvs 112 s, pex 112 s, spec 215 s and faults 61 s for the primitives, whose checks run side by side, and spec 1,904 s and faults 121 s for the rectifier. The rectifier's spec check is 93 operating runs of 2.5 us and three quiescent runs, about 16 s of one core per simulated microsecond. An earlier run of the same design on cores 2 and 3 took 46 min 33 s, and one with a 2.75 us operating bench 54 min.
