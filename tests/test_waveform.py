@@ -109,7 +109,7 @@ def dip(cycles=1200, bottom=500, curvature=1e-8):
 
 
 def test_flat_bottom_of_a_dip_is_not_settled():
-    # Over the 200 cycles about the bottom the means move by 0.1 mV, but the output rises by 0.24 V after it
+    # Over the 200 cycles about the bottom the means move by 0.1 mV, but they rise by 4.9 mV after it
     means = dip()
     window = means[400:601]
     print(f"bottom window {np.ptp(window) * 1e3:.3f} mV, rise to the end {(means[-1] - means[500]) * 1e3:.1f} mV")
