@@ -12,7 +12,7 @@ SOURCES := $(wildcard minrect/*.py minrect/primitives/*.py)
 SCHEMATICS := $(wildcard $(SCHEMATIC_DIR)/*.sch)
 XSCHEM_NETLISTS := $(SCHEMATICS:$(SCHEMATIC_DIR)/%.sch=$(XSCHEM_DIR)/%.spice)
 
-.PHONY: all layouts netlists extracted checks signoff test clean gds check-vias check-rings check-rules mim-density
+.PHONY: all layouts netlists extracted checks signoff test clean gds check-vias check-rings check-rules mim-density states check-states
 .SECONDARY:
 
 all: layouts
@@ -69,7 +69,20 @@ build/extracted/%.merged.spice: build/extracted/%.spice
 	$(PYTHON) -m minrect.merge $< -o $@
 
 # Own checks: where signoff cannot judge a cell, and the rules its deck leaves out
-checks: check-vias check-rings check-rules
+checks: check-vias check-rings check-rules check-states
+
+# State files of the warm benches: each must fit the netlist just built
+STATES := $(wildcard benches/states/*.toml)
+
+check-states: $(XSCHEM_DIR)/driven_gate_rectifier.spice
+	$(PYTHON) -m minrect.states --netlist $< $(STATES)
+
+# Record the state of every corner, outside CI: a zero-state start, then a warm
+# operating run from its end. STATES_CORES spreads the corners over those cores.
+STATES_CORES ?=
+
+states: $(XSCHEM_DIR)/driven_gate_rectifier.spice
+	$(PYTHON) -m minrect.record --netlist $< --out build/states --cores "$(STATES_CORES)"
 
 # Sign off every configuration, failing on SIGNOFF FAIL or ERROR
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

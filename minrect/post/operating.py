@@ -86,6 +86,19 @@ def figures(run, period=PERIOD, cycles=MEASURED_CYCLES, load=LOAD_CURRENT):
             "taps": {name: float(np.mean(means[name][last + 1:last + 1 + cycles])) for name in TAPS}}
 
 
+def report(found):
+    """Print the figures of a run, or say that it did not settle"""
+    if found is None:
+        print("operating: the output and the taps did not settle within the run, so no value is printed")
+        return
+    print(f"operating: settled at cycle {found['settled_cycle']}")
+    print(f"settled_cycle = {found['settled_cycle']}")
+    for name in ("drift", "vdc", "pce", "ripple"):
+        print(f"{name} = {found[name]:.6g}")
+    for name, level in found["taps"].items():
+        print(f"tap_{name} = {level:.5f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."),
@@ -98,14 +111,7 @@ def main(argv=None):
     except (BenchError, WaveformError) as error:
         print(f"operating: FAIL: {error}")
         return 1
-    if found is None:
-        print("operating: the output and the taps did not settle within the run, so no value is printed")
-        return 0
-    print(f"operating: settled at cycle {found['settled_cycle']}")
-    for name in ("drift", "vdc", "pce", "ripple"):
-        print(f"{name} = {found[name]:.6g}")
-    for name, level in found["taps"].items():
-        print(f"tap_{name} = {level:.5f}")
+    report(found)
     return 0
 
 

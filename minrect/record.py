@@ -1,0 +1,283 @@
+"""Recorded states of the block at every corner"""
+
+# For each corner: a zero-state start with the 4 uA sink behind a latching
+# switch that closes when the output first reaches 0.90 V, then a warm
+# operating run from the end of that start, whose settled state is written to
+# benches/states/CORNER.toml. Where the start does not hold after the switch,
+# the state comes from a warm operating run started from estimates instead,
+# the file says so, and the command exits non-zero naming the corner.
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from minrect import spice, states, warm
+from minrect.post import operating
+from minrect.post.waveform import WaveformError, cycle_means, read_wrdata
+
+
+SWITCH_LEVEL = 0.90
+HOLD_AFTER = 2e-6
+START_CYCLES = 18300          # 20 us of RF cycles
+OPERATING_CYCLES = 4000
+ESTIMATE_CYCLES = 10000
+START_FILE = "start.txt"
+COMMAND = "make states"
+
+# Estimated output of each corner, and the estimated driver offsets
+ESTIMATED_VDC = {"tt": 1.16, "ss_cold": 1.25, "ff_hot": 1.22}
+OFFSET_N = 0.18
+OFFSET_P = -0.168
+XY_ABOVE_VL = 0.19
+
+
+class RecordError(Exception):
+    """A run that cannot give a state"""
+
+
+def estimate(corner):
+    """Stage outputs at even shares, x and y at VL plus half the swing, and the mean driver offsets"""
+    output = ESTIMATED_VDC[corner]
+    shares = {f"xdut.v{stage}": output * stage / 4 for stage in (1, 2, 3)} | {"vdc": output}
+    nodes = dict(shares)
+    nodes["rf_p"] = nodes["rf_n"] = XY_ABOVE_VL
+    for stage in (2, 3, 4):
+        low = shares[f"xdut.v{stage - 1}"]
+        nodes[f"xdut.x{stage}"] = nodes[f"xdut.y{stage}"] = low + XY_ABOVE_VL
+    offsets = {output_net: OFFSET_N if ".gn" in output_net else OFFSET_P for output_net in states.DRIVER_TAPS}
+    return nodes, offsets
+
+
+def start_deck(header, netlist, cycles):
+    """Zero-state start with a latching 4 uA sink; measures the switch nets and the last 20 cycles"""
+    period = operating.PERIOD
+    stop = cycles * period
+    lines = [f"* zero-state start with the sink behind a latching switch at {SWITCH_LEVEL} V",
+             f'.include "{header}"', f'.include "{netlist}"', "Xdut rf_p rf_n vdc 0 driven_gate_rectifier",
+             "Vrf rf_p rf_n dc 0 sin(0 0.4 915meg)", "Rref rf_n 0 1g", "Cload vdc 0 5p",
+             "* Latch: the node on charges to 1 once vdc passes the level, and nothing discharges it",
+             "Con on 0 1p", "Ron on 0 1e12",
+             f"Bon 0 on i = 1m * (1 - v(on)) * u(v(vdc) - {SWITCH_LEVEL})",
+             "Bsink vdc 0 i = 4u * v(on)",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {warm.STEP:g} {stop:.9g}",
+             f"wrdata {START_FILE} v(vdc) v(on)",
+             f"meas tran tswitch when v(vdc)={SWITCH_LEVEL} rise=1"]
+    lines += [f"meas tran sw{index} find v({net}) at=tswitch" for index, net in enumerate(states.SWITCH_NETS)]
+    window = f"from={stop - operating.MEASURED_CYCLES * period:.9g} to={stop:.9g}"
+    lines += [f"meas tran end{index} avg v({node}) {window}" for index, node in enumerate(states.NODES)]
+    lines += [f"meas tran off{index} avg v({output},{tap}) {window}"
+              for index, (output, tap) in enumerate(states.DRIVER_TAPS.items())]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measures(log):
+    """{name: value} of the measure lines of an ngspice log"""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def crossing(times, values, level=SWITCH_LEVEL):
+    """First time at which values rise to level, interpolated, or None"""
+    above = np.nonzero(np.asarray(values) >= level)[0]
+    if above.size == 0:
+        return None
+    index = int(above[0])
+    if index == 0:
+        raise WaveformError(f"the output starts at or above {level} V, so this is no zero-state start")
+    t0, t1, v0, v1 = times[index - 1], times[index], values[index - 1], values[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def hold(times, values, switch, after=HOLD_AFTER, period=operating.PERIOD):
+    """One-cycle mean of the output one period from switch plus after, or None if the run ends first"""
+    start = switch + after
+    if start + period > times[-1]:
+        return None
+    means = cycle_means(times, values, period, start)
+    return float(means[0])
+
+
+def zero_start(folder, header, netlist, cycles=START_CYCLES):
+    """Run the start; returns its switch time, hold, switch nets and end state"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    log = warm.run_ngspice(folder, "start", start_deck(header, netlist, cycles))
+    found = measures(log)
+    table = read_wrdata(folder / START_FILE, 3)
+    times, output = table[:, 0], table[:, 1]
+    switch = crossing(times, output)
+    result = {"switch": switch, "hold": None, "nets": None,
+              "end": {node: found[f"end{index}"] for index, node in enumerate(states.NODES)},
+              "offsets": {output_net: found[f"off{index}"] for index, output_net in enumerate(states.DRIVER_TAPS)},
+              "end_vdc": float(cycle_means(times, output, operating.PERIOD)[-1])}
+    if switch is not None:
+        if abs(found["tswitch"] - switch) > 1e-10:
+            raise RecordError(f"ngspice put the switch at {found['tswitch']:g} s and the waveform at {switch:g} s")
+        result["hold"] = hold(times, output, switch)
+        result["nets"] = {net: found[f"sw{index}"] for index, net in enumerate(states.SWITCH_NETS)}
+    return result
+
+
+def settled_state(folder):
+    """Stage outputs, x and y nodes and driver offsets over the last 20 cycles of a recording run"""
+    nets = warm.read_nets(folder)
+    times = nets["time"]
+    means = {net: cycle_means(times, nets[net], operating.PERIOD, times[0])[-operating.MEASURED_CYCLES:].mean()
+             for net in warm.record_nets()}
+    nodes = {node: float(means[node]) for node in states.NODES}
+    offsets = {output: float(means[output] - means[tap]) for output, tap in states.DRIVER_TAPS.items()}
+    return nodes, offsets
+
+
+def corner_run(corner, base, netlist, cycles, estimate_cycles):
+    """Every run of one corner; returns (state arguments, failure or None)"""
+    folder = Path(base) / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = (folder / "header.spice").resolve()
+    header.write_text(spice.corner_header(corner))
+    netlist = Path(netlist).resolve()
+    print(f"states: {corner}: zero-state start of {START_CYCLES} cycles in {folder / 'start'}", flush=True)
+    start = zero_start(folder / "start", header, netlist)
+    notes, failure = [], None
+    if start["switch"] is None:
+        failure = f"the output never reached {SWITCH_LEVEL} V in the zero-state start"
+    elif start["hold"] is None or start["hold"] < SWITCH_LEVEL:
+        hold_text = "the run ended first" if start["hold"] is None else f"{start['hold']:.4f} V"
+        failure = f"the output did not hold after the switch ({hold_text} at switch plus 2 us)"
+    if start["switch"] is not None:
+        notes.append(f"Zero-state start: output first at {SWITCH_LEVEL} V at {start['switch'] * 1e6:.3f} us, "
+                     + (f"{start['hold']:.4f} V at switch plus 2 us" if start["hold"] is not None else "no hold value"))
+    notes.append(f"Zero-state start: output {start['end_vdc']:.4f} V over the last cycle of {START_CYCLES}")
+
+    # Run warm from the end of the start, or from estimates where the start did not hold
+    if failure is None:
+        initial = {"nodes": start["end"], "offsets": start["offsets"]}
+        source, length = f"warm operating run of {cycles} cycles from the end of the zero-state start", cycles
+    else:
+        nodes, offsets = estimate(corner)
+        initial = {"nodes": nodes, "offsets": offsets}
+        source = f"warm operating run of {estimate_cycles} cycles from estimates, because {failure}"
+        length = estimate_cycles
+    print(f"states: {corner}: {source}", flush=True)
+    _, found = warm.run(folder / "operating", header, netlist, initial, length, record=True)
+    nodes, offsets = settled_state(folder / "operating")
+    if found is None:
+        failure = (failure + "; " if failure else "") + f"the operating run did not settle within {length} cycles"
+        notes.append(f"Operating run: not settled within {length} cycles; state from its last 20 cycles")
+    else:
+        notes.append(f"Operating run: settled at cycle {found['settled_cycle']}, vdc {found['vdc']:.4f} V, "
+                     f"pce {found['pce']:.2f} %; state from its last 20 cycles")
+    switch = {"time": start["switch"], "nets": start["nets"]} if start["nets"] else None
+    return dict(corner=corner, source=source, nodes=nodes, offsets=offsets, switch=switch, notes=notes), failure
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", nargs="+", default=list(spice.corners()))
+    parser.add_argument("--netlist", default=str(states.NETLIST))
+    parser.add_argument("--out", default="build/states", help="run folder")
+    parser.add_argument("--states", default=str(states.FOLDER), help="folder of the state files")
+    parser.add_argument("--cores", default="", help="cores for the runs, such as 2-7 (default: any)")
+    parser.add_argument("--cycles", type=int, default=OPERATING_CYCLES)
+    parser.add_argument("--estimate-cycles", type=int, default=ESTIMATE_CYCLES)
+    args = parser.parse_args(argv)
+
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        print(f"states: FAIL: no netlist {netlist}; run make netlists first")
+        return 1
+    text = netlist.read_text()
+    cores = parse_cores(args.cores)
+
+    # Run the corners side by side, one core each where cores are given
+    with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+        jobs = {corner: pool.submit(run_in_process, corner, args, cores[index % len(cores)] if cores else None)
+                for index, corner in enumerate(args.corners)}
+        outcomes = {corner: job.result() for corner, job in jobs.items()}
+
+    failed = []
+    for corner, (code, output) in outcomes.items():
+        print(output, end="")
+        if code != 0:
+            failed.append(corner)
+    for corner in args.corners:
+        if corner in failed and not Path(args.states, f"{corner}.toml").is_file():
+            print(f"states: {corner}: no state file was written")
+    if failed:
+        print(f"states: FAIL: {', '.join(failed)} did not hold after the switch or did not settle")
+        return 1
+    print(f"states: every corner held and settled; state files in {args.states} fit {netlist}"
+          f" ({states.netlist_hash(text)[:12]})")
+    return 0
+
+
+def parse_cores(text):
+    cores = []
+    for part in filter(None, text.split(",")):
+        low, _, high = part.partition("-")
+        cores += list(range(int(low), int(high or low) + 1))
+    return cores
+
+
+def run_in_process(corner, args, core):
+    """One corner in its own Python process, so that its core affinity stays its own"""
+    command = [sys.executable, "-m", "minrect.record", "--one", corner, "--netlist", args.netlist,
+               "--out", args.out, "--states", args.states, "--cycles", str(args.cycles),
+               "--estimate-cycles", str(args.estimate_cycles)]
+    if core is not None:
+        command = ["taskset", "-c", str(core)] + command
+    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return done.returncode, done.stdout + done.stderr
+
+
+def one(argv):
+    """Record one corner: the work of one process"""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--one", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--states", required=True)
+    parser.add_argument("--cycles", type=int, required=True)
+    parser.add_argument("--estimate-cycles", type=int, required=True)
+    args = parser.parse_args(argv)
+    text = Path(args.netlist).read_text()
+
+    # Load the kit's compiled models in every ngspice run of this corner
+    init = Path(args.out) / args.one
+    init.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(init)
+    os.environ["SPICE_USERINIT_DIR"] = str(init.resolve())
+    try:
+        found, failure = corner_run(args.one, args.out, args.netlist, args.cycles, args.estimate_cycles)
+    except (RecordError, warm.WarmError, WaveformError, states.StateError, spice.KitError, KeyError) as error:
+        print(f"states: {args.one}: FAIL: {error}")
+        return 1
+    notes = found.pop("notes")
+    if failure:
+        notes.append(f"make states failed at this corner: {failure}")
+    path = Path(args.states) / f"{args.one}.toml"
+    states.write(path, netlist_text=text, command=COMMAND, notes=notes, **found)
+    print(f"states: {args.one}: wrote {path}")
+    for note in notes:
+        print(f"states: {args.one}: {note}")
+    if failure:
+        print(f"states: {args.one}: FAIL: {failure}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(one(sys.argv[1:]) if "--one" in sys.argv else main())

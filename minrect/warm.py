@@ -1,0 +1,164 @@
+"""Warm operating bench in two steps"""
+
+# Step 1 solves the DC point of the circuit as it is, with .ic on the stage
+# outputs and the x and y nodes from the corner's state file and on nothing
+# else. Step 2 is the transient, with .ic on the same nodes, on every tap at
+# the value that step 1 solved and on every driver output at its tap plus its
+# recorded offset. The two steps are two decks, because an .ic line holds its
+# node in every analysis of a deck, and a held driver output drags its tap
+# through a boosted clamp. Both include the same header, so both draw the same
+# mismatch sample from its seed.
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from minrect import states
+from minrect.post import operating
+from minrect.post.waveform import WaveformError, read_wrdata
+
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUIT = ROOT / "benches" / "operating.sp"
+CYCLES = 1000
+STEP = 54e-12
+DC_FILE = "dc.txt"
+NETS_FILE = "nets.txt"
+
+# Lines of an ngspice log that void a run
+FAILURES = ("Error", "ERROR", "error:", "Timestep too small", "simulation(s) aborted", "Fatal", "FATAL",
+            "Transient op finished")
+
+
+class WarmError(Exception):
+    """A step that did not run cleanly"""
+
+
+def deck(title, header, netlist, ics, control):
+    """Text of one step's deck"""
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+                      CIRCUIT.read_text(), ics, ".control", "set wr_singlescale", "set wr_vecnames",
+                      *control, ".endc", ".end"]) + "\n"
+
+
+def run_ngspice(folder, name, text):
+    """Run one deck in folder and return its log, refusing a failed or voided run"""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    ignored = states.ignored_ics(log)
+    if ignored:
+        raise WarmError(f"{name}: ngspice ignored .ic on the non-existent nodes {', '.join(ignored)}, "
+                        f"so the run is void")
+    if result.returncode != 0:
+        raise WarmError(f"{name}: ngspice exited {result.returncode}; see {folder / name}.log")
+
+    # The transient fallback of the DC search drops every .ic, so it voids the run too
+    for line in log.splitlines():
+        if any(word in line for word in FAILURES) and "measure" not in line.lower():
+            raise WarmError(f"{name}: ngspice printed '{line.strip()[:160]}'; see {folder / name}.log")
+    return log
+
+
+def solve_taps(folder, header, netlist, state):
+    """Step 1: the taps of the DC point with the stage outputs and the x and y nodes set"""
+    columns = " ".join(f"v({tap})" for tap in states.TAPS)
+    text = deck("warm operating bench, step 1: DC point", header, netlist, states.ic_lines(state["nodes"]),
+                [f"tran {STEP:g} {STEP:g}", f"wrdata {DC_FILE} {columns}"])
+    run_ngspice(folder, "step1", text)
+    table = read_wrdata(Path(folder) / DC_FILE, len(states.TAPS) + 1)
+    if table[0, 0] != 0:
+        raise WarmError(f"{DC_FILE} begins at {table[0, 0]:g} s, not at the DC point")
+    return {tap: float(value) for tap, value in zip(states.TAPS, table[0, 1:])}
+
+
+def start_values(state, taps):
+    """Every .ic of step 2: the state's nodes, the taps, and each driver output at its tap plus its offset"""
+    values = dict(state["nodes"])
+    values.update(taps)
+    values.update({output: taps[tap] + state["offsets"][output] for output, tap in states.DRIVER_TAPS.items()})
+    return values
+
+
+def transient(folder, header, netlist, values, cycles, record=False):
+    """Step 2: the operating run of cycles RF periods from values"""
+    columns = ["v(vdc)", "v(rf_p,rf_n)", "i(vrf)"] + [f"v({tap})" for tap in states.TAPS]
+    control = [f"tran {STEP:g} {cycles * operating.PERIOD:.9g}", f"wrdata {operating.DATA_FILE} {' '.join(columns)}"]
+    if record:
+        control.append(f"wrdata {NETS_FILE} " + " ".join(f"v({net})" for net in record_nets()))
+    text = deck(f"warm operating bench, step 2: {cycles} cycles", header, netlist, states.ic_lines(values), control)
+    run_ngspice(folder, "step2", text)
+
+
+def record_nets():
+    """Nets that a recording run writes: stage outputs, x and y, taps and driver outputs"""
+    return states.NODES + states.TAPS + list(states.DRIVER_TAPS)
+
+
+def read_nets(folder):
+    """Columns of a recording run by net name, with the time first"""
+    nets = record_nets()
+    table = read_wrdata(Path(folder) / NETS_FILE, len(nets) + 1)
+    found = {"time": table[:, 0]}
+    found.update({net: table[:, index + 1] for index, net in enumerate(nets)})
+    return found
+
+
+def state_path(corner, folder=None):
+    return Path(folder or ROOT / states.FOLDER) / f"{corner}.toml"
+
+
+def run(folder, header, netlist, state, cycles=CYCLES, record=False):
+    """Both steps; returns the taps of step 1 and the figures, or None for figures when the run does not settle"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"warm: step 1, DC point in {folder}", flush=True)
+    taps = solve_taps(folder, header, netlist, state)
+    print("warm: taps " + " ".join(f"{tap.split('.')[-1]} {value:.5f}" for tap, value in taps.items()), flush=True)
+    print(f"warm: step 2, {cycles} cycles", flush=True)
+    transient(folder, header, netlist, start_values(state, taps), cycles, record)
+    return taps, operating.figures(operating.read_run(folder / operating.DATA_FILE))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="RF cycles of the transient (default 1000)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default $SIGNOFF_CORNER")
+    parser.add_argument("--state", help="state file (default benches/states/CORNER.toml)")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+    parser.add_argument("--record", action="store_true", help=f"also write every labelled net to {NETS_FILE}")
+    args = parser.parse_args(argv)
+
+    # Refuse a run without its inputs
+    for name in ("corner", "folder", "header", "netlist"):
+        if not getattr(args, name):
+            print(f"operating: FAIL: no {name} given")
+            return 1
+    if args.cycles <= operating.MEASURED_CYCLES:
+        print(f"operating: FAIL: {args.cycles} cycles hold no measurement")
+        return 1
+    for path in (args.header, args.netlist):
+        if not Path(path).is_file():
+            print(f"operating: FAIL: no file {path}")
+            return 1
+
+    try:
+        state = states.read(args.state or state_path(args.corner))
+        _, found = run(args.folder, Path(args.header).resolve(), Path(args.netlist).resolve(), state,
+                       args.cycles, args.record)
+    except (states.StateError, WarmError, WaveformError, operating.BenchError) as error:
+        print(f"operating: FAIL: {error}")
+        return 1
+    operating.report(found)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
