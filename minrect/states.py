@@ -63,11 +63,13 @@ def _table(data, key, names, path):
     if not isinstance(table, dict):
         raise StateError(f"{path} has no [{key}] table")
     missing = [name for name in names if name not in table]
-    if missing:
-        raise StateError(f"{path} [{key}] lacks {', '.join(missing)}")
     unknown = [name for name in table if name not in names]
-    if unknown:
-        raise StateError(f"{path} [{key}] names {', '.join(unknown)}, which is not one of its nodes")
+
+    # Name both sides, so that a renamed node reads as such
+    found = [f"lacks {', '.join(missing)}"] if missing else []
+    found += [f"names {', '.join(unknown)}, which is not one of its nodes"] if unknown else []
+    if found:
+        raise StateError(f"{path} [{key}] {' and '.join(found)}")
     return {name: _number(table[name], f"{path} [{key}] {name}") for name in names}
 
 

@@ -1,13 +1,16 @@
 """Operating and quiescent benches of the rectifier"""
 
 import math
+import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
+from minrect import states, warm
 from minrect.post import operating
 from minrect.post.operating import BenchError, figures, read_run, ripple, source_power
 
@@ -15,10 +18,9 @@ from minrect.post.operating import BenchError, figures, read_run, ripple, source
 PERIOD = operating.PERIOD
 
 
-def deck(name, stand_in, oxide=1.0):
-    """A bench deck with $ROOT filled in, and a stand-in for the block and the kit's oxide scale before it"""
-    text = (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
-    return stand_in + f".param sg13g2_lv_nmos_toxo={oxide:g}\n" + text + "\n.end\n"
+def deck(name, stand_in):
+    """A bench deck with a stand-in for the block before it"""
+    return stand_in + (ROOT / "benches" / name).read_text() + "\n.end\n"
 
 
 def run_ngspice(folder, text):
@@ -35,38 +37,69 @@ def run_ngspice(folder, text):
 PULSE_TOP = 15e-12
 PULSE_EDGE = 5e-12
 
+# Cycles of a stand-in run: the settle window, the measured cycles and a few more
+STAND_IN_CYCLES = 300
+
+# Header of the stand-in runs, without the kit
+HEADER = ".option reltol=1e-4\n.temp 27\n"
+
 
 def stand_in_block(resistance=10e3, load=4e-6):
-    """A resistor across the source, and current pulses at twice the RF into vdc whose mean is the load"""
+    """A resistor across the source, current pulses at twice the RF into vdc whose mean is the load,
+    and a resistor to gnd on every inner node that the warm bench sets"""
     peak = load * (PERIOD / 2) / (PULSE_TOP + PULSE_EDGE)
-    taps = "\n".join(f"R{name} {name} gnd 1meg" for name in operating.TAPS)
+    inner = [name.split(".")[1] for name in [*states.NODES, *states.TAPS, *states.DRIVER_TAPS] if "." in name]
+    resistors = "\n".join(f"R{name} {name} gnd 1meg" for name in inner)
     return f"""* stand-in: a resistor loads the source, pulses feed the output
 .subckt driven_gate_rectifier rf_p rf_n vdc gnd
 Rin rf_p rf_n {resistance:g}
 Ipulse gnd vdc pulse(0 {peak:.8g} 0 {PULSE_EDGE:g} {PULSE_EDGE:g} {PULSE_TOP:g} {PERIOD / 2:.8g})
-{taps}
-Rv1 v1 gnd 1meg
-Rv2 v2 gnd 1meg
-Rv3 v3 gnd 1meg
-Rx2 x2 gnd 1meg
-Ry2 y2 gnd 1meg
-Rx3 x3 gnd 1meg
-Ry3 y3 gnd 1meg
-Rx4 x4 gnd 1meg
-Ry4 y4 gnd 1meg
+{resistors}
 .ends driven_gate_rectifier
 """
 
 
+def stand_in_files(folder):
+    """Header and netlist of a stand-in run"""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(HEADER)
+    (folder / "stand_in.spice").write_text(stand_in_block())
+    return folder / "header.spice", folder / "stand_in.spice"
+
+
+def printed(output):
+    """Figures that the bench printed, by name"""
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
+
+
 @pytest.fixture(scope="module")
 def stand_in_run(tmp_path_factory):
+    # Run the bench's command as signoff runs it, from the environment
     folder = tmp_path_factory.mktemp("operating")
-    run_ngspice(folder, deck("operating.sp", stand_in_block()))
-    return read_run(folder / operating.DATA_FILE)
+    header, netlist = stand_in_files(folder)
+    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_DIR=str(folder / "run"),
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    environment.pop("SPICE_USERINIT_DIR", None)
+    command = [sys.executable, "-m", "minrect.warm", "--cycles", str(STAND_IN_CYCLES)]
+    print("running:", " ".join(command[1:]))
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, timeout=120)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    run = read_run(folder / "run" / operating.DATA_FILE)
+    return run, printed(result.stdout)
+
+
+def test_stand_in_run_prints_its_figures(stand_in_run):
+    run, shown = stand_in_run
+    found = figures(run)
+    print("printed", shown)
+    for name in ("settled_cycle", "drift", "vdc", "pce", "ripple"):
+        assert shown[name] == pytest.approx(found[name], rel=1e-5, abs=1e-9)
 
 
 def test_pce_against_v_squared_over_2r(stand_in_run):
-    found = figures(stand_in_run)
+    found = figures(stand_in_run[0])
     print(found)
     hand_power = 0.4 ** 2 / (2 * 10e3)
     hand_pce = found["vdc"] * 4e-6 / hand_power * 100
@@ -79,7 +112,7 @@ def test_pce_against_v_squared_over_2r(stand_in_run):
 
 
 def test_ripple_against_i_over_2fc(stand_in_run):
-    found = figures(stand_in_run)
+    found = figures(stand_in_run[0])
 
     # The output falls at I/C between pulses, so the swing is I/(2fC) less the part spent in a pulse
     duty = (PULSE_TOP + PULSE_EDGE) / (PERIOD / 2)
@@ -88,19 +121,44 @@ def test_ripple_against_i_over_2fc(stand_in_run):
     assert found["ripple"] == pytest.approx(hand, rel=0.02)
 
 
-@pytest.mark.parametrize("oxide, corner", [(1.0, "tt"), (1.04, "ss_cold"), (0.96, "ff_hot")])
-def test_state_file_of_the_corner_is_taken(tmp_path, oxide, corner):
+def run_corner(folder, words, capsys):
+    """Exit code and output of the bench on the stand-in"""
+    header, netlist = stand_in_files(folder)
+    code = warm.main([*words, "--folder", str(folder / "run"), "--header", str(header), "--netlist", str(netlist),
+                      "--cycles", str(STAND_IN_CYCLES)])
+    output = capsys.readouterr().out
+    print(output)
+    return code, output
+
+
+@pytest.mark.parametrize("corner, by", [("tt", "option"), ("ss_cold", "option"), ("ff_hot", "option"),
+                                        ("ss_cold", "environment")])
+def test_state_file_of_the_corner_is_taken(tmp_path, capsys, monkeypatch, corner, by):
     # The stand-in's pulses balance the sink, so its output stays at the state's value
-    state = (ROOT / "benches" / "states" / f"operating_{corner}.ic").read_text()
-    start = float(re.search(r"v\(vdc\)=(\S+)", state).group(1))
-    run_ngspice(tmp_path, deck("operating.sp", stand_in_block(), oxide))
-    found = figures(read_run(tmp_path / operating.DATA_FILE))
-    print(f"{corner}: state {start} V, settled {found['vdc']:.4f} V")
-    assert found["vdc"] == pytest.approx(start, abs=5e-3)
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    start = states.read(ROOT / "benches" / "states" / f"{corner}.toml")["nodes"]["vdc"]
+    if by == "option":
+        monkeypatch.setenv("SIGNOFF_CORNER", "tt" if corner != "tt" else "ff_hot")
+        code, output = run_corner(tmp_path, ["--corner", corner], capsys)
+    else:
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        code, output = run_corner(tmp_path, [], capsys)
+    assert code == 0
+    settled = printed(output)["vdc"]
+    print(f"{corner} by {by}: state {start} V, settled {settled:.5f} V")
+    assert settled == pytest.approx(start, abs=1e-3)
+
+
+def test_corner_without_a_state_file_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    code, output = run_corner(tmp_path, ["--corner", "fs_warm"], capsys)
+    assert code == 1
+    assert f"operating: FAIL: no state file {ROOT / 'benches' / 'states' / 'fs_warm.toml'}" in output
+    assert not (tmp_path / "run").exists()
 
 
 def test_settled_stand_in_drifts_less_than_1_mv(stand_in_run):
-    found = figures(stand_in_run)
+    found = figures(stand_in_run[0])
     print("drift", found["drift"], "mV at cycle", found["settled_cycle"])
     assert found["drift"] < 1.0
 
