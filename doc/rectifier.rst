@@ -100,11 +100,16 @@ given in brackets.
 
 Because the second clamp no longer hangs on each output, the NMOS swing ratio
 rises from 0.82 to about 0.90. A smaller NMOS pair gave a higher ratio and a
-higher PCE at every corner tried (3/0.75, 1/0.75 and 0.5/0.75 um), so the pair
-is the smallest one that still charges well within 0.1 us at ss_cold. The PMOS
-pair is the smallest that charges every boosted output within 0.1 us at ss_cold
-(5/0.25 um took up to 0.119 us) while the hand model keeps the ratio at 0.80 or
-more at ff_hot (finding R10).
+higher PCE at every corner tried (3/0.75, 1/0.75 and 0.5/0.75 um). The pairs
+were sized when the plan still asked every driver to charge within 0.1 us at
+ss_cold (finding R15): the NMOS pair is the smallest that charged well within
+that time, and the PMOS pair the smallest that charged every boosted output
+within it (5/0.25 um took up to 0.119 us) while the hand model keeps the ratio
+at 0.80 or more at ff_hot (finding R10). The stage-1 PMOS driver cannot meet
+that time, so the plan no longer asks it of any driver (finding R20). The warm
+benches preset every driver output from its own tap, the zero-state start is
+judged by its own benches at every corner, and the charge times above are kept
+as data.
 
 Note that the boosted clamp also conducts in part of the other half cycle at
 ff_hot, where its gate sits about one stage voltage above the tap. The boosted

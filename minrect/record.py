@@ -72,8 +72,8 @@ def start_deck(header, netlist, cycles):
     lines += [f"meas tran sw{index} find v({net}) at=tswitch" for index, net in enumerate(states.SWITCH_NETS)]
     window = f"from={stop - operating.MEASURED_CYCLES * period:.9g} to={stop:.9g}"
     lines += [f"meas tran end{index} avg v({node}) {window}" for index, node in enumerate(states.NODES)]
-    lines += [f"meas tran off{index} avg v({output},{tap}) {window}"
-              for index, (output, tap) in enumerate(states.DRIVER_TAPS.items())]
+    lines += [f"meas tran out{index} avg v({output}) {window}" for index, output in enumerate(states.DRIVER_TAPS)]
+    lines += [f"meas tran tap{index} avg v({tap}) {window}" for index, tap in enumerate(states.TAPS)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -116,14 +116,24 @@ def zero_start(folder, header, netlist, cycles=START_CYCLES):
     folder.mkdir(parents=True, exist_ok=True)
     log = warm.run_ngspice(folder, "start", start_deck(header, netlist, cycles))
     found = measures(log)
+    wanted = [f"end{index}" for index in range(len(states.NODES))] + [f"out{index}" for index in range(len(states.DRIVER_TAPS))]
+    wanted += [f"tap{index}" for index in range(len(states.TAPS))]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise RecordError(f"the start's measures {', '.join(missing[:4])} failed; see {folder / 'start.log'}")
     table = read_wrdata(folder / START_FILE, 3)
     times, output = table[:, 0], table[:, 1]
     switch = crossing(times, output)
     result = {"switch": switch, "hold": None, "nets": None,
               "end": {node: found[f"end{index}"] for index, node in enumerate(states.NODES)},
-              "offsets": {output_net: found[f"off{index}"] for index, output_net in enumerate(states.DRIVER_TAPS)},
+              "offsets": {output_net: found[f"out{index}"] - found[f"tap{states.TAPS.index(tap)}"]
+                          for index, (output_net, tap) in enumerate(states.DRIVER_TAPS.items())},
               "end_vdc": float(cycle_means(times, output, operating.PERIOD)[-1])}
     if switch is not None:
+        missing = [f"sw{index}" for index in range(len(states.SWITCH_NETS)) if f"sw{index}" not in found]
+        if "tswitch" not in found or missing:
+            raise RecordError(f"the switch measures {', '.join((['tswitch'] if 'tswitch' not in found else []) + missing[:4])} "
+                              f"failed; see {folder / 'start.log'}")
         if abs(found["tswitch"] - switch) > 1e-10:
             raise RecordError(f"ngspice put the switch at {found['tswitch']:g} s and the waveform at {switch:g} s")
         result["hold"] = hold(times, output, switch)
@@ -208,11 +218,7 @@ def main(argv=None):
                 for index, corner in enumerate(args.corners)}
         outcomes = {corner: job.result() for corner, job in jobs.items()}
 
-    failed = []
-    for corner, (code, output) in outcomes.items():
-        print(output, end="")
-        if code != 0:
-            failed.append(corner)
+    failed = [corner for corner, code in outcomes.items() if code != 0]
     for corner in args.corners:
         if corner in failed and not Path(args.states, f"{corner}.toml").is_file():
             print(f"states: {corner}: no state file was written")
@@ -233,14 +239,14 @@ def parse_cores(text):
 
 
 def run_in_process(corner, args, core):
-    """One corner in its own Python process, so that its core affinity stays its own"""
+    """One corner in its own Python process on its own core; its lines name the corner"""
     command = [sys.executable, "-m", "minrect.record", "--one", corner, "--netlist", args.netlist,
                "--out", args.out, "--states", args.states, "--cycles", str(args.cycles),
                "--estimate-cycles", str(args.estimate_cycles)]
     if core is not None:
         command = ["taskset", "-c", str(core)] + command
-    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    return done.returncode, done.stdout + done.stderr
+    done = subprocess.run(command, stdin=subprocess.DEVNULL)
+    return done.returncode
 
 
 def one(argv):
