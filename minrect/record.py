@@ -27,6 +27,8 @@ HOLD_AFTER = 2e-6
 START_CYCLES = 18300          # 20 us of RF cycles
 OPERATING_CYCLES = 4000
 ESTIMATE_CYCLES = 10000
+PASSES = 4
+QUICK_SETTLE = 250
 START_FILE = "start.txt"
 COMMAND = "make states"
 
@@ -168,9 +170,11 @@ def corner_run(corner, base, netlist, cycles, estimate_cycles):
         hold_text = "the run ended first" if start["hold"] is None else f"{start['hold']:.4f} V"
         failure = f"the output did not hold after the switch ({hold_text} at switch plus 2 us)"
     if start["switch"] is not None:
-        notes.append(f"Zero-state start: output first at {SWITCH_LEVEL} V at {start['switch'] * 1e6:.3f} us, "
+        notes.append(f"Zero-state start: output first at {SWITCH_LEVEL:.2f} V at {start['switch'] * 1e6:.3f} us, "
                      + (f"{start['hold']:.4f} V at switch plus 2 us" if start["hold"] is not None else "no hold value"))
     notes.append(f"Zero-state start: output {start['end_vdc']:.4f} V over the last cycle of {START_CYCLES}")
+    for note in notes:
+        print(f"states: {corner}: {note}", flush=True)
 
     # Run warm from the end of the start, or from estimates where the start did not hold
     if failure is None:
@@ -182,14 +186,26 @@ def corner_run(corner, base, netlist, cycles, estimate_cycles):
         source = f"warm operating run of {estimate_cycles} cycles from estimates, because {failure}"
         length = estimate_cycles
     print(f"states: {corner}: {source}", flush=True)
-    _, found = warm.run(folder / "operating", header, netlist, initial, length, record=True)
-    nodes, offsets = settled_state(folder / "operating")
-    if found is None:
-        failure = (failure + "; " if failure else "") + f"the operating run did not settle within {length} cycles"
-        notes.append(f"Operating run: not settled within {length} cycles; state from its last 20 cycles")
+
+    # Rerun from each recorded state until a run from it settles at once, so that
+    # the state is one that the warm bench itself holds, taps from the DC point included
+    for attempt in range(1, PASSES + 1):
+        run_folder = folder / f"operating{attempt}"
+        _, found, _ = warm.run(run_folder, header, netlist, initial, length, record=True)
+        nodes, offsets = settled_state(run_folder)
+        if found is None:
+            notes.append(f"Operating run {attempt}: not settled within {length} cycles; state from its last 20 cycles")
+        else:
+            notes.append(f"Operating run {attempt}: settled at cycle {found['settled_cycle']}, vdc {found['vdc']:.4f} V, "
+                         f"pce {found['pce']:.2f} %; state from its last 20 cycles")
+        print(f"states: {corner}: {notes[-1]}", flush=True)
+        if found is not None and found["settled_cycle"] <= QUICK_SETTLE:
+            break
+        initial, length = {"nodes": nodes, "offsets": offsets}, cycles
     else:
-        notes.append(f"Operating run: settled at cycle {found['settled_cycle']}, vdc {found['vdc']:.4f} V, "
-                     f"pce {found['pce']:.2f} %; state from its last 20 cycles")
+        problem = f"no run of {PASSES} settled within {QUICK_SETTLE} cycles of its own start"
+        failure = f"{failure}; {problem}" if failure else problem
+    source += f", then {attempt - 1} more from the state it recorded" if attempt > 1 else ""
     switch = {"time": start["switch"], "nets": start["nets"]} if start["nets"] else None
     return dict(corner=corner, source=source, nodes=nodes, offsets=offsets, switch=switch, notes=notes), failure
 
@@ -277,8 +293,6 @@ def one(argv):
     path = Path(args.states) / f"{args.one}.toml"
     states.write(path, netlist_text=text, command=COMMAND, notes=notes, **found)
     print(f"states: {args.one}: wrote {path}")
-    for note in notes:
-        print(f"states: {args.one}: {note}")
     if failure:
         print(f"states: {args.one}: FAIL: {failure}")
         return 1

@@ -122,7 +122,8 @@ def run(folder, header, netlist, state, cycles=CYCLES, record=False):
     print("warm: taps " + " ".join(f"{tap.split('.')[-1]} {value:.5f}" for tap, value in taps.items()), flush=True)
     print(f"warm: step 2, {cycles} cycles", flush=True)
     transient(folder, header, netlist, start_values(state, taps), cycles, record)
-    return taps, operating.figures(operating.read_run(folder / operating.DATA_FILE))
+    result = operating.read_run(folder / operating.DATA_FILE)
+    return taps, operating.figures(result), result
 
 
 def main(argv=None):
@@ -151,12 +152,12 @@ def main(argv=None):
 
     try:
         state = states.read(args.state or state_path(args.corner))
-        _, found = run(args.folder, Path(args.header).resolve(), Path(args.netlist).resolve(), state,
+        _, found, result = run(args.folder, Path(args.header).resolve(), Path(args.netlist).resolve(), state,
                        args.cycles, args.record)
     except (states.StateError, WarmError, WaveformError, operating.BenchError) as error:
         print(f"operating: FAIL: {error}")
         return 1
-    operating.report(found)
+    operating.report(found, result)
     return 0
 
 

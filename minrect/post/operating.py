@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from minrect.post.waveform import WaveformError, checked, cycle_means, integral, read_wrdata, settled_together
+from minrect.post.waveform import SETTLE_CYCLES, WaveformError, checked, cycle_means, integral, read_wrdata, settled_together
 
 
 FREQUENCY = 915e6
@@ -86,10 +86,29 @@ def figures(run, period=PERIOD, cycles=MEASURED_CYCLES, load=LOAD_CURRENT):
             "taps": {name: float(np.mean(means[name][last + 1:last + 1 + cycles])) for name in TAPS}}
 
 
-def report(found):
-    """Print the figures of a run, or say that it did not settle"""
+def tail(run, period=PERIOD, cycles=SETTLE_CYCLES):
+    """Output's last one-cycle mean, and the series that moved most over the last window with its move"""
+    times = run["time"]
+    means = {name: cycle_means(times, run[name], period, times[0]) for name in ["vdc"] + TAPS}
+    if len(means["vdc"]) <= cycles:
+        raise WaveformError(f"{len(means['vdc'])} cycles hold no window of {cycles} cycles")
+    moves = {name: float(series[-1] - series[-1 - cycles]) for name, series in means.items()}
+    worst = max(moves, key=lambda name: abs(moves[name]))
+    return float(means["vdc"][-1]), worst, moves[worst]
+
+
+def report(found, run=None):
+    """Print the figures of a run, or say that it did not settle and where it ended"""
     if found is None:
         print("operating: the output and the taps did not settle within the run, so no value is printed")
+        if run is not None and len(run["time"]) > 1:
+            try:
+                last, worst, move = tail(run)
+            except WaveformError as error:
+                print(f"operating: {error}")
+                return
+            print(f"operating: vdc {last:.4f} V over the last cycle; {worst} moved {move * 1e3:+.2f} mV "
+                  f"over the last {SETTLE_CYCLES} cycles")
         return
     print(f"operating: settled at cycle {found['settled_cycle']}")
     print(f"settled_cycle = {found['settled_cycle']}")
@@ -107,11 +126,12 @@ def main(argv=None):
 
     # Report a run that cannot be judged as a failure
     try:
-        found = figures(read_run(Path(args.folder) / DATA_FILE))
+        run = read_run(Path(args.folder) / DATA_FILE)
+        found = figures(run)
     except (BenchError, WaveformError) as error:
         print(f"operating: FAIL: {error}")
         return 1
-    report(found)
+    report(found, run)
     return 0
 
 
