@@ -5,7 +5,8 @@ The Minrect plan was reviewed before any design work began. The table below
 lists the findings of that design review. For each finding it gives the case
 that failed, the severity the review assigned, the fix taken into the plan, and
 the test or run that covers it. No limit of the specification was eased by any
-fix.
+fix. Findings R20 to R25 come from two later reviews of the plan, held after
+the block had first been run at schematic level.
 
 At the time of writing the primitive library holds the generators for the
 multi-finger MOS, the interdigitated cross-coupled pair in its guard ring, the
@@ -17,10 +18,11 @@ sign-off configuration, with the planted faults ``pair_metal_spacing``,
 distance (LU.b) and the wide-metal spacing. The hand models and the bridge
 stage with its bench are built, and the three bridge rows are met at every
 corner. The rectifier, its gate drivers and its bias chain exist at schematic
-level under ``signoff/rectifier.toml``, with the operating and quiescent
-benches and the three rectifier faults planted in the schematics. The layout
-of the rectifier, ``make states`` and the start, startup, switch, sweep,
-sensitivity and leakage benches do not exist yet.
+level under ``signoff/rectifier.toml``, with the warm operating bench, the
+quiescent bench and the three rectifier faults planted in the schematics, and
+``make states`` records the state of each corner. The layout of the rectifier
+and the start, startup, switch, sweep, sensitivity and leakage benches do not
+exist yet.
 Where a cover is not built yet, the last column says so, and you will find
 there the row of ``signoff/pending`` that holds it open. Step numbers refer to the order of work
 in the architecture.
@@ -225,15 +227,14 @@ in the architecture.
        at its tap and C1 is uncharged. At ss_cold a short-channel driver pair
        conducts only 8 nA, and the block collapses before it charges.
      - high
-     - The driver pair is sized at ss_cold to charge C1 within 0.1 us after
-       the RF appears. The state files hold only the stage outputs and the x
-       and y nodes.
-     - The driver sizing run in ``doc/rectifier.rst``: the boosted drivers
-       charge in 0.045 to 0.092 us at ss_cold, but the stage-4 NMOS driver
-       takes 1.68 us and the stage-1 PMOS driver does not charge, held open by
-       ``minrect:cell:gate_drivers``. The operating bench's state files
-       (``benches/states/operating_*.ic``) set only the stage outputs and the
-       x and y nodes.
+     - First fix: the driver pair is sized at ss_cold to charge C1 within
+       0.1 us after the RF appears. The stage-1 PMOS driver cannot meet that
+       time (R20), so the warm benches now preset every driver output from
+       its own tap instead, and the start is judged from the zero state.
+     - The driver sizing run in ``doc/rectifier.rst`` keeps the charge times
+       as data: the boosted drivers charge in 0.045 to 0.092 us at ss_cold,
+       the stage-4 NMOS driver takes 1.68 us and the stage-1 PMOS driver does
+       not charge. The preset is covered under R20.
    * - R16
      - 360 us of simulated time at 38 s per microsecond did not fit CI, and
        at the default reltol a tap settled to answers that depended on the
@@ -276,6 +277,90 @@ in the architecture.
        mean moving less than 0.1 nA across 200 cycles.
      - The leakage bench and a hand check of its settle rule. Not built yet,
        held open by ``minrect:bench:leakage``.
+
+   * - R20
+     - ss_cold, 4 uA, the block started from the DC point with only the
+       stage outputs and the x and y nodes set. The stage-1 PMOS driver did
+       not charge within 40 us and the output collapsed to 0.425 V within
+       2.5 us, while the same block with every driver output preset held
+       1.156 V.
+     - high
+     - The warm benches start in two steps, two decks that include the same
+       header and netlist: the DC point for the taps, then the transient
+       with every tap at that DC value and every driver output at its tap
+       plus its recorded offset. The start is judged from the zero state at
+       every corner.
+     - ``python3 -m minrect.warm``, the operating bench of
+       ``signoff/rectifier.toml``. ``tests/test_warm.py`` holds the taps and
+       driver outputs of the transient's first point to the DC step within
+       1 uV, in a mismatch sample at ss_cold and at tt without mismatch, and
+       the same seed to the same taps. ``tests/test_chain_open.py`` shows
+       that the open chain still moves the taps of the DC step at every
+       corner. The startup and switch benches are not built yet, held open
+       by ``rectifier:spec:startup_hold*`` and ``rectifier:spec:switch_hold*``.
+   * - R21
+     - ss_cold, zero-state start with the sink switched on at 0.90 V. The
+       output reached 0.90 V at 10.7 us with stage 4 holding 0.069 V and an
+       NMOS Vos of 23 mV there, and collapsed after the switch.
+     - high
+     - ``startup_hold`` and ``switch_hold`` hold every corner from a true
+       zero-state start. The chain is redesigned so that no tap's Vos is
+       capped by its own stage's share, and the reservoirs are sized on the
+       zero-state start at ss_cold.
+     - ``make states`` runs the zero-state start with a latching sink at
+       every corner and fails, naming the corner, where the output does not
+       hold. It fails at ss_cold today (``doc/rectifier.rst``). The chain
+       redesign and the startup and switch benches are the next step of the
+       order of work, held open by ``minrect:cell:bias_chain``,
+       ``rectifier:spec:startup_hold*`` and ``rectifier:spec:switch_hold*``.
+   * - R22
+     - ss_cold, the start bench started warm with the sink off. It reported
+       6.5 to 13.7 uA at 0.30 to 0.90 V, while the zero-state start
+       delivered about 0.6 uA.
+     - high
+     - The ``start`` bench runs the zero-state start until the output first
+       reaches 0.90 V and takes the current from the slope of the one-cycle
+       means at each crossing. The lock's row says the same.
+     - The start bench, not built yet, held open by
+       ``rectifier:spec:start_margin*``.
+   * - R23
+     - ss_cold, the warm run from estimates still moved 5.8 mV over the 200
+       cycles before cycle 1,000, with a time constant near 760 cycles, and
+       the budget cannot give the 31 ss_cold runs 2,420 cycles.
+     - high
+     - The chain's time constants are part of its design, every run must
+       settle within 1,000 cycles from its corner's state file, and the
+       operating bench prints the cycle at which it settled.
+     - The operating bench runs 1,000 cycles and prints ``settled_cycle``.
+       The chain's slow mode is the next step of the order of work. Until
+       then the ss_cold rows stay open in ``rectifier:spec:vdc_400*``,
+       ``rectifier:spec:pce_400*`` and ``rectifier:spec:settled*``, with the
+       longer diagnostic run in ``doc/rectifier.rst``.
+   * - R24
+     - ngspice ignores an ``.ic`` on a missing node with a warning and exits
+       0, so a state file written for another netlist is partly dropped
+       without an error.
+     - medium
+     - Each state file records the hash of the netlist it was written from.
+       CI fails when the hash differs from the netlist just built or when
+       the file names a node that the netlist lacks, and a bench whose log
+       holds the warning gives no figure. The switch state holds only
+       labelled nets.
+     - ``make check-states`` (``python3 -m minrect.states``) in ``make
+       checks``, with ``tests/test_states.py``. ``minrect.warm`` voids a run
+       whose log holds the warning, tested in ``tests/test_warm.py``.
+   * - R25
+     - The ``driver_c1_cut`` patch cut C1 in ``gate_driver_nb``, which serves
+       the NMOS drivers of stages 1 to 3, so it cut three drivers.
+     - medium
+     - The patch gives Xdn2 a driver subcircuit of its own in the patched
+       schematic and cuts only its C1. The fault stays a listed miss while
+       it moves ``vdc`` this little, and the design is never weakened to
+       catch it.
+     - ``tests/faults/driver_c1_cut.patch`` (``gate_driver_nb_c1cut``). Its
+       effect at every corner with the warm start is in the fault table of
+       ``doc/rectifier.rst``, and ``minrect:miss:driver_c1_cut_uncaught``
+       lists it.
 
 Second review of the plan
 -------------------------

@@ -362,7 +362,8 @@ Block with ideal taps
 ---------------------
 
 As a reference for the chain, the block was run with ideal taps at
-Vos = 0.15 V (tt), 0.20 V (ss_cold) and 0.10 V (ff_hot) in a scratch deck,
+Vos = 0.15 V (tt), 0.20 V (ss_cold) and 0.10 V (ff_hot) in a scratch deck
+that started from the DC point with every coupling capacitor uncharged,
 with ``python3 scripts/driver_sizing.py operating --cycles 8000`` (a first
 pass from a guessed state, then a second from that state), 27 ps step.
 
@@ -389,8 +390,13 @@ at tt, ``0.118 / 0.133`` at ff_hot) the boosted block gave 1.2099 V and
 ss_cold
 -------
 
-The block does not reach 0.90 V at ss_cold with any driver tried, even with
-ideal taps. These are the three attempts, each with its best figure.
+These attempts date from the operating bench that started from the DC point
+with every coupling capacitor uncharged, which a real tag never meets (finding
+R20). From that start the block did not reach 0.90 V at ss_cold with any
+driver tried, even with ideal taps. The warm operating bench above holds the
+block at ss_cold without any of these changes. The three attempts, each with
+its best figure, are kept because the stage-1 PMOS driver still does not
+charge on its own there, which matters for the zero-state start.
 
 1. Cross-coupled drivers sized at ss_cold (NMOS 3/0.75 um, PMOS 5/0.25 um).
    The NMOS drivers charged in 0.58 to 1.71 us and the PMOS drivers not in
