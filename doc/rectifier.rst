@@ -268,56 +268,135 @@ These runs used the cross-coupled drivers and a 27 ps step.
 Operating and quiescent benches
 -------------------------------
 
-``benches/operating.sp`` starts from the DC point with ``.ic`` on the four
-stage outputs and the x and y nodes only, from the state file of its corner,
-and runs 2.5 us at a step of 54 ps, a twentieth of the RF period. Against a
-fortieth, the 54 ps step moved the output's cycle means by less than 0.1 mV
-and the PCE by less than 0.1 % (1 us runs of the block with ideal taps: tt
-60.15 against 60.14 %, ff_hot 52.76 against 52.69 %) at half the cost.
-``python3 -m minrect.post.operating`` takes its figures from the first cycle
-from which the one-cycle means of vdc and of every tap stay within 1 mV across
-every window of 200 cycles to the end of the run, so that the flat bottom of a
-dip that later recovers is never taken as settled.
+The operating bench starts warm, as a real tag does after its start. It is the
+command ``python3 -m minrect.warm``, which writes and runs two decks in the
+run folder, each including the header and the netlist that ``signoff`` gives
+it, so that both draw the same mismatch sample. The first deck solves the DC
+point with ``.ic`` on the stage outputs and the x and y nodes from
+``benches/states/CORNER.toml`` and reads the eight taps there. The second runs
+1,000 RF cycles with ``.ic`` on the same nodes, on every tap at the value that
+the first deck solved and on every driver output at its tap plus its recorded
+offset. A single deck could not serve, because an ``.ic`` line holds its node
+in every analysis, and a driver output held at 0.30 V moved the stage-1 NMOS
+tap from 0.166 to 0.271 V at tt through its boosted clamp. The taps therefore
+never come from a state file, so a broken chain still shows in the first
+step. With the ``bias_chain_open`` patch the taps of the first step move by
+137, 143 and 77 mV at tt, ss_cold and ff_hot (``tests/test_chain_open.py``).
 
-The figures below come from the ``signoff run signoff/rectifier.toml`` of a
-``.ci/run`` on a fresh clone on 2026-12-24 (its post logs in
-``build/signoff/rectifier/spec/operating/``), with the 30 mismatch samples at
-each corner. "Settled" counts the runs that settled within the 2.5 us by the
-rule above and so printed figures.
+The step is 54 ps, a twentieth of the RF period. Against a fortieth, the 54 ps
+step moved the output's cycle means by less than 0.1 mV and the PCE by less
+than 0.1 % (1 us runs of the block with ideal taps: tt 60.15 against 60.14 %,
+ff_hot 52.76 against 52.69 %) at half the cost. The figures are taken from the
+first cycle from which the one-cycle means of vdc and of every tap stay within
+1 mV across every window of 200 cycles to the end of the run, so that the flat
+bottom of a dip that later recovers is never taken as settled. The bench
+prints that cycle as ``settled_cycle``.
 
-.. list-table:: Operating bench, VRF 0.40 V, 5 pF, 4 uA
+State files
+-----------
+
+``make states`` (``python3 -m minrect.record``) writes the state files. For
+each corner it runs the zero-state start with the 4 uA sink behind a latching
+switch at 0.90 V for 20 us, then the warm bench from the end of that start,
+and then again from each state it records, until a run settles within 250
+cycles of its own start (four runs at most). Where the start does not hold,
+it starts the warm bench from estimates instead and exits 1. It also records
+the labelled nets at the moment the output first reached 0.90 V, for the
+switch bench of the next step.
+
+.. list-table:: make states on the netlist of 2026-12-24
+   :header-rows: 1
+
+   * - Corner
+     - Zero-state start
+     - Warm runs
+   * - tt
+     - 0.90 V at 0.830 us, 1.2231 V 2 us after the switch
+     - from the start's end, settled at cycle 248 (1.2152 V, 64.99 %)
+   * - ss_cold
+     - 0.90 V at 10.692 us, 0.7108 V 2 us after the switch, 0.369 V at 20 us
+     - from estimates for 10,000 cycles, settled at cycle 3457 (1.1500 V),
+       then three runs of 4,000 cycles from the recorded states, settled at
+       cycles 1494, 1527 and 1258 (1.1890, 1.1588 and 1.1781 V)
+   * - ff_hot
+     - 0.90 V at 0.199 us, 1.1695 V 2 us after the switch
+     - from the start's end, settled at cycle 247 (1.1775 V, 43.53 %)
+
+At tt and ff_hot the state from a true start is close enough that the
+bench's nominal run settles at cycle 200, the first cycle the rule allows.
+Started from the estimates of the earlier state files instead, the same bench
+settled only at cycles 855 (tt) and 873 (ff_hot) in the study runs, at
+1.2177 V and 56.2 % at tt, which is 9 points of PCE below the state that the
+start reaches.
+
+ss_cold has no true state yet, because its zero-state start collapses after
+the switch (finding R21). The warm runs there do not converge on one state
+either. Each rerun restarts every tap at its DC value for the recorded stage
+outputs, and the output then swings to the other side (1.150, 1.189, 1.159,
+1.178 V). In the fourth run vdc still rose by about 0.8 mV per 1,000 cycles
+at its end, and vbp1, the tap of the stage-1 PMOS driver, which does not
+charge on its own at ss_cold, fell from 0.1029 to 0.0998 V while that
+driver's offset moved from -0.1816 to -0.1793 V. In the first run from
+estimates vbp1 fell from 0.0775 to 0.0708 V over 10,000 cycles and was still
+falling by about 1.2 mV per 2,000 cycles. So the slowest mode at ss_cold is
+the stage-1 PMOS driver and its tap, with a time constant of thousands of
+cycles, beside the taps' recovery through their reservoirs (finding R23).
+
+A longer diagnostic run of the bench at ss_cold, from the state of the first
+pass (``python3 -m minrect.warm --corner ss_cold --cycles 8000`` with the
+kit header of ``minrect.spice.corner_header``), settled at cycle 1494, at
+1.1890 V and 76.99 %. The operating run stays 1,000 cycles in CI, because the
+budget cannot hold 31 longer runs at ss_cold. The chain's slow mode is designed
+in the next step of the order of work.
+
+Operating figures
+-----------------
+
+The figures below come from ``signoff run signoff/rectifier.toml`` on this
+tree on 2026-12-24 (its logs in ``build/signoff/rectifier/spec/operating/``),
+with the 30 mismatch samples at each corner. "Settled" counts the runs that
+settled within the 1,000 cycles and so printed figures.
+
+.. list-table:: Warm operating bench, VRF 0.40 V, 5 pF, 4 uA, 1,000 cycles
    :header-rows: 1
 
    * - Corner
      - Nominal
      - Mismatch samples settled
      - VDC and PCE of the settled samples
-     - vdc at the end of the run, every run
+     - vdc at the end of the unsettled runs
    * - tt
-     - not settled, vdc 1.166 V at 2.5 us and still rising by about 1 mV per
-       200 cycles
-     - 8 of 30 (from cycle 1349 to 1949)
-     - 1.186 to 1.211 V, 59.3 to 65.5 %
-     - 0.961 to 1.212 V
+     - settled at cycle 200, 1.2151 V, 64.59 %, drift 0.016 mV, ripple
+       0.41 mV
+     - 24 of 30 (cycles 203 to 969)
+     - 1.1912 to 1.2312 V, 51.70 to 69.35 %
+     - 1.1536 to 1.1990 V, moving 1.1 to 3.9 mV per 200 cycles
    * - ss_cold
-     - collapses, 0.425 V at 2.5 us
-     - 0 of 30
-     -
-     - 0.152 to 0.742 V
+     - not settled, 1.1677 V at the end, falling 1.25 mV per 200 cycles
+     - 2 of 30 (cycles 495 and 724)
+     - 1.1729 to 1.1735 V, 76.25 to 76.79 %
+     - 1.0263 to 1.2306 V, moving 0.9 to 20.8 mV per 200 cycles
    * - ff_hot
-     - settled at cycle 2236 (2.44 us), 1.1603 V, 47.17 %, drift 0.060 mV,
-       ripple 0.33 mV
-     - 14 of 30 (from cycle 1505 to 2171)
-     - 1.148 to 1.179 V, 37.5 to 46.8 %
-     - 1.090 to 1.179 V
+     - settled at cycle 200, 1.1772 V, 43.45 %, drift 0.008 mV, ripple
+       0.46 mV
+     - 30 of 30 (cycles 201 to 819)
+     - 1.1496 to 1.1830 V, 33.79 to 48.52 %
+     -
 
-At tt the output dips to about 1.14 V while the drivers draw their charge
-from the taps, and then rises with the taps' slow recovery, so most runs are
-still moving when the bench ends. In every settled run the drift over the 20
-cycles before the measurement was 0.003 to 0.083 mV and the ripple 0.32 to
-0.68 mV. An earlier run of the same design with a 2.75 us bench settled 10 tt
-samples and 19 ff_hot samples, and took 54 min for ``.ci/run`` on two cores,
-so the bench was cut to 2.5 us to keep CI well within its 60 minutes.
+Every settled run holds ``vdc_400`` and ``pce_400`` with margin, and its drift
+was 0.081 mV or less. What fails is settling. A mismatch sample starts from the
+nominal state of its corner, up to about 60 mV from its own output at tt and
+more at ss_cold, and the output and the taps return to it with a time constant
+of about 370 to 450 cycles at tt and 600 to 1,200 cycles at ss_cold
+(three-point exponential fits to the cycle means of vdc at cycles 400, 650 and
+900 of tt samples 2 and 26, ss_cold sample 26 and the nominal ss_cold run), so
+the samples furthest away are still moving at cycle 1,000. The same fit puts
+the final output of ss_cold sample 26, the lowest at the end of its run
+(1.0263 V), near 0.92 V, so at ss_cold ``vdc_400`` itself may be thin under
+mismatch once the runs settle. The drift rows (``settled*``) and the rows that need a value from
+every run therefore stay open, with the rows of ss_cold. Nothing here was
+changed in the design to shorten the settling, which is the next step's work
+(finding R23).
 
 The quiescent bench (``benches/quiescent.sp``) gives the chain current of the
 ``bias_current`` row and the RF-off current of the whole block, the stretch
@@ -353,10 +432,6 @@ ngspice's default vntol of 1 uV, and ngspice then falls back to a transient
 operating point that drops every ``.ic``. With ``vntol=1e-4`` it converges,
 and at tt and ff_hot the waveforms at both tolerances agreed to 0.36 uV. The
 rectifier configuration therefore runs with ``reltol=1e-4 vntol=1e-4``.
-
-The state files still hold estimates. Starting from the measured end state of
-a 4 us run did not settle the runs sooner, because the drivers draw their
-charge from the taps at every start from the DC point.
 
 Block with ideal taps
 ---------------------
@@ -439,11 +514,17 @@ Planted faults at schematic level
 
 The three faults of the rectifier are planted in the schematics until the
 layout exists, as patches in ``tests/faults/`` that ``signoff`` applies to a
-copy of the project before ``make netlists``. Each was run with
-``signoff sim signoff/rectifier.toml operating --corner C --schematic --samples 0``
-on a patched copy, for 2.75 us.
+copy of the project before ``make netlists``. The ``driver_c1_cut`` patch
+gives Xdn2 a copy of ``gate_driver_nb`` of its own (``gate_driver_nb_c1cut``)
+and cuts only its C1, because ``gate_driver_nb`` serves the NMOS drivers of
+stages 1 to 3 (finding R25). Each fault was run with the warm operating bench
+of 1,000 cycles at every corner, on a copy of ``xschem/`` with the patch
+applied and netlisted by the make rule, from the committed state files
+(``python3 -m minrect.warm --corner C --netlist COPY --header HEADER``, the
+header from ``minrect.spice.corner_header``). A run that does not settle prints
+no value, so its row fails, and the table gives its output at the end.
 
-.. list-table:: Effect of each fault on vdc at schematic level
+.. list-table:: Effect of each fault on the warm operating bench
    :header-rows: 1
 
    * - Fault
@@ -453,29 +534,34 @@ on a patched copy, for 2.75 us.
      - ff_hot
    * - none
      -
-     - 1.167 V, not settled
-     - collapses (0.40 V)
-     - 1.160 V, settled
+     - 1.2151 V, settled at cycle 200
+     - not settled, 1.1677 V at the end
+     - 1.1772 V, settled at cycle 200
    * - ``driver_c1_cut``
-     - C1 of the stage-2 NMOS driver at 2 fF
-     - 1.138 V, not settled
-     - collapses (0.27 V)
-     - 1.140 V, settled
+     - C1 of the stage-2 NMOS driver alone at 2 fF
+     - not settled, 1.1876 V at the end, falling 1.0 mV per 200 cycles
+     - not settled, 1.1299 V at the end
+     - 1.1558 V, settled at cycle 740
    * - ``vbn_short_vdc``
      - vbn1 shorted to gnd by a rsil strip of about 6 ohm
-     - 0.537 V
-     - collapses (-0.18 V)
-     - 0.953 V
+     - not settled, 0.8287 V at the end, falling 43 mV per 200 cycles
+     - not settled, 0.5771 V at the end
+     - not settled, 1.0542 V at the end
    * - ``bias_chain_open``
      - the strap from MF to g0 opened
-     - not simulated: its target row, ``sensitivity``, has no bench yet
-     -
-     -
+     - not settled, 0.7326 V at the end, falling 91 mV per 200 cycles
+     - not settled, 0.5762 V at the end
+     - not settled, 1.0566 V at the end
 
-``vbn_short_vdc`` would fail ``vdc_400`` at tt. ``driver_c1_cut`` lowers vdc by
-only 21 to 27 mV at tt and ff_hot, so ``vdc_400`` cannot catch it there
-(``minrect:miss:driver_c1_cut_uncaught``). Each fault stays pending until its
-target row is met without it.
+``vbn_short_vdc`` drives the output below 0.90 V at tt and ss_cold within the
+run. ``driver_c1_cut`` moves the output by only 21 to 28 mV (tt and ff_hot), so
+``vdc_400`` can fail under it only because the patched block does not settle
+within the run at tt, not because its output falls, and it stays a listed miss
+(``minrect:miss:driver_c1_cut_uncaught``). ``bias_chain_open`` is aimed at the
+``sensitivity`` row, which has no bench yet. It moves the taps of the warm
+bench's first step by 77 to 143 mV, so the warm start does not hide it. While
+``vdc_400`` fails without a fault, ``signoff`` simulates none of them, and
+each fault stays pending.
 
 Sign-off configuration
 ----------------------

@@ -205,6 +205,27 @@ def test_tap_that_moves_holds_the_settle_point():
     assert figures(run) is None
 
 
+def test_tail_of_an_unsettled_run_names_the_series_that_moved_most():
+    # A tap that moves 3 mV and the output 2 mV over the last window, then the other way round
+    run = synthetic(2e-3)
+    run["vbn4"] = 0.5 + 3e-3 * run["time"] / (200 * PERIOD)
+    last, worst, move = operating.tail(run)
+    print(f"vdc {last:.5f} V, {worst} moved {move * 1e3:+.3f} mV")
+    assert (worst, round(move * 1e3, 1)) == ("vbn4", 3.0)
+    assert last == pytest.approx(run["vdc"][-20:].mean(), abs=1e-4)
+    run["vbn4"] = np.full_like(run["time"], 0.5)
+    run["vbp2"] = 0.5 - 1e-3 * run["time"] / (200 * PERIOD)
+    last, worst, move = operating.tail(run)
+    print(f"vdc {last:.5f} V, {worst} moved {move * 1e3:+.3f} mV")
+    assert (worst, round(move * 1e3, 1)) == ("vdc", -2.0)
+
+
+def test_tail_of_a_short_run_fails():
+    run = synthetic(0.2e-3, cycles=150)
+    with pytest.raises(operating.WaveformError):
+        operating.tail(run)
+
+
 def test_source_power_sign():
     times = np.linspace(0, 10 * PERIOD, 4001)
     voltage = 0.4 * np.sin(2 * math.pi * times / PERIOD)

@@ -101,7 +101,7 @@ def check_first_point(folder, state):
 
 def test_mismatch_sample_at_ss_cold_starts_from_step_1(block, tmp_path):
     state = state_of("ss_cold")
-    taps, found = warm.run(tmp_path / "run", header(tmp_path, "ss_cold", seed=7), block, state, CYCLES, record=True)
+    taps, found, _ = warm.run(tmp_path / "run", header(tmp_path, "ss_cold", seed=7), block, state, CYCLES, record=True)
     print("figures:", found)
     check_first_point(tmp_path / "run", state)
     stored = dict(zip(states.TAPS, first_row(tmp_path / "run" / warm.DC_FILE, len(states.TAPS) + 1)[1:]))

@@ -169,19 +169,56 @@ The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, 
 | `bias_chain` | vdc v3 v2 v1 gnd vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 | the tap network, fed from vdc, 32 transistors and a reservoir on every tap |
 | `driven_gate_rectifier` | rf_p rf_n vdc gnd | the block |
 
-The NMOS drivers of stages 1 to 3 and the PMOS drivers of stages 2 to 4 are boosted cells. Each takes the gates of its clamp pair from x and y of the neighbouring stage (the stage above for an NMOS driver, the stage below for a PMOS driver, so rf_p and rf_n for stage 2), which lets them charge within 0.1 us at ss_cold. Stage 4's NMOS driver and stage 1's PMOS driver keep the cross-coupled cells. At ss_cold the stage-1 PMOS driver does not charge, and the block collapses there even with ideal taps.
+The NMOS drivers of stages 1 to 3 and the PMOS drivers of stages 2 to 4 are boosted cells. Each takes the gates of its clamp pair from x and y of the neighbouring stage (the stage above for an NMOS driver, the stage below for a PMOS driver, so rf_p and rf_n for stage 2), which lets them charge within 0.1 us at ss_cold. Stage 4's NMOS driver and stage 1's PMOS driver keep the cross-coupled cells. At ss_cold the stage-1 PMOS driver does not charge on its own, so no bench may start it uncharged.
 
-These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` in the `.ci/run` of 2026-12-24 (operating bench of 2.5 us, 30 mismatch samples at each corner). No operating row is met, because the block collapses at ss_cold.
+### Warm operating bench
+
+A real tag reaches its operating point through a start in which every coupling capacitor charges. The operating bench therefore starts warm, in two ngspice decks that `python3 -m minrect.warm` writes and runs in the run folder (`step1.sp` and `step2.sp`, each with its log). Both include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so both draw the same mismatch sample from the run's seed, and both hold the circuit of `benches/operating.sp` (the block, the floating 0.40 V source at 915 MHz, 5 pF and the 4 uA sink).
+
+1. Step 1 solves the DC point with the RF off and with `.ic` on the four stage outputs and the eight x and y nodes, taken from the corner's state file, and on nothing else. It reads the eight bias taps at that point.
+2. Step 2 is the transient of 1,000 RF cycles at a step of 54 ps. It has `.ic` on the same nodes, on every tap at the value that step 1 solved, and on every driver output at its tap plus the offset that the state file records.
+
+The taps never come from a state file, so a broken chain still shows in step 1. The two steps must be two decks, because an `.ic` line holds its node in every analysis of a deck, and a held driver output would drag its tap through a boosted clamp. The bench takes its figures from the first cycle from which the one-cycle means of vdc and of every tap stay within 1 mV across every window of 200 cycles to the end of the run, and then prints `settled_cycle`, `drift`, `vdc`, `pce`, `ripple` and each tap. A run that does not settle prints no value, only the output's last cycle mean and the series that moved most over the last 200 cycles. A step whose log holds ngspice's warning of an `.ic` on a non-existent node is void, and so is a DC point that converged only by ngspice's transient fallback, which drops every `.ic`. The command then prints `operating: FAIL` and exits 1.
+
+You can run the bench outside `signoff` too, for example with a longer run:
+
+    python3 -m minrect.warm --corner ss_cold --folder RUN --header HEADER --netlist build/xschem/driven_gate_rectifier.spice --cycles 8000 --record
+
+where HEADER holds the kit's sections of the corner (`minrect.spice.corner_header`), and `SPICE_USERINIT_DIR` names a folder with the `.spiceinit` of `minrect.spice.write_spiceinit`. `--record` also writes every stage output, x and y node, tap and driver output to `nets.txt`.
+
+### State files
+
+`benches/states/CORNER.toml` holds, for each corner, the four stage outputs and the eight x and y nodes, the offset of each of the 16 driver outputs (its cycle mean less its tap in a settled operating run), and the block's labelled nets at the moment the output first reached 0.90 V in the zero-state start, for the switch bench. Each file records the SHA-256 hash of the netlist that it was written from (`build/xschem/driven_gate_rectifier.spice`, its comment lines left out, because xschem writes its own path there) and the command that wrote it. `make check-states` (part of `make checks`, so of `make signoff`) fails when a file's hash differs from the netlist just built, when a file names a node that the netlist lacks, or when a file is missing a node or holds a garbled number.
+
+`make states` writes the files, outside CI. For each corner it runs the zero-state start at VRF 0.40 V with the 4 uA sink behind a latching switch that closes when the output first reaches 0.90 V (bench elements, not part of the block), for 18,300 RF cycles (20 us). It then runs the warm operating bench from the end of that start for 4,000 cycles and reruns it from each state it records, four runs at most, until a run settles within 250 cycles of its own start. The state is taken over the last 20 cycles of the last run. Where the output does not hold at 0.90 V or more 2 us after the switch, the state comes from a warm run of 10,000 cycles started from estimates instead (stage outputs at even shares, driver offsets of +0.18 V and -0.168 V), the file says so in its header and `source`, and `make states` exits 1 naming the corner. Set `STATES_CORES` to spread the three corners over cores, for example `make states STATES_CORES=2-4`. It takes about 20 minutes, and every bench's figures change with its output, so commit the files that it writes.
+
+These are the runs of `make states` on the netlist of this tree (2026-12-24), as the state files record them.
+
+| Corner | Output first at 0.90 V | Output 2 us after the switch | State taken from |
+|---|---|---|---|
+| tt | 0.830 us | 1.2231 V | the zero-state start, then one warm run (settled at cycle 248, 1.2152 V, 64.99 %) |
+| ss_cold | 10.692 us | 0.7108 V, collapses (0.369 V at 20 us) | a warm run from estimates and three more from the states they recorded, none settled within 250 cycles (1.150, 1.189, 1.159 and 1.178 V) |
+| ff_hot | 0.199 us | 1.1695 V | the zero-state start, then one warm run (settled at cycle 247, 1.1775 V, 43.53 %) |
+
+So `make states` fails at ss_cold today, because the zero-state start there collapses after the switch (finding R21).
+
+### Figures
+
+These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` on this tree on 2026-12-24 (warm operating bench of 1,000 cycles, 30 mismatch samples at each corner), in `build/signoff/rectifier/spec/`. No operating row is met at every corner yet, so the rows stay open in `signoff/pending`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdc, nominal run | not settled in the run, 1.166 V at its end | collapses, 0.425 V at its end | 1.1603 V |
-| pce, nominal run | not settled | collapses | 47.17 % |
-| mismatch samples settled | 8 of 30, 1.186 to 1.211 V, 59.3 to 65.5 % | 0 of 30 | 14 of 30, 1.148 to 1.179 V, 37.5 to 46.8 % |
+| vdc, nominal run | 1.2151 V | not settled, 1.1677 V at the end, falling 1.25 mV per 200 cycles | 1.1772 V |
+| pce, nominal run | 64.59 % | not settled | 43.45 % |
+| settled at cycle, nominal run | 200 | not within 1,000 | 200 |
+| drift, nominal run | 0.016 mV | not settled | 0.008 mV |
+| mismatch samples settled | 24 of 30, at cycles 203 to 969 | 2 of 30 | 30 of 30, at cycles 201 to 819 |
+| vdc and pce of the settled samples | 1.1912 to 1.2312 V, 51.70 to 69.35 % | 1.1729 to 1.1735 V, 76.25 to 76.79 % | 1.1496 to 1.1830 V, 33.79 to 48.52 % |
+| vdc at the end of the unsettled samples | 1.1536 to 1.1990 V | 1.0263 to 1.2306 V | |
 | chain_current (`bias_current`, 100 nA at most) | 23.84 nA | 11.26 nA | 51.81 nA |
 | block_current (stretch `standby_current`, 100 nA at most) | 18.85 nA | 0.74 nA | 151.22 nA |
 
-The operating bench (`benches/operating.sp`) starts from the DC point with `.ic` on the four stage outputs and the x and y nodes only, taken from the state file of its corner (`benches/states/operating_CORNER.ic`, estimates until `make states` exists), which it picks by the kit's oxide scale of the corner's process. It runs 2.5 us at a step of a twentieth of the RF period. Its post script, `python3 -m minrect.post.operating`, takes its figures from the first cycle from which the one-cycle means of vdc and of every tap stay within 1 mV across every window of 200 cycles to the end of the run, and then prints `drift`, `vdc`, `pce`, `ripple` and each tap. A run that does not settle prints no value. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
+Every settled run held `vdc` at 1.1496 V or more and `pce` at 33.79 % or more, with a drift of 0.081 mV or less. The runs that do not settle are still moving by 1 to 21 mV per 200 cycles at cycle 1,000, which is the slow mode of finding R23. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
 
 To run one bench at one corner while you design, use `signoff sim signoff/rectifier.toml operating --corner ss_cold --schematic --samples 0 --out build/signoff/NAME`. Without `--samples 0` it also runs the 30 mismatch samples.
 
@@ -203,7 +240,9 @@ To rerun the driver sizing, run `make netlists` and then, for example, `python3 
 | `make netlists` | Writes `build/tcl` and `build/netlist`, and netlists each schematic in `xschem/` into `build/xschem` with xschem in batch mode |
 | `make gds` | Writes `build/gds` from the saved layouts |
 | `make extracted` | Extracts the cells that the benches simulate (`bridge_stage`) with Magic into `build/extracted`, and merges the fingers of each transistor with `python3 -m minrect.merge` |
-| `make checks` | Runs the own checks (`check-vias`, `check-rings` and `check-rules`) |
+| `make checks` | Runs the own checks (`check-vias`, `check-rings`, `check-rules` and `check-states`) |
+| `make check-states` | Holds every state file in `benches/states/` to the block's netlist just built |
+| `make states` | Records the state of every corner into `benches/states/`, outside CI (above) |
 | `make check-rings` | Runs the closed-ring check on the GDS of every cell (below) |
 | `make check-rules` | Runs the latch-up tie check and the wide-metal spacing check on the GDS of every cell (below) |
 | `make mim-density` | Prints the capacitance and the area per pF of each MIM array, from the last `signoff run signoff/primitives.toml` |
@@ -287,7 +326,7 @@ The extracted capacitance includes 1 to 7 fF of wiring between the plates, which
 
 The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs of the via and ring cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device. A via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal. A guard ring is a tap and its metal alone, so `make check-rings` stands in for it with its `--rings` test.
 
-`signoff run signoff/rectifier.toml` holds the rectifier's six cells at schematic level (`layout = ""`). It runs the operating and quiescent benches at tt, ss_cold and ff_hot with the 30 mismatch samples of each mismatch row, and it plants the three rectifier faults in the schematics. The verdict is SIGNOFF OPEN. The schematic meets the `bias_current` row at every corner, and that item gates CI. Every operating row stays open in `signoff/pending` with its best figure, because the block collapses at ss_cold, and the three faults stay open until their target rows are met. With no layout, `signoff` judges nothing under the locked rows `rectifier:drc:*` and `rectifier:lvs:*` and refuses a row under which nothing fails, so both rows were dropped, and the first layout of the rectifier must come in DRC- and LVS-clean.
+`signoff run signoff/rectifier.toml` holds the rectifier's six cells at schematic level (`layout = ""`). It runs the warm operating bench and the quiescent bench at tt, ss_cold and ff_hot with the 30 mismatch samples of each mismatch row, and it plants the three rectifier faults in the schematics. The verdict is SIGNOFF OPEN. The schematic meets the `bias_current` row at every corner, and that item gates CI. Every operating row stays open in `signoff/pending` with its best figure, because the nominal ss_cold run and some mismatch samples at tt and ss_cold do not settle within the 1,000 cycles, and the three faults stay open until their target rows are met. With no layout, `signoff` judges nothing under the locked rows `rectifier:drc:*` and `rectifier:lvs:*` and refuses a row under which nothing fails, so both rows were dropped, and the first layout of the rectifier must come in DRC- and LVS-clean.
 
 ## Run times
 
