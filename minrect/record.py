@@ -1,12 +1,5 @@
 """Recorded states of the block at every corner"""
 
-# For each corner: a zero-state start with the 4 uA sink behind a latching
-# switch that closes when the output first reaches 0.90 V, then a warm
-# operating run from the end of that start, whose settled state is written to
-# benches/states/CORNER.toml. Where the start does not hold after the switch,
-# the state comes from a warm operating run started from estimates instead,
-# the file says so, and the command exits non-zero naming the corner.
-
 import argparse
 import os
 import re

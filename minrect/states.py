@@ -1,12 +1,5 @@
 """State files of the warm benches"""
 
-# A state file holds, for one corner, the node voltages that the warm benches
-# set with .ic (the four stage outputs and the eight x and y nodes), the offset
-# of each of the 16 driver outputs from its tap, and the labelled nets of the
-# zero-state start at the moment the output first reached 0.90 V. It records
-# the hash of the netlist that it was written from and the command that wrote
-# it. The taps are never part of a state: the benches solve them.
-
 import argparse
 import hashlib
 import math

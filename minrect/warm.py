@@ -1,14 +1,5 @@
 """Warm operating bench in two steps"""
 
-# Step 1 solves the DC point of the circuit as it is, with .ic on the stage
-# outputs and the x and y nodes from the corner's state file and on nothing
-# else. Step 2 is the transient, with .ic on the same nodes, on every tap at
-# the value that step 1 solved and on every driver output at its tap plus its
-# recorded offset. The two steps are two decks, because an .ic line holds its
-# node in every analysis of a deck, and a held driver output drags its tap
-# through a boosted clamp. Both include the same header, so both draw the same
-# mismatch sample from its seed.
-
 import argparse
 import os
 import subprocess
@@ -58,7 +49,8 @@ def run_ngspice(folder, name, text):
     if result.returncode != 0:
         raise WarmError(f"{name}: ngspice exited {result.returncode}; see {folder / name}.log")
 
-    # The transient fallback of the DC search drops every .ic, so it voids the run too
+    # The transient fallback of the DC search drops every .ic, so it voids the run too.
+    # A failed measure is left to the caller, which checks each value it needs.
     for line in log.splitlines():
         if any(word in line for word in FAILURES) and "measure" not in line.lower():
             raise WarmError(f"{name}: ngspice printed '{line.strip()[:160]}'; see {folder / name}.log")
@@ -87,6 +79,9 @@ def start_values(state, taps):
 
 def transient(folder, header, netlist, values, cycles, record=False):
     """Step 2: the operating run of cycles RF periods from values"""
+    # Write a deck of its own, because an .ic line holds its node in every analysis
+    # of a deck, and a driver output held in step 1 would drag its tap through a
+    # boosted clamp. The same header draws the same mismatch sample.
     columns = ["v(vdc)", "v(rf_p,rf_n)", "i(vrf)"] + [f"v({tap})" for tap in states.TAPS]
     control = [f"tran {STEP:g} {cycles * operating.PERIOD:.9g}", f"wrdata {operating.DATA_FILE} {' '.join(columns)}"]
     if record:

@@ -8,21 +8,12 @@ from conftest import ROOT
 from minrect import spice, states, warm
 from minrect.post import operating
 from minrect.post.waveform import read_wrdata
-from test_stages import make_netlist
+from test_states import block  # noqa: F401 (the block netlist fixture)
 
 
 # Short transients: the first point is what these tests read
 CYCLES = 25
 VOLT_TOLERANCE = 1e-6
-
-
-@pytest.fixture(scope="module")
-def block(tmp_path_factory):
-    """Path of the block's xschem netlist, written at test time"""
-    output = tmp_path_factory.mktemp("xschem")
-    code, _ = make_netlist(ROOT / "xschem", output, states.BLOCK)
-    assert code == 0, f"make could not netlist xschem/{states.BLOCK}.sch"
-    return output / f"{states.BLOCK}.spice"
 
 
 @pytest.fixture(scope="module")
