@@ -352,8 +352,10 @@ in the next step of the order of work.
 Operating figures
 -----------------
 
-The figures below come from ``signoff run signoff/rectifier.toml`` on this
-tree on 2026-12-24 (its logs in ``build/signoff/rectifier/spec/operating/``),
+The figures below come from ``signoff run signoff/rectifier.toml`` in a
+``.ci/run`` on a fresh clone on 2026-12-24 (its logs in
+``build/signoff/rectifier/spec/operating/``; a run on cores 5 to 7 of the same
+tree gave the same figures),
 with the 30 mismatch samples at each corner. "Settled" counts the runs that
 settled within the 1,000 cycles and so printed figures.
 
@@ -581,10 +583,11 @@ first layout of the rectifier must then be DRC- and LVS-clean when it is
 added to the configuration, because only ``tool:`` rows may be added to the
 pending list.
 
-In a ``.ci/run`` of the same tree held to two cores (``taskset -c 0,1``), the
-rectifier configuration took 33 min 46 s of the 40 min 12 s, of which the spec
-check, 93 operating runs and three quiescent runs, took 1,904 s, about 16 s of
-one core per simulated microsecond (2,179 s in the run on cores 2 and 3 that
-gave the figures above, which were the same). The faults check runs no
-simulation while the target rows fail without the faults. The verdict is
-SIGNOFF OPEN, with every failing item under a row of ``signoff/pending``.
+In the ``.ci/run`` that gave the figures above, held to two cores
+(``taskset -c 0,1``), the rectifier configuration took 16 min 42 s of the
+23 min 44 s, of which the spec check,
+93 warm operating runs of 1,000 cycles and three quiescent runs, took 931 s,
+about 18 s of one core per simulated microsecond with the DC step included.
+With the 2.5 us bench the whole ``.ci/run`` had taken 40 min 12 s. The faults
+check runs no simulation while the target rows fail without the faults. The
+verdict is SIGNOFF OPEN, with every failing item under a row of ``signoff/pending``.

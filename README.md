@@ -204,7 +204,7 @@ So `make states` fails at ss_cold today, because the zero-state start there coll
 
 ### Figures
 
-These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` on this tree on 2026-12-24 (warm operating bench of 1,000 cycles, 30 mismatch samples at each corner), in `build/signoff/rectifier/spec/`. No operating row is met at every corner yet, so the rows stay open in `signoff/pending`.
+These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` in the `.ci/run` of 2026-12-24 below (warm operating bench of 1,000 cycles, 30 mismatch samples at each corner), in `build/signoff/rectifier/spec/`. A run of the same command on cores 5 to 7 of this tree gave the same figures. No operating row is met at every corner yet, so the rows stay open in `signoff/pending`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -330,12 +330,12 @@ The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs
 
 ## Run times
 
-These times were measured on 2026-12-24 on a fresh clone of this tree, with `.ci/run` held to two cores by `taskset -c 0,1`. Python, klayout and pytest were already installed.
+These times were measured on 2026-12-24 on a fresh clone of this tree, with `.ci/run` held to two cores by `taskset -c 0,1` while other runs shared the remaining cores. Python, klayout and pytest were already installed.
 
 | Command | Time |
 |---|---|
-| `env HOME=$(mktemp -d) bash .ci/run` | 40 min 12 s |
-| `signoff run signoff/rectifier.toml` within it | 33 min 46 s |
-| `make test` within it | 68 s |
+| `env HOME=$(mktemp -d) bash .ci/run` | 23 min 44 s |
+| `signoff run signoff/rectifier.toml` within it | 16 min 42 s |
+| `make test` within it | 78 s |
 
-In that run `signoff` reported drc 117 s, lvs 112 s, pex 112 s, spec 215 s and faults 61 s for the primitives, whose checks run side by side, and spec 1,904 s and faults 121 s for the rectifier. The rectifier's spec check is 93 operating runs of 2.5 us and three quiescent runs, about 16 s of one core per simulated microsecond. An earlier run of the same design on cores 2 and 3 took 46 min 33 s, and one with a 2.75 us operating bench 54 min.
+In that run `signoff` reported drc 128 s, lvs 118 s, pex 118 s, spec 236 s and faults 65 s for the primitives, whose checks run side by side, and spec 931 s and faults 70 s for the rectifier. The rectifier's spec check is 93 warm operating runs of 1,000 cycles (1.09 us each, after the DC step) and three quiescent runs, about 18 s of one core per simulated microsecond. The same design with the 2.5 us operating bench took 40 min 12 s.
