@@ -277,7 +277,7 @@ def one(argv):
     os.environ["SPICE_USERINIT_DIR"] = str(init.resolve())
     try:
         found, failure = corner_run(args.one, args.out, args.netlist, args.cycles, args.estimate_cycles)
-    except (RecordError, warm.WarmError, WaveformError, states.StateError, spice.KitError, KeyError) as error:
+    except (RecordError, warm.WarmError, WaveformError, states.StateError, spice.KitError) as error:
         print(f"states: {args.one}: FAIL: {error}")
         return 1
     notes = found.pop("notes")

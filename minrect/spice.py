@@ -59,5 +59,5 @@ def corner_header(name, seed=None, options="reltol=1e-4 vntol=1e-4", limits=LIMI
                 "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
                 "RES": f"res_{corner.get('res', 'typ')}{end}"}
     lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections.items()]
-    lines += [f".option seed={seed or 1} {options}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".option seed={1 if seed is None else seed} {options}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"

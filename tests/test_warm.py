@@ -181,3 +181,13 @@ def test_main_refuses_missing_inputs(block, tmp_path, capsys):
         assert output == f"operating: FAIL: {message}"
     assert not (tmp_path / "run").exists()
 
+
+
+def test_corner_header_keeps_every_seed_its_own():
+    # Seeds 0 and 1 must draw different samples, and no seed means no mismatch
+    texts = {seed: spice.corner_header("ss_cold", seed=seed) for seed in (None, 0, 1)}
+    for seed, text in texts.items():
+        print(seed, [line for line in text.splitlines() if "seed" in line or "MOSlv" in line])
+    assert ".option seed=0 " in texts[0] and ".option seed=1 " in texts[1]
+    assert "mos_ss_mismatch" in texts[0] and "mos_ss_mismatch" in texts[1]
+    assert "mos_ss_mismatch" not in texts[None] and "mos_ss\n" in texts[None]
