@@ -124,7 +124,8 @@ def test_start_deck_holds_the_latch_and_one_measure_per_switch_net():
     assert '.include "/h/header.spice"' in lines and '.include "/n/block.spice"' in lines
     assert "Cload vdc 0 5p" in lines
     assert "Con on 0 1p" in lines
-    assert f"Bon 0 on i = 1m * (1 - v(on)) * u(v(vdc) - {record.SWITCH_LEVEL})" in lines
+    assert (f"Bon 0 on i = 10m * (1 - v(on)) * u(u(v(vdc) - {record.SWITCH_LEVEL}) + u(v(on) - 0.05) - 0.5)"
+            in lines)
     assert "Bsink vdc 0 i = 4u * v(on)" in lines
     assert not [line for line in lines if line.lower().startswith((".ic", "iload"))]
     assert f"meas tran tswitch when v(vdc)={record.SWITCH_LEVEL} rise=1" in lines
@@ -142,7 +143,7 @@ CHARGE, LATER, DROP_AT, LEAK = 6e-6, 2e-6, 1.2e-6, 1e10
 LOAD, SINK = 5e-12, 4e-6
 
 
-def stand_in_block():
+def stand_in_block(drop_at=DROP_AT):
     """A source that charges the output, then less than the sink takes, and a resistor on every switch net"""
     inner = [name.split(".", 1)[1] for name in states.SWITCH_NETS if name.startswith("xdut.")]
     block = [f"R{index} {name} gnd 1meg" for index, name in enumerate(inner) if not name.startswith("xbias.")]
@@ -150,18 +151,18 @@ def stand_in_block():
     return "\n".join([".subckt stand_in_chain a", *chain, ".ends stand_in_chain",
                       ".subckt driven_gate_rectifier rf_p rf_n vdc gnd",
                       "Rin rf_p rf_n 10k",
-                      f"Icharge gnd vdc pwl(0 0 1n {CHARGE:g} {DROP_AT:g} {CHARGE:g} {DROP_AT + 10e-9:g} {LATER:g})",
+                      f"Icharge gnd vdc pwl(0 0 1n {CHARGE:g} {drop_at:g} {CHARGE:g} {drop_at + 10e-9:g} {LATER:g})",
                       f"Rleak vdc gnd {LEAK:g}",
                       "Xbias gnd stand_in_chain", *block,
                       ".ends driven_gate_rectifier"]) + "\n"
 
 
-def charge(time):
+def charge(time, drop_at=DROP_AT):
     """Charge that the stand-in's source has delivered by time, in C, after its 1 ns rise"""
-    if time <= DROP_AT:
+    if time <= drop_at:
         return CHARGE * (time - 0.5e-9)
     step = (CHARGE + LATER) / 2 * 10e-9
-    return CHARGE * (DROP_AT - 0.5e-9) + step + LATER * (time - DROP_AT - 10e-9)
+    return CHARGE * (drop_at - 0.5e-9) + step + LATER * (time - drop_at - 10e-9)
 
 
 def test_zero_state_start_on_a_stand_in_latches_the_sink(tmp_path):
@@ -177,9 +178,9 @@ def test_zero_state_start_on_a_stand_in_latches_the_sink(tmp_path):
     assert found["switch"] == pytest.approx(hand_switch, abs=0.01e-9)
 
     # Hold: the source falls below the sink, which stays latched as the output drops below 0.90 V;
-    # the latch takes about 1 ns to close, which leaves 4 uA x 1 ns on the output
+    # the latch takes about 0.1 ns to close, which leaves 4 uA x 0.1 ns on the output
     middle = found["switch"] + record.HOLD_AFTER + PERIOD / 2
-    hand_hold = (charge(middle) - SINK * (middle - found["switch"]) + SINK * 1e-9) / LOAD
+    hand_hold = (charge(middle) - SINK * (middle - found["switch"]) + SINK * 0.1e-9) / LOAD
     print(f"hold {found['hold']:.5f} V, hand {hand_hold:.5f} V (below {record.SWITCH_LEVEL} V, so the sink held)")
     assert found["hold"] < record.SWITCH_LEVEL
     assert found["hold"] == pytest.approx(hand_hold, abs=2e-4)
@@ -189,3 +190,19 @@ def test_zero_state_start_on_a_stand_in_latches_the_sink(tmp_path):
     print(f"vdc at the switch {found['nets']['vdc']:.6f} V")
     assert found["nets"]["vdc"] == pytest.approx(record.SWITCH_LEVEL, abs=1e-6)
     assert set(found["end"]) == set(states.NODES) and set(found["offsets"]) == set(states.DRIVER_TAPS)
+
+
+def test_a_crossing_at_a_ripple_peak_closes_the_latch_fully(tmp_path):
+    # The source stops charging 0.2 ns after the output passes 0.90 V, so the output
+    # is above the level only for a moment, as at the peak of the ripple
+    hand_switch = 0.5e-9 + (record.SWITCH_LEVEL * LOAD + record.SWITCH_LEVEL / 2 / LEAK * 0.75e-6) / CHARGE
+    drop_at = hand_switch + 0.2e-9
+    (tmp_path / "header.spice").write_text(".option reltol=1e-4\n.temp 27\n")
+    (tmp_path / "stand_in.spice").write_text(stand_in_block(drop_at))
+    found = record.zero_start(tmp_path / "start", tmp_path / "header.spice", tmp_path / "stand_in.spice", 2600)
+
+    # Check that the sink took its whole 4 uA from the switch on
+    middle = found["switch"] + record.HOLD_AFTER + PERIOD / 2
+    hand_hold = (charge(middle, drop_at) - SINK * (middle - found["switch"]) + SINK * 0.1e-9) / LOAD
+    print(f"switch {found['switch'] * 1e9:.4f} ns, hold {found['hold']:.5f} V, hand {hand_hold:.5f} V")
+    assert found["hold"] == pytest.approx(hand_hold, abs=2e-4)

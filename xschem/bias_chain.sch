@@ -624,146 +624,157 @@ N 1820 770 1820 740 {lab=vbn1}
 C {devices/lab_pin.sym} 1820 740 3 1 {name=l1142 lab=vbn1}
 N 1820 830 1820 860 {lab=vdc}
 C {devices/lab_pin.sym} 1820 860 1 1 {name=l1143 lab=vdc}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CFP1
-model=cap_cmim
-w=25.765e-6
-l=25.765e-6
-m=1
-spiceprefix=X
-}
-N 0 970 0 940 {lab=vbp1}
-C {devices/lab_pin.sym} 0 940 3 1 {name=l1144 lab=vbp1}
-N 0 1030 0 1060 {lab=gnd}
-C {devices/lab_pin.sym} 0 1060 1 1 {name=l1145 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 260 1000 0 0 {name=CRN2
-model=cap_cmim
-w=25.115e-6
-l=25.115e-6
-m=1
-spiceprefix=X
-}
-N 260 970 260 940 {lab=vbn2}
-C {devices/lab_pin.sym} 260 940 3 1 {name=l1146 lab=vbn2}
-N 260 1030 260 1060 {lab=v1}
-C {devices/lab_pin.sym} 260 1060 1 1 {name=l1147 lab=v1}
-C {sg13g2_pr/cap_cmim.sym} 520 1000 0 0 {name=CFN2
-model=cap_cmim
-w=15.220e-6
-l=15.220e-6
-m=1
-spiceprefix=X
-}
-N 520 970 520 940 {lab=vbn2}
-C {devices/lab_pin.sym} 520 940 3 1 {name=l1148 lab=vbn2}
-N 520 1030 520 1060 {lab=vdc}
-C {devices/lab_pin.sym} 520 1060 1 1 {name=l1149 lab=vdc}
-C {sg13g2_pr/cap_cmim.sym} 780 1000 0 0 {name=CRP2
-model=cap_cmim
-w=16.275e-6
-l=16.275e-6
-m=1
-spiceprefix=X
-}
-N 780 970 780 940 {lab=vbp2}
-C {devices/lab_pin.sym} 780 940 3 1 {name=l1150 lab=vbp2}
-N 780 1030 780 1060 {lab=v2}
-C {devices/lab_pin.sym} 780 1060 1 1 {name=l1151 lab=v2}
-C {sg13g2_pr/cap_cmim.sym} 1040 1000 0 0 {name=CFP2
-model=cap_cmim
-w=18.205e-6
-l=18.205e-6
-m=1
-spiceprefix=X
-}
-N 1040 970 1040 940 {lab=vbp2}
-C {devices/lab_pin.sym} 1040 940 3 1 {name=l1152 lab=vbp2}
-N 1040 1030 1040 1060 {lab=gnd}
-C {devices/lab_pin.sym} 1040 1060 1 1 {name=l1153 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1300 1000 0 0 {name=CRN3
-model=cap_cmim
-w=22.605e-6
-l=22.605e-6
-m=1
-spiceprefix=X
-}
-N 1300 970 1300 940 {lab=vbn3}
-C {devices/lab_pin.sym} 1300 940 3 1 {name=l1154 lab=vbn3}
-N 1300 1030 1300 1060 {lab=v2}
-C {devices/lab_pin.sym} 1300 1060 1 1 {name=l1155 lab=v2}
-C {sg13g2_pr/cap_cmim.sym} 1560 1000 0 0 {name=CFN3
-model=cap_cmim
-w=18.745e-6
-l=18.745e-6
-m=1
-spiceprefix=X
-}
-N 1560 970 1560 940 {lab=vbn3}
-C {devices/lab_pin.sym} 1560 940 3 1 {name=l1156 lab=vbn3}
-N 1560 1030 1560 1060 {lab=vdc}
-C {devices/lab_pin.sym} 1560 1060 1 1 {name=l1157 lab=vdc}
-C {sg13g2_pr/cap_cmim.sym} 1820 1000 0 0 {name=CRP3
-model=cap_cmim
-w=19.355e-6
-l=19.355e-6
-m=1
-spiceprefix=X
-}
-N 1820 970 1820 940 {lab=vbp3}
-C {devices/lab_pin.sym} 1820 940 3 1 {name=l1158 lab=vbp3}
-N 1820 1030 1820 1060 {lab=v3}
-C {devices/lab_pin.sym} 1820 1060 1 1 {name=l1159 lab=v3}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CFP3
-model=cap_cmim
-w=14.890e-6
-l=14.890e-6
-m=1
-spiceprefix=X
-}
-N 0 1170 0 1140 {lab=vbp3}
-C {devices/lab_pin.sym} 0 1140 3 1 {name=l1160 lab=vbp3}
-N 0 1230 0 1260 {lab=gnd}
-C {devices/lab_pin.sym} 0 1260 1 1 {name=l1161 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 260 1200 0 0 {name=CRN4
-model=cap_cmim
-w=12.595e-6
-l=12.595e-6
-m=1
-spiceprefix=X
-}
-N 260 1170 260 1140 {lab=vbn4}
-C {devices/lab_pin.sym} 260 1140 3 1 {name=l1162 lab=vbn4}
-N 260 1230 260 1260 {lab=v3}
-C {devices/lab_pin.sym} 260 1260 1 1 {name=l1163 lab=v3}
-C {sg13g2_pr/cap_cmim.sym} 520 1200 0 0 {name=CFN4
-model=cap_cmim
-w=26.530e-6
-l=26.530e-6
-m=1
-spiceprefix=X
-}
-N 520 1170 520 1140 {lab=vbn4}
-C {devices/lab_pin.sym} 520 1140 3 1 {name=l1164 lab=vbn4}
-N 520 1230 520 1260 {lab=vdc}
-C {devices/lab_pin.sym} 520 1260 1 1 {name=l1165 lab=vdc}
-C {sg13g2_pr/cap_cmim.sym} 780 1200 0 0 {name=CRP4
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CRP1
 model=cap_cmim
 w=20.765e-6
 l=20.765e-6
 m=1
 spiceprefix=X
 }
-N 780 1170 780 1140 {lab=vbp4}
-C {devices/lab_pin.sym} 780 1140 3 1 {name=l1166 lab=vbp4}
+N 0 970 0 940 {lab=vbp1}
+C {devices/lab_pin.sym} 0 940 3 1 {name=l1144 lab=vbp1}
+N 0 1030 0 1060 {lab=v1}
+C {devices/lab_pin.sym} 0 1060 1 1 {name=l1145 lab=v1}
+C {sg13g2_pr/cap_cmim.sym} 260 1000 0 0 {name=CFP1
+model=cap_cmim
+w=9.945e-6
+l=9.945e-6
+m=1
+spiceprefix=X
+}
+N 260 970 260 940 {lab=vbp1}
+C {devices/lab_pin.sym} 260 940 3 1 {name=l1146 lab=vbp1}
+N 260 1030 260 1060 {lab=gnd}
+C {devices/lab_pin.sym} 260 1060 1 1 {name=l1147 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 520 1000 0 0 {name=CRN2
+model=cap_cmim
+w=21.550e-6
+l=21.550e-6
+m=1
+spiceprefix=X
+}
+N 520 970 520 940 {lab=vbn2}
+C {devices/lab_pin.sym} 520 940 3 1 {name=l1148 lab=vbn2}
+N 520 1030 520 1060 {lab=v1}
+C {devices/lab_pin.sym} 520 1060 1 1 {name=l1149 lab=v1}
+C {sg13g2_pr/cap_cmim.sym} 780 1000 0 0 {name=CFN2
+model=cap_cmim
+w=19.945e-6
+l=19.945e-6
+m=1
+spiceprefix=X
+}
+N 780 970 780 940 {lab=vbn2}
+C {devices/lab_pin.sym} 780 940 3 1 {name=l1150 lab=vbn2}
+N 780 1030 780 1060 {lab=vdc}
+C {devices/lab_pin.sym} 780 1060 1 1 {name=l1151 lab=vdc}
+C {sg13g2_pr/cap_cmim.sym} 1040 1000 0 0 {name=CRP2
+model=cap_cmim
+w=16.275e-6
+l=16.275e-6
+m=1
+spiceprefix=X
+}
+N 1040 970 1040 940 {lab=vbp2}
+C {devices/lab_pin.sym} 1040 940 3 1 {name=l1152 lab=vbp2}
+N 1040 1030 1040 1060 {lab=v2}
+C {devices/lab_pin.sym} 1040 1060 1 1 {name=l1153 lab=v2}
+C {sg13g2_pr/cap_cmim.sym} 1300 1000 0 0 {name=CFP2
+model=cap_cmim
+w=18.205e-6
+l=18.205e-6
+m=1
+spiceprefix=X
+}
+N 1300 970 1300 940 {lab=vbp2}
+C {devices/lab_pin.sym} 1300 940 3 1 {name=l1154 lab=vbp2}
+N 1300 1030 1300 1060 {lab=gnd}
+C {devices/lab_pin.sym} 1300 1060 1 1 {name=l1155 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1560 1000 0 0 {name=CRN3
+model=cap_cmim
+w=16.275e-6
+l=16.275e-6
+m=1
+spiceprefix=X
+}
+N 1560 970 1560 940 {lab=vbn3}
+C {devices/lab_pin.sym} 1560 940 3 1 {name=l1156 lab=vbn3}
+N 1560 1030 1560 1060 {lab=v2}
+C {devices/lab_pin.sym} 1560 1060 1 1 {name=l1157 lab=v2}
+C {sg13g2_pr/cap_cmim.sym} 1820 1000 0 0 {name=CFN3
+model=cap_cmim
+w=24.440e-6
+l=24.440e-6
+m=1
+spiceprefix=X
+}
+N 1820 970 1820 940 {lab=vbn3}
+C {devices/lab_pin.sym} 1820 940 3 1 {name=l1158 lab=vbn3}
+N 1820 1030 1820 1060 {lab=vdc}
+C {devices/lab_pin.sym} 1820 1060 1 1 {name=l1159 lab=vdc}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CRP3
+model=cap_cmim
+w=19.355e-6
+l=19.355e-6
+m=1
+spiceprefix=X
+}
+N 0 1170 0 1140 {lab=vbp3}
+C {devices/lab_pin.sym} 0 1140 3 1 {name=l1160 lab=vbp3}
+N 0 1230 0 1260 {lab=v3}
+C {devices/lab_pin.sym} 0 1260 1 1 {name=l1161 lab=v3}
+C {sg13g2_pr/cap_cmim.sym} 260 1200 0 0 {name=CFP3
+model=cap_cmim
+w=14.890e-6
+l=14.890e-6
+m=1
+spiceprefix=X
+}
+N 260 1170 260 1140 {lab=vbp3}
+C {devices/lab_pin.sym} 260 1140 3 1 {name=l1162 lab=vbp3}
+N 260 1230 260 1260 {lab=gnd}
+C {devices/lab_pin.sym} 260 1260 1 1 {name=l1163 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 520 1200 0 0 {name=CRN4
+model=cap_cmim
+w=8.110e-6
+l=8.110e-6
+m=1
+spiceprefix=X
+}
+N 520 1170 520 1140 {lab=vbn4}
+C {devices/lab_pin.sym} 520 1140 3 1 {name=l1164 lab=vbn4}
+N 520 1230 520 1260 {lab=v3}
+C {devices/lab_pin.sym} 520 1260 1 1 {name=l1165 lab=v3}
+C {sg13g2_pr/cap_cmim.sym} 780 1200 0 0 {name=CFN4
+model=cap_cmim
+w=29.385e-6
+l=29.385e-6
+m=1
+spiceprefix=X
+}
+N 780 1170 780 1140 {lab=vbn4}
+C {devices/lab_pin.sym} 780 1140 3 1 {name=l1166 lab=vbn4}
 N 780 1230 780 1260 {lab=vdc}
 C {devices/lab_pin.sym} 780 1260 1 1 {name=l1167 lab=vdc}
-C {sg13g2_pr/cap_cmim.sym} 1040 1200 0 0 {name=CFP4
+C {sg13g2_pr/cap_cmim.sym} 1040 1200 0 0 {name=CRP4
+model=cap_cmim
+w=20.765e-6
+l=20.765e-6
+m=1
+spiceprefix=X
+}
+N 1040 1170 1040 1140 {lab=vbp4}
+C {devices/lab_pin.sym} 1040 1140 3 1 {name=l1168 lab=vbp4}
+N 1040 1230 1040 1260 {lab=vdc}
+C {devices/lab_pin.sym} 1040 1260 1 1 {name=l1169 lab=vdc}
+C {sg13g2_pr/cap_cmim.sym} 1300 1200 0 0 {name=CFP4
 model=cap_cmim
 w=12.855e-6
 l=12.855e-6
 m=1
 spiceprefix=X
 }
-N 1040 1170 1040 1140 {lab=vbp4}
-C {devices/lab_pin.sym} 1040 1140 3 1 {name=l1168 lab=vbp4}
-N 1040 1230 1040 1260 {lab=gnd}
-C {devices/lab_pin.sym} 1040 1260 1 1 {name=l1169 lab=gnd}
+N 1300 1170 1300 1140 {lab=vbp4}
+C {devices/lab_pin.sym} 1300 1140 3 1 {name=l1170 lab=vbp4}
+N 1300 1230 1300 1260 {lab=gnd}
+C {devices/lab_pin.sym} 1300 1260 1 1 {name=l1171 lab=gnd}
