@@ -196,8 +196,10 @@ in the architecture.
        output held at 0.30, 0.60 and 0.90 V, sink off, at 10 nA or more at
        every corner on the extracted block. ``make states`` runs on the
        extracted netlist and fails unless the block starts from zero.
-     - The ``start`` bench and ``make states`` (steps 4 and 5). Not built yet,
-       held open by ``rectifier:spec:start_margin*`` and
+     - The ``start`` bench runs the zero-state start at every corner on the
+       schematic (least margin 1,081 nA, ss_cold), and ``make states`` runs
+       on the schematic. The extracted block is not built, so the layout
+       items stay open under ``rectifier:spec:start_margin`` and
        ``minrect:miss:zero_start_unjudged``.
    * - R13
      - At tt the output reaches 0.90 V in about 2 us, but lifting four NMOS
@@ -208,10 +210,12 @@ in the architecture.
        the switch closes, and ``startup_hold`` holds the output 2 us after
        the switch at tt and ff_hot.
      - The ramp deck of ``scripts/bias_chain_corners.py`` prints each tap's
-       share when vdc reaches 0.90 V: 86 to 104 % at tt, 110 to 166 % at
-       ff_hot, but 67 to 72 % at ss_cold. The startup bench is not built yet,
-       held open by ``rectifier:spec:startup_hold*``,
-       ``minrect:cell:bias_chain`` and ``minrect:miss:latch_before_taps``.
+       share when vdc reaches 0.90 V, and the startup bench prints
+       ``tap_lag`` at the switch of a zero-state start: 200 mV at tt, 164 mV
+       at ss_cold and 117 mV at ff_hot, so the taps are not within 20 %. The
+       block holds after the switch all the same (``startup_hold`` met on the
+       schematic), and the case stays listed as
+       ``minrect:miss:latch_before_taps``.
    * - R14
      - The mismatch rows named no corner, so their 30 samples ran at tt
        alone and an offset that fails at ss_cold went unseen.
@@ -257,8 +261,9 @@ in the architecture.
      - The locked row ``switch_hold`` holds the output 2 us after the switch
        at ss_cold, from the recorded state at 0.90 V. The ss_cold Vos target
        is about 175 mV or more.
-     - The switch bench and ``make states``. Not built yet, held open by
-       ``rectifier:spec:switch_hold*``.
+     - The switch bench from the ``[switch]`` table that ``make states``
+       writes, at every corner. Met on the schematic (1.0184 V at ss_cold),
+       with the layout item open under ``rectifier:spec:switch_hold``.
    * - R18
      - The startup bench stopped 300 cycles after the switch and printed t90
        only near the operating value, which a sound block could not reach
@@ -266,8 +271,10 @@ in the architecture.
      - medium
      - The bench runs until 90 % of the operating value and 2 us past the
        switch, or 12 us at most, and prints t90 when 90 % is first reached.
-     - The startup bench. Not built yet, held open by
-       ``rectifier:spec:startup_hold*``.
+     - The startup bench, with 20 us at most as the lock's header now says,
+       and ``tests/test_startup.py`` (t90 against an RC charge, no t90 when
+       the output falls back). ``t90`` is 1.05, 8.69 and 0.27 us at tt,
+       ss_cold and ff_hot on the schematic.
    * - R19
      - With the tap held by an ideal source, the tap current was 22.8 nA in
        the first half microsecond and 0.02 pA at true DC, so the leakage
@@ -296,8 +303,8 @@ in the architecture.
        1 uV, in a mismatch sample at ss_cold and at tt without mismatch, and
        the same seed to the same taps. ``tests/test_chain_open.py`` shows
        that the open chain still moves the taps of the DC step at every
-       corner. The startup and switch benches are not built yet, held open
-       by ``rectifier:spec:startup_hold*`` and ``rectifier:spec:switch_hold*``.
+       corner. The startup and switch benches judge the start from the zero
+       state at every corner (R21).
    * - R21
      - ss_cold, zero-state start with the sink switched on at 0.90 V. The
        output reached 0.90 V at 10.7 us with stage 4 holding 0.069 V and an
@@ -307,12 +314,14 @@ in the architecture.
        zero-state start. The chain is redesigned so that no tap's Vos is
        capped by its own stage's share, and the reservoirs are sized on the
        zero-state start at ss_cold.
-     - ``make states`` runs the zero-state start with a latching sink at
-       every corner and fails, naming the corner, where the output does not
-       hold. It fails at ss_cold today (``doc/rectifier.rst``). The chain
-       redesign and the startup and switch benches are the next step of the
-       order of work, held open by ``minrect:cell:bias_chain``,
-       ``rectifier:spec:startup_hold*`` and ``rectifier:spec:switch_hold*``.
+     - The startup and switch benches (``python3 -m minrect.startup``) in
+       ``signoff/rectifier.toml`` at every corner, with their tests in
+       ``tests/test_startup.py``. The chain's reservoirs were re-split on the
+       zero-state start at ss_cold, and the block now holds 1.0187 V there 2 us
+       after the switch (``doc/rectifier.rst``, with the attempts). The
+       stage-4 NMOS tap is still capped by its stage's share (73 mV at the
+       switch), so that part of the fix is not met, and
+       ``minrect:cell:bias_chain`` stays open.
    * - R22
      - ss_cold, the start bench started warm with the sink off. It reported
        6.5 to 13.7 uA at 0.30 to 0.90 V, while the zero-state start
@@ -321,8 +330,12 @@ in the architecture.
      - The ``start`` bench runs the zero-state start until the output first
        reaches 0.90 V and takes the current from the slope of the one-cycle
        means at each crossing. The lock's row says the same.
-     - The start bench, not built yet, held open by
-       ``rectifier:spec:start_margin*``.
+     - The start bench (``python3 -m minrect.startup start``) at every
+       corner. ``tests/test_startup.py`` checks its slope against the
+       current through a 0 V source in series with the load (within 2 %)
+       and against the first cycle of a held output. Held for 100 cycles,
+       the output draws 53 to 59 % more than the slope gives, which is listed
+       as ``minrect:miss:start_current_held_output``.
    * - R23
      - ss_cold, the warm run from estimates still moved 5.8 mV over the 200
        cycles before cycle 1,000, with a time constant near 760 cycles, and
@@ -332,10 +345,14 @@ in the architecture.
        settle within 1,000 cycles from its corner's state file, and the
        operating bench prints the cycle at which it settled.
      - The operating bench runs 1,000 cycles and prints ``settled_cycle``.
-       The chain's slow mode is the next step of the order of work. Until
-       then the ss_cold rows stay open in ``rectifier:spec:vdc_400*``,
-       ``rectifier:spec:pce_400*`` and ``rectifier:spec:settled*``, with the
-       longer diagnostic run in ``doc/rectifier.rst``.
+       The chain's slow mode is not fixed. At ss_cold the warm runs of
+       ``make states`` swing from one side of the operating point to the
+       other from pass to pass, because each pass restarts the taps at
+       their DC values while the followers carry a fraction of a nA.
+       ``make states`` now steps part of the way between passes, and it
+       still fails at ss_cold. The ss_cold rows stay open in
+       ``rectifier:spec:vdc_400*``, ``rectifier:spec:pce_400*`` and
+       ``rectifier:spec:settled*`` (``doc/rectifier.rst``).
    * - R24
      - ngspice ignores an ``.ic`` on a missing node with a warning and exits
        0, so a state file written for another netlist is partly dropped

@@ -20,7 +20,8 @@ HOLD_AFTER = 2e-6
 START_CYCLES = 18300          # 20 us of RF cycles
 OPERATING_CYCLES = 4000
 ESTIMATE_CYCLES = 10000
-PASSES = 4
+PASSES = 6
+SMALLEST_STEP = 0.15
 QUICK_SETTLE = 250
 START_FILE = "start.txt"
 COMMAND = "make states"
@@ -137,6 +138,22 @@ def zero_start(folder, header, netlist, cycles=START_CYCLES):
     return result
 
 
+def step_fraction(starts, ends, smallest=SMALLEST_STEP):
+    """Share of the way from a run's start to its end for the next start, from the output of the last two runs
+
+    The slope of end against start comes from the last two runs, and the step
+    1 / (1 - slope) lands where a straight line through them meets end = start.
+    """
+    if len(starts) != len(ends) or not starts:
+        raise RecordError(f"{len(starts)} starts against {len(ends)} ends of the operating runs")
+    if len(starts) < 2 or starts[-1] == starts[-2]:
+        return 1.0
+    slope = (ends[-1] - ends[-2]) / (starts[-1] - starts[-2])
+    if slope >= 1:
+        return 1.0
+    return float(min(1.0, max(smallest, 1 / (1 - slope))))
+
+
 def settled_state(folder):
     """Stage outputs, x and y nodes and driver offsets over the last 20 cycles of a recording run"""
     nets = warm.read_nets(folder)
@@ -183,6 +200,7 @@ def corner_run(corner, base, netlist, cycles, estimate_cycles):
 
     # Rerun from each recorded state until a run from it settles at once, so that
     # the state is one that the warm bench itself holds, taps from the DC point included
+    starts, ends, best = [], [], None
     for attempt in range(1, PASSES + 1):
         run_folder = folder / f"operating{attempt}"
         _, found, _ = warm.run(run_folder, header, netlist, initial, length, record=True)
@@ -193,13 +211,34 @@ def corner_run(corner, base, netlist, cycles, estimate_cycles):
             notes.append(f"Operating run {attempt}: settled at cycle {found['settled_cycle']}, vdc {found['vdc']:.4f} V, "
                          f"pce {found['pce']:.2f} %; state from its last 20 cycles")
         print(f"states: {corner}: {notes[-1]}", flush=True)
+        if found is not None and (best is None or found["settled_cycle"] < best[0]):
+            best = (found["settled_cycle"], attempt, nodes, offsets)
         if found is not None and found["settled_cycle"] <= QUICK_SETTLE:
             break
-        initial, length = {"nodes": nodes, "offsets": offsets}, cycles
+        if attempt == PASSES:
+            continue
+
+        # Step towards the state that a run ends where it began; a plain rerun from
+        # the end overshoots where the end swings to the other side (ss_cold)
+        ends.append(nodes["vdc"])
+        starts.append(initial["nodes"]["vdc"])
+        fraction = step_fraction(starts, ends)
+        if fraction < 1:
+            notes.append(f"Operating run {attempt + 1} starts {fraction:.2f} of the way from run {attempt}'s start "
+                         f"to its end")
+            print(f"states: {corner}: {notes[-1]}", flush=True)
+        initial = {key: {name: initial[key][name] + fraction * (end[name] - initial[key][name]) for name in end}
+                   for key, end in (("nodes", nodes), ("offsets", offsets))}
+        length = cycles
     else:
         problem = f"no run of {PASSES} settled within {QUICK_SETTLE} cycles of its own start"
         failure = f"{failure}; {problem}" if failure else problem
-    source += f", then {attempt - 1} more from the state it recorded" if attempt > 1 else ""
+
+        # Keep the state of the run that settled soonest, since the last one may have swung away
+        if best is not None:
+            _, kept, nodes, offsets = best
+            notes.append(f"State from the end of operating run {kept}, which settled soonest")
+    source += f", then {attempt - 1} more from the states it recorded" if attempt > 1 else ""
     switch = {"time": start["switch"], "nets": start["nets"]} if start["nets"] else None
     return dict(corner=corner, source=source, nodes=nodes, offsets=offsets, switch=switch, notes=notes), failure
 

@@ -16,6 +16,7 @@ CIRCUIT = ROOT / "benches" / "operating.sp"
 CYCLES = 1000
 STEP = 54e-12
 DC_FILE = "dc.txt"
+DC_OPTIONS = ".option gmin=1e-15"
 NETS_FILE = "nets.txt"
 
 # Lines of an ngspice log that void a run
@@ -60,7 +61,12 @@ def run_ngspice(folder, name, text):
 def solve_taps(folder, header, netlist, state):
     """Step 1: the taps of the DC point with the stage outputs and the x and y nodes set"""
     columns = " ".join(f"v({tap})" for tap in states.TAPS)
-    text = deck("warm operating bench, step 1: DC point", header, netlist, states.ic_lines(state["nodes"]),
+
+    # Lower gmin for this DC search alone. The chain carries a fraction of a nA at
+    # ss_cold, so the default 1 pA/V on every junction is a large share of it, and
+    # with the chain open the search then fell back to the transient op.
+    ics = states.ic_lines(state["nodes"]) + "\n" + DC_OPTIONS
+    text = deck("warm operating bench, step 1: DC point", header, netlist, ics,
                 [f"tran {STEP:g} {STEP:g}", f"wrdata {DC_FILE} {columns}"])
     run_ngspice(folder, "step1", text)
     table = read_wrdata(Path(folder) / DC_FILE, len(states.TAPS) + 1)

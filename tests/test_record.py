@@ -206,3 +206,38 @@ def test_a_crossing_at_a_ripple_peak_closes_the_latch_fully(tmp_path):
     hand_hold = (charge(middle, drop_at) - SINK * (middle - found["switch"]) + SINK * 0.1e-9) / LOAD
     print(f"switch {found['switch'] * 1e9:.4f} ns, hold {found['hold']:.5f} V, hand {hand_hold:.5f} V")
     assert found["hold"] == pytest.approx(hand_hold, abs=2e-4)
+
+
+# Step between operating runs
+
+def test_step_fraction_is_one_for_the_first_rerun_and_a_converging_map():
+    print("first rerun, a map whose end rises with its start, and one that swings back by half")
+    assert record.step_fraction([1.17], [1.175]) == 1.0
+    assert record.step_fraction([1.20, 1.21], [1.213, 1.2151]) == 1.0
+    assert record.step_fraction([1.20, 1.21], [1.213, 1.208]) == pytest.approx(1 / 1.5)
+
+
+def test_step_fraction_lands_on_the_fixed_point_of_a_swinging_map():
+    # End = 1.1668 - 2 (start - 1.1668): each plain rerun swings twice as far the other way
+    def end(start):
+        return 1.1668 - 2 * (start - 1.1668)
+    starts = [1.1703, 1.1751]
+    ends = [end(value) for value in starts]
+    fraction = record.step_fraction(starts, ends)
+    following = starts[-1] + fraction * (ends[-1] - starts[-1])
+    print(f"fraction {fraction:.4f}, next start {following:.5f} V against 1.16680 V")
+    assert fraction == pytest.approx(1 / 3)
+    assert following == pytest.approx(1.1668, abs=1e-9)
+
+    # The same two runs in the other order give the same step
+    assert record.step_fraction(starts[::-1], ends[::-1]) == pytest.approx(1 / 3)
+
+
+def test_step_fraction_is_bounded_and_refuses_unequal_lists():
+    print("a steep swing takes the smallest step; a rising map takes the whole step")
+    assert record.step_fraction([1.0, 1.1], [1.0, -1.0]) == record.SMALLEST_STEP
+    assert record.step_fraction([1.0, 1.1], [1.0, 1.2]) == 1.0
+    with pytest.raises(record.RecordError):
+        record.step_fraction([1.0, 1.1], [1.0])
+    with pytest.raises(record.RecordError):
+        record.step_fraction([], [])

@@ -190,7 +190,7 @@ where HEADER holds the kit's sections of the corner (`minrect.spice.corner_heade
 
 `benches/states/CORNER.toml` holds, for each corner, the four stage outputs and the eight x and y nodes, the offset of each of the 16 driver outputs (its cycle mean less its tap in a settled operating run), and the block's labelled nets at the moment the output first reached 0.90 V in the zero-state start, for the switch bench. Each file records the SHA-256 hash of the netlist that it was written from (`build/xschem/driven_gate_rectifier.spice`, its comment lines left out, because xschem writes its own path there) and the command that wrote it. `make check-states` (part of `make checks`, so of `make signoff`) fails when a file's hash differs from the netlist just built, when a file names a node that the netlist lacks, or when a file is missing a node or holds a garbled number.
 
-`make states` writes the files, outside CI. For each corner it runs the zero-state start at VRF 0.40 V with the 4 uA sink behind a latching switch that closes when the output first reaches 0.90 V (bench elements, not part of the block), for 18,300 RF cycles (20 us). It then runs the warm operating bench from the end of that start for 4,000 cycles and reruns it from each state it records, four runs at most, until a run settles within 250 cycles of its own start. The state is taken over the last 20 cycles of the last run. Where the output does not hold at 0.90 V or more 2 us after the switch, the state comes from a warm run of 10,000 cycles started from estimates instead (stage outputs at even shares, driver offsets of +0.18 V and -0.168 V), the file says so in its header and `source`, and `make states` exits 1 naming the corner. Set `STATES_CORES` to spread the three corners over cores, for example `make states STATES_CORES=2-4`. It takes about 20 minutes, and every bench's figures change with its output, so commit the files that it writes.
+`make states` writes the files, outside CI. For each corner it runs the zero-state start at VRF 0.40 V with the 4 uA sink behind a latching switch that closes when the output first reaches 0.90 V (bench elements, not part of the block), for 18,300 RF cycles (20 us). It then runs the warm operating bench from the end of that start for 4,000 cycles and reruns it, six runs at most, until a run settles within 250 cycles of its own start. Each rerun starts from the end of the run before, or, where the output's end moved against its start the other way (as at ss_cold), from a point part of the way there, set by the line through the last two runs. The state is taken over the last 20 cycles of the run that settled soonest. Where the output does not hold at 0.90 V or more 2 us after the switch, the state comes from a warm run of 10,000 cycles started from estimates instead (stage outputs at even shares, driver offsets of +0.18 V and -0.168 V), the file says so in its header and `source`, and `make states` exits 1 naming the corner. Set `STATES_CORES` to spread the three corners over cores, for example `make states STATES_CORES=2-4`. It takes about 20 minutes, and every bench's figures change with its output, so commit the files that it writes.
 
 These are the runs of `make states` on the netlist of this tree (2026-12-24), as the state files record them.
 
@@ -201,6 +201,29 @@ These are the runs of `make states` on the netlist of this tree (2026-12-24), as
 | ff_hot | 0.199 us | 1.1695 V | the zero-state start, then one warm run (settled at cycle 247, 1.1775 V, 43.53 %) |
 
 So `make states` fails at ss_cold today, because the zero-state start there collapses after the switch (finding R21).
+
+### Start, startup and switch benches
+
+The start from zero is judged by three `command` benches, `python3 -m minrect.startup start|startup|switch`, which share the circuit of `benches/startup.sp`: the block, the floating 0.40 V source, 5 pF and the 4 uA sink behind a latching power-on switch that closes when vdc first passes 0.90 V. The switch and the sink are bench elements.
+
+| Bench | Run | Figures |
+|---|---|---|
+| `start` | zero state, sink off, until vdc first reaches 0.90 V and 50 cycles more, 20 us at most | `i_300`, `i_600`, `i_900` and `margin` (nA): 5 pF times the slope of the one-cycle means over the 100 cycles centred on each crossing |
+| `startup` | zero state, sink behind the switch, until the means reach 90 % of the state file's output and 2 us have passed since the switch, 20 us at most | `switch_time`, `t90` (us), `vdc_hold` (V) 2 us after the switch, and at the switch each stage's `share_i`, `vos_n_i`, `vos_p_i` and `tap_lag` (mV) |
+| `switch` | from the labelled nets of the state file's `[switch]` table, source in phase, sink on, 2 us | `vdc_hold` (V) |
+
+`t90` is printed only when the output holds after the switch. A run that never reaches 0.90 V prints no value. These are the figures on the schematic (`signoff sim signoff/rectifier.toml BENCH --corner C --schematic --samples 0`, netlist of commit e197c83). The start time of each corner is `switch_time`, the time at which the output first reaches 0.90 V.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| start time (`startup.switch_time`) | 0.811 us | 7.009 us | 0.195 us |
+| `startup.t90` (stretch `startup_90`, 10 us at most) | 1.047 us | 8.692 us | 0.268 us |
+| `startup.vdc_hold` (`startup_hold`, 0.90 V at least) | 1.1780 V | 1.0187 V | 1.1562 V |
+| `switch.vdc_hold` (`switch_hold`, 0.90 V at least) | 1.1780 V | 1.0184 V | 1.1562 V |
+| `start.margin` (`start_margin`, 10 nA at least) | 5105 nA | 1081 nA | 18806 nA |
+| `startup.tap_lag` | 200 mV (vbp1) | 164 mV (vbn4) | 117 mV (vbp1) |
+
+The design of the chain's reservoirs for this start, with every attempt at ss_cold, is in `doc/rectifier.rst`.
 
 ### Figures
 
