@@ -301,7 +301,11 @@ in every analysis, and a driver output held at 0.30 V moved the stage-1 NMOS
 tap from 0.166 to 0.271 V at tt through its boosted clamp. The taps therefore
 never come from a state file, so a broken chain still shows in the first
 step. With the ``bias_chain_open`` patch the taps of the first step move by
-137, 143 and 77 mV at tt, ss_cold and ff_hot (``tests/test_chain_open.py``).
+138, 139 and 72 mV at tt, ss_cold and ff_hot (``tests/test_chain_open.py``).
+That step runs at a gmin of 1e-15 S, because at ss_cold the chain carries a
+fraction of a nA and with the default 1 pA/V on every junction the DC search
+of the open chain fell back to the transient op. The sound chain's taps are
+the same to nine digits at either gmin.
 
 The step is 54 ps, a twentieth of the RF period. Against a fortieth, the 54 ps
 step moved the output's cycle means by less than 0.1 mV and the PCE by less
@@ -738,12 +742,15 @@ layout exists, as patches in ``tests/faults/`` that ``signoff`` applies to a
 copy of the project before ``make netlists``. The ``driver_c1_cut`` patch
 gives Xdn2 a copy of ``gate_driver_nb`` of its own (``gate_driver_nb_c1cut``)
 and cuts only its C1, because ``gate_driver_nb`` serves the NMOS drivers of
-stages 1 to 3 (finding R25). Each fault was run with the warm operating bench
-of 1,000 cycles at every corner, on a copy of ``xschem/`` with the patch
-applied and netlisted by the make rule, from the committed state files
-(``python3 -m minrect.warm --corner C --netlist COPY --header HEADER``, the
-header from ``minrect.spice.corner_header``). A run that does not settle prints
-no value, so its row fails, and the table gives its output at the end.
+stages 1 to 3 (finding R25). Each fault was run at every corner on a clone of
+the tree at commit e197c83 with the patch applied and netlisted by the make
+rule, with the warm operating bench of 1,000 cycles from the committed state
+files (``python3 -m minrect.warm --corner C --netlist COPY --header HEADER``,
+the header from ``minrect.spice.corner_header``, ss_cold from the state file
+of commit 14f7a6d) and with the scratch deck of the zero-state start and the
+switch that the attempts above used (4 us at tt and ff_hot, 12 us at
+ss_cold). A warm run that does not settle prints no value, so its row fails,
+and the table gives its output at the end.
 
 .. list-table:: Effect of each fault on the warm operating bench
    :header-rows: 1
@@ -755,32 +762,59 @@ no value, so its row fails, and the table gives its output at the end.
      - ff_hot
    * - none
      -
-     - 1.2151 V, settled at cycle 200
-     - not settled, 1.1677 V at the end
+     - 1.2152 V, settled at cycle 200
+     - 1.1693 V, settled at cycle 808
      - 1.1772 V, settled at cycle 200
    * - ``driver_c1_cut``
      - C1 of the stage-2 NMOS driver alone at 2 fF
-     - not settled, 1.1876 V at the end, falling 1.0 mV per 200 cycles
-     - not settled, 1.1299 V at the end
-     - 1.1558 V, settled at cycle 740
+     - not settled, 1.1857 V at the end, falling 1.4 mV per 200 cycles
+     - not settled, 1.1204 V at the end
+     - 1.1551 V, settled at cycle 768
    * - ``vbn_short_vdc``
      - vbn1 shorted to gnd by a rsil strip of about 6 ohm
-     - not settled, 0.8287 V at the end, falling 43 mV per 200 cycles
-     - not settled, 0.5771 V at the end
-     - not settled, 1.0542 V at the end
+     - not settled, 0.7662 V at the end, falling 67 mV per 200 cycles
+     - not settled, 0.5393 V at the end
+     - not settled, 1.0358 V at the end
    * - ``bias_chain_open``
      - the strap from MF to g0 opened
-     - not settled, 0.7326 V at the end, falling 91 mV per 200 cycles
-     - not settled, 0.5762 V at the end
-     - not settled, 1.0566 V at the end
+     - not settled, 0.7196 V at the end, falling 97 mV per 200 cycles
+     - void: the DC search of the transient fell back to the transient op
+     - not settled, 1.0396 V at the end
 
-``vbn_short_vdc`` drives the output below 0.90 V at tt and ss_cold within the
-run. ``driver_c1_cut`` moves the output by only 21 to 28 mV (tt and ff_hot), so
-``vdc_400`` can fail under it only because the patched block does not settle
-within the run at tt, not because its output falls, and it stays a listed miss
-(``minrect:miss:driver_c1_cut_uncaught``). ``bias_chain_open`` is aimed at the
-``sensitivity`` row, which has no bench yet. It moves the taps of the warm
-bench's first step by 77 to 143 mV, so the warm start does not hide it. While
+.. list-table:: Effect of each fault on the zero-state start with the switch
+   :header-rows: 1
+
+   * - Fault
+     - tt
+     - ss_cold
+     - ff_hot
+   * - none
+     - 0.90 V at 0.81 us, 1.178 V 2 us later
+     - 0.90 V at 6.99 us, 1.014 V 2 us later
+     - 0.90 V at 0.20 us, 1.156 V 2 us later
+   * - ``driver_c1_cut``
+     - 0.86 us, 1.153 V
+     - 6.63 us, 0.957 V
+     - 0.25 us, 1.131 V
+   * - ``vbn_short_vdc``
+     - 0.86 us, 1.069 V
+     - never reaches 0.90 V (0.122 V at 12 us)
+     - 0.21 us, 1.109 V
+   * - ``bias_chain_open``
+     - 0.82 us, 1.178 V
+     - 7.03 us, 0.943 V
+     - 0.20 us, 1.156 V
+
+``vbn_short_vdc`` drives the warm output below 0.90 V at tt and ss_cold, and
+the zero-state start at ss_cold never reaches the switch, so ``startup_hold``
+and ``start_margin`` would catch it there too. ``driver_c1_cut`` moves the
+output by 22 to 49 mV and fails ``vdc_400`` only through the runs that do not
+settle, so it stays a listed miss (``minrect:miss:driver_c1_cut_uncaught``).
+``bias_chain_open`` hardly changes the zero-state start, because the
+reservoirs, not the chain, move the taps during a start of a few
+microseconds, but it moves the taps of the warm bench's first step by 72 to
+139 mV (``tests/test_chain_open.py``), and the warm output falls at tt and
+ff_hot. It is aimed at the ``sensitivity`` row, which has no bench yet. While
 ``vdc_400`` fails without a fault, ``signoff`` simulates none of them, and
 each fault stays pending.
 
