@@ -67,9 +67,10 @@ in the architecture.
        replica, designed at ss_cold and ff_hot together.
      - ``scripts/bias_chain_corners.py`` on the chain's schematic, which
        puts every Vos inside the study's window at tt, ss_cold and ff_hot
-       over vdc 0.9 to 1.25 V (``doc/rectifier.rst``). The block still
-       collapses at ss_cold, held open by ``minrect:cell:bias_chain`` and
-       ``minrect:cell:driven_gate_rectifier``.
+       over vdc 0.9 to 1.25 V (``doc/rectifier.rst``). The block meets
+       ``vdc_400`` at ss_cold on the schematic (1.1693 V), but mismatch
+       samples there do not settle, held open by ``minrect:cell:bias_chain``
+       and ``minrect:cell:driven_gate_rectifier``.
    * - R4
      - ss_cold, VRF 0.40 V, 5 pF, from the zero state. The block delivers 15
        to 22 nA, so reaching 0.90 V takes 200 us or more.
@@ -80,10 +81,12 @@ in the architecture.
        outputs set from a committed state file. ``make states`` writes these
        files from long zero-state runs outside CI and records the start time
        for the datasheet.
-     - The ``make states`` run at every corner, and the startup bench. Neither
-       is built yet, and the Makefile has no ``states`` target. No row of
-       ``signoff/pending`` names the state files, which are held open with the
-       block under ``minrect:cell:driven_gate_rectifier``.
+     - ``make states`` at every corner and the startup bench. The zero-state
+       start now takes 0.81, 7.01 and 0.20 us to reach 0.90 V at tt, ss_cold
+       and ff_hot on the schematic, so R4's estimate no longer holds (R20),
+       and the startup bench runs it in CI. ``make states`` still fails at
+       ss_cold, held open with the block under
+       ``minrect:cell:driven_gate_rectifier``.
    * - R5
      - 33 zero-state operating runs of about 8 us each, at 38 s of one core per
        simulated microsecond, need 76 minutes on two cores. The whole
@@ -211,8 +214,8 @@ in the architecture.
        the switch at tt and ff_hot.
      - The ramp deck of ``scripts/bias_chain_corners.py`` prints each tap's
        share when vdc reaches 0.90 V, and the startup bench prints
-       ``tap_lag`` at the switch of a zero-state start: 200 mV at tt, 164 mV
-       at ss_cold and 117 mV at ff_hot, so the taps are not within 20 %. The
+       ``tap_lag`` at the switch of a zero-state start: 200 mV at tt, 172 mV
+       at ss_cold and 116 mV at ff_hot, so the taps are not within 20 %. The
        block holds after the switch all the same (``startup_hold`` met on the
        schematic), and the case stays listed as
        ``minrect:miss:latch_before_taps``.
@@ -273,7 +276,7 @@ in the architecture.
        switch, or 12 us at most, and prints t90 when 90 % is first reached.
      - The startup bench, with 20 us at most as the lock's header now says,
        and ``tests/test_startup.py`` (t90 against an RC charge, no t90 when
-       the output falls back). ``t90`` is 1.05, 8.69 and 0.27 us at tt,
+       the output falls back). ``t90`` is 1.05, 9.55 and 0.27 us at tt,
        ss_cold and ff_hot on the schematic.
    * - R19
      - With the tap held by an ideal source, the tap current was 22.8 nA in

@@ -3,10 +3,11 @@ Driven-gate rectifier at schematic level
 
 This note describes the four-stage driven-gate block as it stands at
 schematic level, with its gate drivers and its bias chain, and what each was
-measured to do. Each figure names the command that made it. The block is not
-finished. It collapses at ss_cold, and at tt it does not settle within the
-operating bench, so the rows of the specification stay open in
-``signoff/pending`` with the best figures below.
+measured to do. Each figure names the command that made it. The block starts
+from zero and holds its output after the power-on switch at every corner, and
+its nominal warm runs settle. It is not finished, because mismatch samples at
+tt and ss_cold do not settle within the operating bench, so those rows stay
+open in ``signoff/pending`` with the best figures below.
 
 The block
 ---------
@@ -367,12 +368,12 @@ within 250 cycles (finding R23).
 Operating figures
 -----------------
 
-The figures below come from ``signoff run signoff/rectifier.toml`` in a
-``.ci/run`` on a fresh clone on 2026-12-24 (its logs in
-``build/signoff/rectifier/spec/operating/``; a run on cores 5 to 7 of the same
-tree gave the same figures),
-with the 30 mismatch samples at each corner. "Settled" counts the runs that
-settled within the 1,000 cycles and so printed figures.
+The figures below come from ``signoff run signoff/rectifier.toml`` in the
+``.ci/run`` of commit fd84b4f (its logs in
+``build/signoff/rectifier/spec/operating/``), with the 30 mismatch samples at
+each corner. A run of the same command on cores 2 to 7 of commit 14f7a6d gave
+the same figures. "Settled" counts the runs that settled within the 1,000 cycles
+and so printed figures.
 
 .. list-table:: Warm operating bench, VRF 0.40 V, 5 pF, 4 uA, 1,000 cycles
    :header-rows: 1
@@ -383,37 +384,35 @@ settled within the 1,000 cycles and so printed figures.
      - VDC and PCE of the settled samples
      - vdc at the end of the unsettled runs
    * - tt
-     - settled at cycle 200, 1.2151 V, 64.59 %, drift 0.016 mV, ripple
-       0.41 mV
-     - 24 of 30 (cycles 203 to 969)
-     - 1.1912 to 1.2312 V, 51.70 to 69.35 %
-     - 1.1536 to 1.1990 V, moving 1.1 to 3.9 mV per 200 cycles
+     - settled at cycle 200, 1.2152 V, 64.70 %, drift 0.008 mV, ripple
+       0.40 mV
+     - 23 of 30 (cycles 203 to 934)
+     - 1.1943 to 1.2317 V, 51.61 to 68.23 %
+     - 1.1463 to 1.2004 V, moving 1.0 to 5.8 mV per 200 cycles
    * - ss_cold
-     - not settled, 1.1677 V at the end, falling 1.25 mV per 200 cycles
-     - 2 of 30 (cycles 495 and 724)
-     - 1.1729 to 1.1735 V, 76.25 to 76.79 %
-     - 1.0263 to 1.2306 V, moving 0.9 to 20.8 mV per 200 cycles
+     - settled at cycle 808, 1.1693 V, 74.03 %, drift 0.076 mV, ripple
+       0.36 mV
+     - 6 of 30 (cycles 227 to 973)
+     - 1.1553 to 1.1904 V, 63.75 to 76.72 %
+     - 0.9891 to 1.2300 V, moving 1.3 to 33 mV per 200 cycles
    * - ff_hot
-     - settled at cycle 200, 1.1772 V, 43.45 %, drift 0.008 mV, ripple
-       0.46 mV
-     - 30 of 30 (cycles 201 to 819)
-     - 1.1496 to 1.1830 V, 33.79 to 48.52 %
+     - settled at cycle 200, 1.1772 V, 43.46 %, drift 0.009 mV, ripple
+       0.44 mV
+     - 30 of 30 (cycles 201 to 877)
+     - 1.1477 to 1.1831 V, 33.81 to 48.54 %
      -
 
-Every settled run holds ``vdc_400`` and ``pce_400`` with margin, and its drift
-was 0.081 mV or less. What fails is settling. A mismatch sample starts from the
-nominal state of its corner, up to about 60 mV from its own output at tt and
-more at ss_cold, and the output and the taps return to it with a time constant
-of about 370 to 450 cycles at tt and 600 to 1,200 cycles at ss_cold
-(three-point exponential fits to the cycle means of vdc at cycles 400, 650 and
-900 of tt samples 2 and 26, ss_cold sample 26 and the nominal ss_cold run), so
-the samples furthest away are still moving at cycle 1,000. The same fit puts
-the final output of ss_cold sample 26, the lowest at the end of its run
-(1.0263 V), near 0.92 V, so at ss_cold ``vdc_400`` itself may be thin under
-mismatch once the runs settle. The drift rows (``settled*``) and the rows that need a value from
-every run therefore stay open, with the rows of ss_cold. Nothing here was
-changed in the design to shorten the settling, which is the next step's work
-(finding R23).
+The nominal rows ``vdc_400``, ``pce_400`` and ``settled`` are met on the
+schematic at every corner and gate CI. Every settled run holds ``vdc_400``
+and ``pce_400`` with margin, and its drift was 0.081 mV or less. What fails
+is the settling of mismatch samples. A sample starts from the nominal state
+of its corner, and its taps start at their DC values, while in operation they
+sit up to about 100 mV away from them. The followers that move them carry a
+fraction of a nA at ss_cold, so the output of the furthest samples is still
+moving at cycle 1,000 (finding R23). The mismatch rows therefore stay open.
+Nothing in the chain was changed to shorten this settling. That needs more
+current in the followers at ss_cold within the ``bias_current`` row, or
+taps whose DC value is their value in operation.
 
 The quiescent bench (``benches/quiescent.sp``) gives the chain current of the
 ``bias_current`` row and the RF-off current of the whole block, the stretch
@@ -495,8 +494,12 @@ Vos at the warm bench's DC step, and the bench names the tap. ``t90`` is
 printed only when the output holds 0.90 V at switch plus 2 us and its last
 one-cycle mean is still at or above the 90 % level.
 
-The figures below come from ``signoff sim signoff/rectifier.toml BENCH
---corner C --schematic --samples 0`` on the netlist of commit e197c83.
+The figures below come from ``signoff run signoff/rectifier.toml`` in the
+``.ci/run`` of commit fd84b4f, whose state files come from the ``make
+states`` below. On the netlist of commit e197c83 with the earlier ss_cold
+state file, ``signoff sim`` gave the same figures except ``t90`` (8.692 us)
+and ``tap_lag`` (164.3 mV) at ss_cold, because both take their reference from
+the state file.
 
 .. list-table:: Zero-state start, VRF 0.40 V, 5 pF
    :header-rows: 1
@@ -523,11 +526,11 @@ The figures below come from ``signoff sim signoff/rectifier.toml BENCH
      - 1.1562 V
    * - ``startup.t90``
      - 1.047 us
-     - 8.692 us
+     - 9.552 us
      - 0.268 us
    * - ``startup.tap_lag``
      - 199.9 mV (vbp1)
-     - 164.3 mV (vbn4)
+     - 172.3 mV (vbn4)
      - 116.5 mV (vbp1)
 
 The switch bench agrees with the startup bench to 0.3 mV or better at every
@@ -537,7 +540,7 @@ corner. On the netlist before the change below they gave 1.223144 V against
 Note that the start at ss_cold is sensitive to the solver. On the earlier
 netlist, tightening reltol from 1e-4 to 5e-5 moved the switch from 10.69 to
 12.22 us, and adding a 0 V source in series with the load moved the tt
-crossings by about 0.6 %. The ss_cold ``t90`` of 8.69 us carries that
+crossings by about 0.6 %. The ss_cold ``t90`` of 9.55 us carries that
 uncertainty against the 10 us of the stretch row ``startup_90``.
 
 Design of the start at ss_cold
@@ -651,7 +654,7 @@ started with the switch at 0.81 and 0.20 us and held 1.178 and 1.156 V.
 
 The stage-4 NMOS tap is still capped by stage 4's share (73 mV at the switch
 against 183 mV in the warm state), and the stage-1 PMOS tap now lags at tt
-and ff_hot, where it sits above v1 at the switch (``tap_lag`` 200 and 117 mV)
+and ff_hot, where it sits above v1 at the switch (``tap_lag`` 200 and 116 mV)
 because its reservoir is mostly on v1. Neither stops the hold. After the
 switch at ss_cold the output first dips to 0.878 V, 0.35 us after the switch,
 as the NMOS taps follow vdc down through their far reservoirs, and then
@@ -822,12 +825,16 @@ Sign-off configuration
 ----------------------
 
 ``signoff/rectifier.toml`` lists the six cells with ``layout = ""`` and runs
-the two benches at the three corners, with the 30 mismatch samples of the
-mismatch rows at tt and of the ``*_mismatch_extremes`` rows at ss_cold and
-ff_hot, 93 operating runs in all. Until the layout exists, ``signoff`` holds
-the schematic to each row as the item ROW/schematic. The ``bias_current`` row
-is met on the schematic, so its pending row now covers the layout item alone
-and ``bias_current/schematic`` gates CI.
+the operating, quiescent, start, startup and switch benches at the three
+corners, with the 30 mismatch samples of the mismatch rows at tt and of the
+``*_mismatch_extremes`` rows at ss_cold and ff_hot, 93 operating runs in all.
+Until the layout exists, ``signoff`` holds the schematic to each row as the
+item ROW/schematic. The rows ``vdc_400``, ``pce_400``, ``settled``,
+``start_margin``, ``startup_hold``, ``switch_hold`` and ``bias_current`` are
+met on the schematic, so their pending rows now cover the layout item alone
+and their schematic items gate CI. With ``vdc_400`` met, ``signoff`` now
+simulates the faults aimed at it, and it catches ``driver_c1_cut`` and
+``vbn_short_vdc``.
 
 With no layout, ``signoff`` judges no cell in drc and lvs and reports the
 locked pending rows ``rectifier:drc:*`` and ``rectifier:lvs:*`` as rows under
@@ -837,10 +844,8 @@ added to the configuration, because only ``tool:`` rows may be added to the
 pending list.
 
 In the ``.ci/run`` that gave the figures above, held to two cores
-(``taskset -c 0,1``), the rectifier configuration took 16 min 42 s of the
-23 min 44 s, of which the spec check,
-93 warm operating runs of 1,000 cycles and three quiescent runs, took 931 s,
-about 18 s of one core per simulated microsecond with the DC step included.
-With the 2.5 us bench the whole ``.ci/run`` had taken 40 min 12 s. The faults
-check runs no simulation while the target rows fail without the faults. The
-verdict is SIGNOFF OPEN, with every failing item under a row of ``signoff/pending``.
+(``taskset -c 0,1``), the whole run took 33 min 22 s. The rectifier's spec
+check took 1362 s for 93 warm operating runs of 1,000 cycles, three quiescent
+runs and the start, startup and switch runs at the three corners, and its
+faults check 76 s. The verdict is SIGNOFF OPEN, with every failing item under
+a row of ``signoff/pending``.

@@ -192,15 +192,15 @@ where HEADER holds the kit's sections of the corner (`minrect.spice.corner_heade
 
 `make states` writes the files, outside CI. For each corner it runs the zero-state start at VRF 0.40 V with the 4 uA sink behind a latching switch that closes when the output first reaches 0.90 V (bench elements, not part of the block), for 18,300 RF cycles (20 us). It then runs the warm operating bench from the end of that start for 4,000 cycles and reruns it, six runs at most, until a run settles within 250 cycles of its own start. Each rerun starts from the end of the run before, or, where the output's end moved against its start the other way (as at ss_cold), from a point part of the way there, set by the line through the last two runs. The state is taken over the last 20 cycles of the run that settled soonest. Where the output does not hold at 0.90 V or more 2 us after the switch, the state comes from a warm run of 10,000 cycles started from estimates instead (stage outputs at even shares, driver offsets of +0.18 V and -0.168 V), the file says so in its header and `source`, and `make states` exits 1 naming the corner. Set `STATES_CORES` to spread the three corners over cores, for example `make states STATES_CORES=2-4`. It takes about 20 minutes, and every bench's figures change with its output, so commit the files that it writes.
 
-These are the runs of `make states` on the netlist of this tree (2026-12-24), as the state files record them.
+These are the runs of `make states` on the netlist of this tree, as the state files record them.
 
 | Corner | Output first at 0.90 V | Output 2 us after the switch | State taken from |
 |---|---|---|---|
-| tt | 0.830 us | 1.2231 V | the zero-state start, then one warm run (settled at cycle 248, 1.2152 V, 64.99 %) |
-| ss_cold | 10.692 us | 0.7108 V, collapses (0.369 V at 20 us) | a warm run from estimates and three more from the states they recorded, none settled within 250 cycles (1.150, 1.189, 1.159 and 1.178 V) |
-| ff_hot | 0.199 us | 1.1695 V | the zero-state start, then one warm run (settled at cycle 247, 1.1775 V, 43.53 %) |
+| tt | 0.811 us | 1.1780 V | the zero-state start, then two warm runs (the second settled at cycle 200, 1.2151 V, 64.59 %) |
+| ss_cold | 7.009 us | 1.0187 V | the zero-state start, then six warm runs, none settled within 250 cycles; the state of the fourth, which settled at cycle 293 (1.1686 V, 75.13 %) |
+| ff_hot | 0.195 us | 1.1562 V | the zero-state start, then two warm runs (the second settled at cycle 200, 1.1772 V, 43.46 %) |
 
-So `make states` fails at ss_cold today, because the zero-state start there collapses after the switch (finding R21).
+So every corner starts from zero and holds after the switch, and `make states` fails at ss_cold only because no warm run there settles within 250 cycles (finding R23).
 
 ### Start, startup and switch benches
 
@@ -212,40 +212,40 @@ The start from zero is judged by three `command` benches, `python3 -m minrect.st
 | `startup` | zero state, sink behind the switch, until the means reach 90 % of the state file's output and 2 us have passed since the switch, 20 us at most | `switch_time`, `t90` (us), `vdc_hold` (V) 2 us after the switch, and at the switch each stage's `share_i`, `vos_n_i`, `vos_p_i` and `tap_lag` (mV) |
 | `switch` | from the labelled nets of the state file's `[switch]` table, source in phase, sink on, 2 us | `vdc_hold` (V) |
 
-`t90` is printed only when the output holds after the switch. A run that never reaches 0.90 V prints no value. These are the figures on the schematic (`signoff sim signoff/rectifier.toml BENCH --corner C --schematic --samples 0`, netlist of commit e197c83). The start time of each corner is `switch_time`, the time at which the output first reaches 0.90 V.
+`t90` is printed only when the output holds after the switch. A run that never reaches 0.90 V prints no value. These are the figures on the schematic from `signoff run signoff/rectifier.toml` in the `.ci/run` of commit fd84b4f below (in `build/signoff/rectifier/spec/`). The start time of each corner is `switch_time`, the time at which the output first reaches 0.90 V.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | start time (`startup.switch_time`) | 0.811 us | 7.009 us | 0.195 us |
-| `startup.t90` (stretch `startup_90`, 10 us at most) | 1.047 us | 8.692 us | 0.268 us |
+| `startup.t90` (stretch `startup_90`, 10 us at most) | 1.047 us | 9.552 us | 0.268 us |
 | `startup.vdc_hold` (`startup_hold`, 0.90 V at least) | 1.1780 V | 1.0187 V | 1.1562 V |
 | `switch.vdc_hold` (`switch_hold`, 0.90 V at least) | 1.1780 V | 1.0184 V | 1.1562 V |
 | `start.margin` (`start_margin`, 10 nA at least) | 5105 nA | 1081 nA | 18806 nA |
-| `startup.tap_lag` | 200 mV (vbp1) | 164 mV (vbn4) | 117 mV (vbp1) |
+| `startup.tap_lag` | 200 mV (vbp1) | 172 mV (vbn4) | 116 mV (vbp1) |
 
 The design of the chain's reservoirs for this start, with every attempt at ss_cold, is in `doc/rectifier.rst`.
 
 ### Figures
 
-These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` in the `.ci/run` of 2026-12-24 below (warm operating bench of 1,000 cycles, 30 mismatch samples at each corner), in `build/signoff/rectifier/spec/`. A run of the same command on cores 5 to 7 of this tree gave the same figures. No operating row is met at every corner yet, so the rows stay open in `signoff/pending`.
+These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` in the `.ci/run` of commit fd84b4f below, and a run of the same command on cores 2 to 7 of commit 14f7a6d gave the same figures (warm operating bench of 1,000 cycles, 30 mismatch samples at each corner), in `build/signoff/rectifier/spec/`. The nominal rows are met at every corner and gate CI. The mismatch rows stay open in `signoff/pending`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdc, nominal run | 1.2151 V | not settled, 1.1677 V at the end, falling 1.25 mV per 200 cycles | 1.1772 V |
-| pce, nominal run | 64.59 % | not settled | 43.45 % |
-| settled at cycle, nominal run | 200 | not within 1,000 | 200 |
-| drift, nominal run | 0.016 mV | not settled | 0.008 mV |
-| mismatch samples settled | 24 of 30, at cycles 203 to 969 | 2 of 30 | 30 of 30, at cycles 201 to 819 |
-| vdc and pce of the settled samples | 1.1912 to 1.2312 V, 51.70 to 69.35 % | 1.1729 to 1.1735 V, 76.25 to 76.79 % | 1.1496 to 1.1830 V, 33.79 to 48.52 % |
-| vdc at the end of the unsettled samples | 1.1536 to 1.1990 V | 1.0263 to 1.2306 V | |
+| vdc, nominal run (`vdc_400`, 0.90 V at least) | 1.2152 V | 1.1693 V | 1.1772 V |
+| pce, nominal run (`pce_400`, 25 % at least) | 64.70 % | 74.03 % | 43.46 % |
+| settled at cycle, nominal run | 200 | 808 | 200 |
+| drift, nominal run (`settled`, 1 mV at most) | 0.008 mV | 0.076 mV | 0.009 mV |
+| mismatch samples settled | 23 of 30, at cycles 203 to 934 | 6 of 30, at cycles 227 to 973 | 30 of 30, at cycles 201 to 877 |
+| vdc and pce of the settled samples | 1.1943 to 1.2317 V, 51.61 to 68.23 % | 1.1553 to 1.1904 V, 63.75 to 76.72 % | 1.1477 to 1.1831 V, 33.81 to 48.54 % |
+| vdc at the end of the unsettled samples | 1.1463 to 1.2004 V | 0.9891 to 1.2300 V | |
 | chain_current (`bias_current`, 100 nA at most) | 23.84 nA | 11.26 nA | 51.81 nA |
 | block_current (stretch `standby_current`, 100 nA at most) | 18.85 nA | 0.74 nA | 151.22 nA |
 
-Every settled run held `vdc` at 1.1496 V or more and `pce` at 33.79 % or more, with a drift of 0.081 mV or less. The runs that do not settle are still moving by 1 to 21 mV per 200 cycles at cycle 1,000, which is the slow mode of finding R23. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
+Every settled run held `vdc` at 1.1477 V or more and `pce` at 33.81 % or more, with a drift of 0.081 mV or less. The samples that do not settle are still moving by 1 to 33 mV per 200 cycles at cycle 1,000, which is the slow mode of finding R23: each run restarts the taps at their DC values, and at ss_cold the followers that move them carry a fraction of a nA. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
 
 To run one bench at one corner while you design, use `signoff sim signoff/rectifier.toml operating --corner ss_cold --schematic --samples 0 --out build/signoff/NAME`. Without `--samples 0` it also runs the 30 mismatch samples.
 
-The bias chain's schematic is written by `python3 scripts/bias_chain_schematic.py "$(cat xschem/bias_chain.json)" xschem/bias_chain` from the sizes in `xschem/bias_chain.json`, and a test fails when the committed schematic differs from what it writes. The script also writes a plain `xschem/bias_chain.sym`, while the block is drawn against the committed symbol, so restore that file with `git checkout xschem/bias_chain.sym` afterwards. To characterise the chain, run `make netlists` and then `taskset -c 2-7 python3 scripts/bias_chain_corners.py`. It runs a DC deck and a supply-ramp deck at tt, ss_cold and ff_hot in `build/bias_chain/CORNER/`, prints Vos of every tap and the chain current at vdc = 0.9, 1.0 and 1.25 V, and prints each tap's share of its DC value when vdc first reaches 0.90 V on the ramp. It exits 1 when a tap is more than 20 % short, which every tap is at ss_cold today. To see which series holds back an operating run, run `python3 -m minrect.post.taps --folder RUN` on its folder.
+The bias chain's schematic is written by `python3 scripts/bias_chain_schematic.py "$(cat xschem/bias_chain.json)" xschem/bias_chain` from the sizes in `xschem/bias_chain.json`, and a test fails when the committed schematic differs from what it writes. The script also writes a plain `xschem/bias_chain.sym`, while the block is drawn against the committed symbol, so restore that file with `git checkout xschem/bias_chain.sym` afterwards. To characterise the chain, run `make netlists` and then `taskset -c 2-7 python3 scripts/bias_chain_corners.py`. It runs a DC deck and a supply-ramp deck at tt, ss_cold and ff_hot in `build/bias_chain/CORNER/`, prints Vos of every tap and the chain current at vdc = 0.9, 1.0 and 1.25 V, and prints each tap's share of its DC value when vdc first reaches 0.90 V on the ramp. It exits 1 when a tap is more than 20 % short, which vbp1 is at every corner today (its reservoir is mostly on v1), and five taps at ss_cold. To see which series holds back an operating run, run `python3 -m minrect.post.taps --folder RUN` on its folder.
 
 | Chain parameter in `xschem/bias_chain.json` | Meaning |
 |---|---|
@@ -349,16 +349,15 @@ The extracted capacitance includes 1 to 7 fF of wiring between the plates, which
 
 The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs of the via and ring cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device. A via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal. A guard ring is a tap and its metal alone, so `make check-rings` stands in for it with its `--rings` test.
 
-`signoff run signoff/rectifier.toml` holds the rectifier's six cells at schematic level (`layout = ""`). It runs the warm operating bench and the quiescent bench at tt, ss_cold and ff_hot with the 30 mismatch samples of each mismatch row, and it plants the three rectifier faults in the schematics. The verdict is SIGNOFF OPEN. The schematic meets the `bias_current` row at every corner, and that item gates CI. Every operating row stays open in `signoff/pending` with its best figure, because the nominal ss_cold run and some mismatch samples at tt and ss_cold do not settle within the 1,000 cycles, and the three faults stay open until their target rows are met. With no layout, `signoff` judges nothing under the locked rows `rectifier:drc:*` and `rectifier:lvs:*` and refuses a row under which nothing fails, so both rows were dropped, and the first layout of the rectifier must come in DRC- and LVS-clean.
+`signoff run signoff/rectifier.toml` holds the rectifier's six cells at schematic level (`layout = ""`). It runs the warm operating bench, the quiescent bench and the start, startup and switch benches at tt, ss_cold and ff_hot, with the 30 mismatch samples of each mismatch row, and it plants the three rectifier faults in the schematics. The verdict is SIGNOFF OPEN. The schematic meets `vdc_400`, `pce_400`, `settled`, `start_margin`, `startup_hold`, `switch_hold` and `bias_current` at every corner, and those items gate CI. The mismatch rows stay open in `signoff/pending` with their best figures, because some samples at tt and ss_cold do not settle within the 1,000 cycles. `driver_c1_cut` and `vbn_short_vdc` are caught by `vdc_400` and gate CI, and `bias_chain_open` stays open until its `sensitivity` row has a bench. With no layout, `signoff` judges nothing under the locked rows `rectifier:drc:*` and `rectifier:lvs:*` and refuses a row under which nothing fails, so both rows were dropped, and the first layout of the rectifier must come in DRC- and LVS-clean.
 
 ## Run times
 
-These times were measured on 2026-12-24 on a fresh clone of this tree, with `.ci/run` held to two cores by `taskset -c 0,1` while other runs shared the remaining cores. Python, klayout and pytest were already installed.
+These times were measured on 2026-12-24 on a fresh clone of commit fd84b4f, with `.ci/run` held to two cores by `taskset -c 0,1` while other runs shared the remaining cores. Python, klayout and pytest were already installed.
 
 | Command | Time |
 |---|---|
-| `env HOME=$(mktemp -d) bash .ci/run` | 23 min 44 s |
-| `signoff run signoff/rectifier.toml` within it | 16 min 42 s |
-| `make test` within it | 78 s |
+| `env HOME=$(mktemp -d) bash .ci/run` | 33 min 22 s |
+| `make test` within it | 152 s |
 
-In that run `signoff` reported drc 128 s, lvs 118 s, pex 118 s, spec 236 s and faults 65 s for the primitives, whose checks run side by side, and spec 931 s and faults 70 s for the rectifier. The rectifier's spec check is 93 warm operating runs of 1,000 cycles (1.09 us each, after the DC step) and three quiescent runs, about 18 s of one core per simulated microsecond. The same design with the 2.5 us operating bench took 40 min 12 s.
+In that run `signoff` reported drc 164 s, lvs 148 s, pex 148 s, spec 286 s and faults 76 s for the primitives, whose checks run side by side, and spec 1362 s and faults 76 s for the rectifier. The rectifier's spec check is 93 warm operating runs of 1,000 cycles (1.09 us each, after the DC step), three quiescent runs, and at each corner a start, a startup and a switch run (about 22 us of simulated time at ss_cold, 7 us at tt and 6 us at ff_hot). The faults check simulates `vdc_400` under `driver_c1_cut` and `vbn_short_vdc` at the three corners. The `.ci/run` before the start benches took 23 min 44 s.
