@@ -24,6 +24,8 @@ PASSES = 6
 SMALLEST_STEP = 0.15
 QUICK_SETTLE = 250
 START_FILE = "start.txt"
+START_CIRCUIT = Path(__file__).resolve().parent.parent / "benches" / "startup.sp"
+SINK = 4e-6
 COMMAND = "make states"
 
 # Estimated output of each corner, and the estimated driver offsets
@@ -50,18 +52,17 @@ def estimate(corner):
     return nodes, offsets
 
 
+def start_circuit(phase, sink):
+    """The circuit of the start benches with its source phase (degrees), sink (A) and switch level"""
+    return f".param phase={phase:.9g} sink={sink:g} level={SWITCH_LEVEL:g}\n" + START_CIRCUIT.read_text()
+
+
 def start_deck(header, netlist, cycles):
     """Zero-state start with a latching 4 uA sink; measures the switch nets and the last 20 cycles"""
     period = operating.PERIOD
     stop = cycles * period
     lines = [f"* zero-state start with the sink behind a latching switch at {SWITCH_LEVEL} V",
-             f'.include "{header}"', f'.include "{netlist}"', "Xdut rf_p rf_n vdc 0 driven_gate_rectifier",
-             "Vrf rf_p rf_n dc 0 sin(0 0.4 915meg)", "Rref rf_n 0 1g", "Cload vdc 0 5p",
-             "* Latch: the node on charges to 1 once vdc passes the level, and nothing discharges it.",
-             "* Once on has left zero it charges on by itself, so a crossing at a ripple peak closes it fully.",
-             "Con on 0 1p", "Ron on 0 1e12",
-             f"Bon 0 on i = 10m * (1 - v(on)) * u(u(v(vdc) - {SWITCH_LEVEL}) + u(v(on) - 0.05) - 0.5)",
-             "Bsink vdc 0 i = 4u * v(on)",
+             f'.include "{header}"', f'.include "{netlist}"', start_circuit(0, SINK),
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {warm.STEP:g} {stop:.9g}",
              f"wrdata {START_FILE} v(vdc) v(on)",

@@ -14,7 +14,7 @@ from minrect.post.waveform import WaveformError, checked, cycle_means, integral,
 
 
 ROOT = Path(__file__).resolve().parent.parent
-CIRCUIT = ROOT / "benches" / "startup.sp"
+CIRCUIT = record.START_CIRCUIT
 BENCHES = ("start", "startup", "switch")
 
 PERIOD = operating.PERIOD
@@ -59,7 +59,7 @@ def phase_at(time, frequency=operating.FREQUENCY):
 def deck(title, header, netlist, phase, sink, ics, control):
     """Text of one bench deck"""
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
-                      f".param phase={phase:.9g} sink={sink:g}", CIRCUIT.read_text(), ics,
+                      record.start_circuit(phase, sink), ics,
                       ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]) + "\n"
 
 
@@ -333,14 +333,10 @@ def main(argv=None):
     bench = args.bench
 
     # Refuse a run without its inputs
-    for name in ("corner", "folder", "header", "netlist"):
-        if not getattr(args, name):
-            print(f"{bench}: FAIL: no {name} given")
-            return 1
-    for path in (args.header, args.netlist):
-        if not Path(path).is_file():
-            print(f"{bench}: FAIL: no file {path}")
-            return 1
+    missing = warm.missing_input(args)
+    if missing:
+        print(f"{bench}: FAIL: {missing}")
+        return 1
 
     folder = Path(args.folder)
     header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()

@@ -127,6 +127,17 @@ def run(folder, header, netlist, state, cycles=CYCLES, record=False):
     return taps, operating.figures(result), result
 
 
+def missing_input(args):
+    """What a bench run lacks of its corner, folder, header and netlist, or None"""
+    for name in ("corner", "folder", "header", "netlist"):
+        if not getattr(args, name):
+            return f"no {name} given"
+    for path in (args.header, args.netlist):
+        if not Path(path).is_file():
+            return f"no file {path}"
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES, help="RF cycles of the transient (default 1000)")
@@ -139,17 +150,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # Refuse a run without its inputs
-    for name in ("corner", "folder", "header", "netlist"):
-        if not getattr(args, name):
-            print(f"operating: FAIL: no {name} given")
-            return 1
-    if args.cycles <= operating.MEASURED_CYCLES:
-        print(f"operating: FAIL: {args.cycles} cycles hold no measurement")
+    missing = missing_input(args)
+    if not missing and args.cycles <= operating.MEASURED_CYCLES:
+        missing = f"{args.cycles} cycles hold no measurement"
+    if missing:
+        print(f"operating: FAIL: {missing}")
         return 1
-    for path in (args.header, args.netlist):
-        if not Path(path).is_file():
-            print(f"operating: FAIL: no file {path}")
-            return 1
 
     try:
         state = states.read(args.state or state_path(args.corner))

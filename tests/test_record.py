@@ -124,9 +124,9 @@ def test_start_deck_holds_the_latch_and_one_measure_per_switch_net():
     assert '.include "/h/header.spice"' in lines and '.include "/n/block.spice"' in lines
     assert "Cload vdc 0 5p" in lines
     assert "Con on 0 1p" in lines
-    assert (f"Bon 0 on i = 10m * (1 - v(on)) * u(u(v(vdc) - {record.SWITCH_LEVEL}) + u(v(on) - 0.05) - 0.5)"
-            in lines)
-    assert "Bsink vdc 0 i = 4u * v(on)" in lines
+    assert f".param phase=0 sink=4e-06 level={record.SWITCH_LEVEL:g}" in lines
+    assert "Bon 0 on i = 10m * (1 - v(on)) * u(u(v(vdc) - {level}) + u(v(on) - 0.05) - 0.5)" in lines
+    assert "Bsink vdc 0 i = {sink} * v(on)" in lines
     assert not [line for line in lines if line.lower().startswith((".ic", "iload"))]
     assert f"meas tran tswitch when v(vdc)={record.SWITCH_LEVEL} rise=1" in lines
     assert f"tran {54e-12:g} {1000 * PERIOD:.9g}" in lines

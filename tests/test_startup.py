@@ -11,26 +11,12 @@ from minrect import spice, startup, states, warm
 from minrect.post import operating
 from minrect.post.waveform import cycle_means, integral, read_wrdata
 from test_states import block  # noqa: F401 (the block netlist fixture)
+from test_warm import kit, kit_models  # noqa: F401 (the kit's models in every run, no signoff variables)
 
 
 PERIOD = operating.PERIOD
 LEVEL = startup.LEVEL
 HEADER = ".option reltol=1e-4\n.temp 27\n"
-
-
-@pytest.fixture(scope="module")
-def kit(tmp_path_factory):
-    """Folder of a .spiceinit that loads the kit's compiled models"""
-    folder = tmp_path_factory.mktemp("kit")
-    spice.write_spiceinit(folder)
-    return folder
-
-
-@pytest.fixture(autouse=True)
-def kit_models(kit, monkeypatch):
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(kit))
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
 
 
 def figures(output):
@@ -51,7 +37,7 @@ def test_decks_hold_the_bench_elements_and_the_latch_at_the_switch_level():
     circuit = startup.CIRCUIT.read_text().splitlines()
     print("\n".join(line for line in circuit if not line.startswith("*")))
     assert "Cload vdc 0 5p" in circuit
-    assert f"Bon 0 on i = 10m * (1 - v(on)) * u(u(v(vdc) - {LEVEL:g}) + u(v(on) - 0.05) - 0.5)" in circuit
+    assert "Bon 0 on i = 10m * (1 - v(on)) * u(u(v(vdc) - {level}) + u(v(on) - 0.05) - 0.5)" in circuit
     assert "Bsink vdc 0 i = {sink} * v(on)" in circuit
     assert not [line for line in circuit if line.lower().startswith((".ic", "iload", ".control"))]
     decks = {"start": startup.start_deck("/h.spice", "/n.spice"),
@@ -64,7 +50,8 @@ def test_decks_hold_the_bench_elements_and_the_latch_at_the_switch_level():
         print(f"{name}: " + " | ".join(line for line in lines if line.startswith((".param", "tran", "stop"))))
         assert lines[0].startswith("* ") and lines[-1] == ".end"
         assert '.include "/h.spice"' in lines and '.include "/n.spice"' in lines
-        assert sinks[name] in next(line for line in lines if line.startswith(".param"))
+        parameters = next(line for line in lines if line.startswith(".param"))
+        assert sinks[name] in parameters and f"level={LEVEL:g}" in parameters
         assert f"tran {startup.STEP:g} " in text
     assert "stop when v(vdc) > 0.9" in decks["start"] and "stop when v(vdc) > 0.9" in decks["startup"]
     for name in ("start", "startup"):
