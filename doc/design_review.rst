@@ -66,11 +66,12 @@ in the architecture.
      - A threshold-tracking bias, with each tap set by a diode-connected
        replica, designed at ss_cold and ff_hot together.
      - ``scripts/bias_chain_corners.py`` on the chain's schematic, which
-       puts every Vos inside the study's window at tt, ss_cold and ff_hot
-       over vdc 0.9 to 1.25 V (``doc/rectifier.rst``). The block meets
-       ``vdc_400`` at ss_cold on the schematic (1.1693 V), but mismatch
-       samples there do not settle, held open by ``minrect:cell:bias_chain``
-       and ``minrect:cell:driven_gate_rectifier``.
+       puts every Vos inside the study's window at tt and ss_cold over vdc
+       0.9 to 1.25 V, and at ff_hot up to vdc 1.15 V, above which vos_n2
+       leaves it (``doc/rectifier.rst``). The block meets ``vdc_400`` at
+       ss_cold on the schematic (1.1464 V), but most mismatch samples there
+       do not settle, held open by ``minrect:cell:bias_chain`` and
+       ``minrect:cell:driven_gate_rectifier``.
    * - R4
      - ss_cold, VRF 0.40 V, 5 pF, from the zero state. The block delivers 15
        to 22 nA, so reaching 0.90 V takes 200 us or more.
@@ -320,9 +321,9 @@ in the architecture.
      - The startup and switch benches (``python3 -m minrect.startup``) in
        ``signoff/rectifier.toml`` at every corner, with their tests in
        ``tests/test_startup.py``. The chain's reservoirs were re-split on the
-       zero-state start at ss_cold, and the block now holds 1.0187 V there 2 us
+       zero-state start at ss_cold, and the block now holds 1.0370 V there 2 us
        after the switch (``doc/rectifier.rst``, with the attempts). The
-       stage-4 NMOS tap is still capped by its stage's share (73 mV at the
+       stage-4 NMOS tap is still capped by its stage's share (79 mV at the
        switch), so that part of the fix is not met, and
        ``minrect:cell:bias_chain`` stays open.
    * - R22
@@ -348,14 +349,18 @@ in the architecture.
        settle within 1,000 cycles from its corner's state file, and the
        operating bench prints the cycle at which it settled.
      - The operating bench runs 1,000 cycles and prints ``settled_cycle``.
-       The chain's slow mode is not fixed. At ss_cold the warm runs of
-       ``make states`` swing from one side of the operating point to the
-       other from pass to pass, because each pass restarts the taps at
-       their DC values while the followers carry a fraction of a nA.
-       ``make states`` now steps part of the way between passes, and it
-       still fails at ss_cold. The ss_cold rows stay open in
-       ``rectifier:spec:vdc_400*``, ``rectifier:spec:pce_400*`` and
-       ``rectifier:spec:settled*`` (``doc/rectifier.rst``).
+       The slow mode is not fixed. A mismatch sample walks from the nominal
+       state to its own operating point, and the reservoirs drag the taps
+       with the output faster than the followers (about 1 nA at ss_cold)
+       restore them, which can run a sample away (sample 20 of the first
+       chain fell to 0.522 V in 5,000 cycles). Three attempts are recorded
+       in ``doc/rectifier.rst`` (Mismatch samples at ss_cold). The chain's
+       replicas and mirrors are now eight times the least width, which cut
+       the spread of the taps over the samples from 13 to 39 mV to 2 to
+       13 mV: every tt and ff_hot sample settles, the tt mismatch rows are
+       met on the schematic, and 5 of 30 ss_cold samples settle. ``make
+       states`` still fails at ss_cold, and the ``_mismatch_extremes`` rows
+       stay open in ``signoff/pending``.
    * - R24
      - ngspice ignores an ``.ic`` on a missing node with a warning and exits
        0, so a state file written for another netlist is partly dropped

@@ -128,14 +128,19 @@ Bias chain
 ``xschem/bias_chain.sch`` is written by ``scripts/bias_chain_schematic.py``
 from the sizes in ``xschem/bias_chain.json``. A long PMOS, MF (0.15/400 um,
 gate at v1), gives a nearly corner-independent current of a few nA. It feeds
-one short NMOS replica (0.15/0.13 um), so node g0 sits one short-channel Vgs
+one short NMOS replica (1.2/0.13 um), so node g0 sits one short-channel Vgs
 above gnd, and that Vgs follows the rectifier NMOS threshold. The tap vbn1 is
-the midpoint of a follower MT (0.3/4 um, gate at g0) over a diode MB
+the midpoint of a follower MT (2.4/4 um, gate at g0) over a diode MB
 (0.15/55 um), which puts Vos at about half of that Vgs. Stages 2 and 3 copy
 the arrangement with a local replica on VL\ *i* fed by a copy of the
 reference current. The PMOS taps of stages 2 to 4 are the mirror image, with
-one short PMOS replica and a follower (20/1 um) over a diode (3/3 um). vbn4
-and vbp1 take a mirrored current into a diode. The replica gates are held to
+one short PMOS replica and a follower (160/1 um in 8 fingers) over a diode
+(3/3 um). vbn4 and vbp1 take a mirrored current into a diode. Every short
+replica and every short mirror is 1.2 um wide, eight times the least width, and
+every follower eight times as wide as in the first sizing, so that the current
+densities and Vos stay where they were while the threshold mismatch of those
+devices falls by about the square root of eight (see Mismatch samples at
+ss_cold below). The replica gates are held to
 their own rails by small capacitors, so a step of vdc does not move them.
 
 Every tap has a reservoir, one cap_cmim to the stage's own rail and one to vdc
@@ -201,30 +206,35 @@ divided by vdc, which at 1.00 V is the ``bias_current`` row.
      - Chain current
      - Window of the study
    * - tt
-     - 155.4, 163.8, 157.7, 181.4 mV
-     - 162.7, 161.3, 165.4, 168.5 mV
-     - 23.84 nA
+     - 158.8, 178.0, 170.6, 184.7 mV
+     - 159.9, 153.0, 159.7, 164.5 mV
+     - 34.15 nA
      - 0.045 to 0.26 V
    * - ss_cold
-     - 216.9, 215.0, 209.5, 228.6 mV
-     - 216.9, 223.5, 228.1, 231.1 mV
-     - 11.26 nA
+     - 217.5, 221.3, 215.0, 229.0 mV
+     - 202.8, 204.8, 211.6, 216.4 mV
+     - 14.58 nA
      - about 0.19 V and up
    * - ff_hot
-     - 104.4, 126.1, 119.7, 136.9 mV
-     - 108.1, 97.8, 101.5, 104.5 mV
-     - 51.81 nA
+     - 115.6, 153.5, 145.4, 148.0 mV
+     - 125.1, 109.2, 114.7, 119.0 mV
+     - 84.82 nA
      - 0.09 to 0.165 V
 
-Over vdc = 0.9 to 1.25 V every Vos stays inside the study's window at its
-corner (tt 147.6 to 202.3 mV, ss_cold 200.7 to 254.2 mV, ff_hot 92.2 to
-155.0 mV), and the chain current stays at 88.3 nA or less.
+Over vdc = 0.9 to 1.25 V every Vos stays inside the study's window at tt
+(145.8 to 206.6 mV) and ss_cold (192.0 to 255.0 mV). At ff_hot the range is
+104.1 to 173.5 mV, so vos_n2 leaves the window above vdc = 1.15 V (173.5 mV at
+1.25 V). The upper edge of that window comes from the PCE, which stays well
+above its row at ff_hot (below). The chain current stays at 147.5 nA or less
+over the range, 84.82 nA at the 1.00 V of the ``bias_current`` row. With the
+first, minimum-width replicas the Vos at ff_hot ran from 92.2 to 155.0 mV and
+the chain drew 51.81 nA at 1.00 V; the wider followers draw the rest.
 
 On a supply ramp with even shares (the same command, with the reservoirs of
 the zero-state start), the taps reach the following shares of their DC values
 when vdc first reaches 0.90 V. The followers carry only 0.1 to 0.4 nA at
 ss_cold, so there the reservoirs set the taps. The command exits 1 because
-vos_p1 is short at every corner and four more taps at ss_cold, against the
+vos_p1 is short at every corner and five more taps at ss_cold, against the
 20 % of finding R13. That rule was written for the ramp, and the zero-state
 start below is the case that the rows judge.
 
@@ -235,14 +245,14 @@ start below is the case that the rows judge.
      - vbn1 to vbn4
      - vbp1 to vbp4
    * - tt (1.35 us)
-     - 99, 159, 165, 99 %
-     - 17, 104, 101, 98 %
+     - 97, 146, 152, 97 %
+     - 18, 105, 102, 98 %
    * - ss_cold (90 us)
-     - 69, 116, 119, 78 %
-     - 13, 72, 70, 68 %
+     - 68, 113, 116, 78 %
+     - 13, 75, 73, 71 %
    * - ff_hot (0.36 us)
-     - 143, 203, 213, 128 %
-     - 26, 166, 161, 154 %
+     - 128, 164, 173, 118 %
+     - 23, 142, 137, 132 %
 
 The reservoirs lower the sag but lengthen the recovery. After the drivers
 have drawn their charge, a tap returns at the few nA of its follower, which is
@@ -340,26 +350,26 @@ away each time (1.1488 to 1.2059 V, then 1.2059 to 1.0980 V, in the first
 through the last two runs where end equals start, never less than 0.15 of
 the way from a run's start to its end.
 
-.. list-table:: make states on the netlist of the new chain
+.. list-table:: make states on the netlist of the chain with replicas eight times the least width
    :header-rows: 1
 
    * - Corner
      - Zero-state start
      - Warm runs
    * - tt
-     - 0.90 V at 0.811 us, 1.1780 V 2 us after the switch, 1.2017 V at
+     - 0.90 V at 0.822 us, 1.1784 V 2 us after the switch, 1.2021 V at
        20 us
-     - settled at cycle 797, then at cycle 200 (1.2151 V, 64.59 %)
+     - settled at cycle 784, then at cycle 207 (1.2212 V, 64.06 %)
    * - ss_cold
-     - 0.90 V at 7.009 us, 1.0187 V 2 us after the switch, 1.1702 V at
+     - 0.90 V at 7.057 us, 1.0370 V 2 us after the switch, 1.1691 V at
        20 us
-     - not settled in 4,000 cycles, then settled at cycles 1863, 715, 293,
-       3729 and 1005 (1.1538, 1.1653, 1.1686, 1.1803 and 1.1676 V), the
-       state from the run that settled at cycle 293
+     - settled at cycles 2203, 2410, 1439, 398 and 3732 (1.1051, 1.1811,
+       1.1566, 1.1478 and 1.1632 V), then not in 4,000 cycles, the state
+       from the run that settled at cycle 398
    * - ff_hot
-     - 0.90 V at 0.195 us, 1.1562 V 2 us after the switch, 1.1845 V at
+     - 0.90 V at 0.198 us, 1.1569 V 2 us after the switch, 1.1836 V at
        20 us
-     - settled at cycle 467, then at cycle 200 (1.1772 V, 43.46 %)
+     - settled at cycle 217 (1.1823 V, 38.42 %)
 
 So every corner now starts from zero and holds after the switch, and
 ``make states`` fails at ss_cold only because no warm run there settles
@@ -368,12 +378,12 @@ within 250 cycles (finding R23).
 Operating figures
 -----------------
 
-The figures below come from ``signoff run signoff/rectifier.toml`` in the
-``.ci/run`` of commit fd84b4f (its logs in
+The figures below come from ``signoff run signoff/rectifier.toml`` on the
+tree of the commit that widened the chain's replicas, with its state files, run
+on three cores on 2026-12-24 (its logs in
 ``build/signoff/rectifier/spec/operating/``), with the 30 mismatch samples at
-each corner. A run of the same command on cores 2 to 7 of commit 14f7a6d gave
-the same figures. "Settled" counts the runs that settled within the 1,000 cycles
-and so printed figures.
+each corner. "Settled" counts the runs that settled within the 1,000 cycles and
+so printed figures.
 
 .. list-table:: Warm operating bench, VRF 0.40 V, 5 pF, 4 uA, 1,000 cycles
    :header-rows: 1
@@ -384,58 +394,180 @@ and so printed figures.
      - VDC and PCE of the settled samples
      - vdc at the end of the unsettled runs
    * - tt
-     - settled at cycle 200, 1.2152 V, 64.70 %, drift 0.008 mV, ripple
+     - settled at cycle 200, 1.2208 V, 63.80 %, drift 0.007 mV, ripple
        0.40 mV
-     - 23 of 30 (cycles 203 to 934)
-     - 1.1943 to 1.2317 V, 51.61 to 68.23 %
-     - 1.1463 to 1.2004 V, moving 1.0 to 5.8 mV per 200 cycles
+     - 30 of 30 (cycles 200 to 722)
+     - 1.2074 to 1.2280 V, 59.34 to 66.67 %
+     -
    * - ss_cold
-     - settled at cycle 808, 1.1693 V, 74.03 %, drift 0.076 mV, ripple
-       0.36 mV
-     - 6 of 30 (cycles 227 to 973)
-     - 1.1553 to 1.1904 V, 63.75 to 76.72 %
-     - 0.9891 to 1.2300 V, moving 1.3 to 33 mV per 200 cycles
+     - settled at cycle 689, 1.1464 V, 72.83 %, drift 0.070 mV, ripple
+       0.38 mV
+     - 5 of 30 (cycles 544 to 970)
+     - 1.1355 to 1.1491 V, 72.09 to 74.63 %
+     - 1.1003 to 1.1802 V, moving 1.0 to 8.3 mV per 200 cycles
    * - ff_hot
-     - settled at cycle 200, 1.1772 V, 43.46 %, drift 0.009 mV, ripple
-       0.44 mV
-     - 30 of 30 (cycles 201 to 877)
-     - 1.1477 to 1.1831 V, 33.81 to 48.54 %
+     - settled at cycle 200, 1.1821 V, 38.42 %, drift 0.003 mV, ripple
+       0.57 mV
+     - 30 of 30 (cycles 200 to 303)
+     - 1.1792 to 1.1828 V, 35.33 to 40.89 %
      -
 
+With the first, minimum-width replicas (``.ci/run`` of commit fd84b4f) 23 of
+30 samples settled at tt, 6 of 30 at ss_cold, where the unsettled ones ended at
+0.9891 to 1.2300 V and moved by up to 33 mV per 200 cycles, and 30 of 30 at
+ff_hot. The wider replicas lowered the PCE at ff_hot from 43.46 to 38.42 %,
+because the NMOS Vos there rose by 11 to 27 mV.
+
 The nominal rows ``vdc_400``, ``pce_400`` and ``settled`` are met on the
-schematic at every corner and gate CI. Every settled run holds ``vdc_400``
-and ``pce_400`` with margin, and its drift was 0.081 mV or less. What fails
-is the settling of mismatch samples. A sample starts from the nominal state
-of its corner, and its taps start at their DC values, while in operation they
-sit up to about 100 mV away from them. The followers that move them carry a
-fraction of a nA at ss_cold, so the output of the furthest samples is still
-moving at cycle 1,000 (finding R23). The mismatch rows therefore stay open.
-Nothing in the chain was changed to shorten this settling. That needs more
-current in the followers at ss_cold within the ``bias_current`` row, or
-taps whose DC value is their value in operation.
+schematic at every corner and gate CI, and so are the mismatch rows at tt
+(``vdc_400_mismatch``, ``pce_400_mismatch`` and ``settled_mismatch``). Every
+settled run holds ``vdc_400`` and ``pce_400`` with margin, and its drift was
+0.070 mV or less. What fails is the settling of mismatch samples at ss_cold,
+so the ``_mismatch_extremes`` rows stay open (finding R23). The next section
+gives the cause, the attempts and what was changed.
+
+Mismatch samples at ss_cold
+---------------------------
+
+In a settled nominal run at ss_cold every tap sits within 10 mV of the value
+that the first step solves, so the taps themselves are not what moves. What
+moves a mismatch sample is its output. Each sample starts from the nominal
+state of its corner, with the taps that its own chain gives there, and its
+output then walks towards its own operating point. On the way the taps follow
+the output through their reservoirs, not through the chain. A reservoir to the
+far rail moves its tap by the share of that capacitance, while the chain's DC
+solution moves it much less.
+
+.. list-table:: Motion of each tap per volt of vdc at ss_cold, all stage nodes scaled
+   :header-rows: 1
+
+   * - Tap
+     - vbn1
+     - vbn2
+     - vbn3
+     - vbn4
+     - vbp1
+     - vbp2
+     - vbp3
+     - vbp4
+   * - DC solution of the chain
+     - 0.05
+     - 0.35
+     - 0.58
+     - 0.86
+     - 0.22
+     - 0.47
+     - 0.71
+     - 0.95
+   * - Reservoirs alone
+     - 0.21
+     - 0.61
+     - 0.85
+     - 0.98
+     - 0.23
+     - 0.23
+     - 0.48
+     - 0.72
+
+So a falling output lowers every Vos with it, which lowers the output further.
+The chain would restore the taps, but its followers carry about 1 nA into
+reservoirs of about 1 pF, a time constant of tens of microseconds. In sample 20
+of the landed chain (signoff run of 2026-12-24) the output fell from 1.179 V
+to 0.989 V in the 1,000 cycles, every Vos fell by 23 to 56 mV with it, and a
+run of 5,000 cycles of the same sample ended at 0.522 V, still falling by
+16 mV per 200 cycles. That sample loses its operating point, so it would fail
+``vdc_400_mismatch_extremes`` even in a longer run.
+
+The block's own mismatch is not the cause. With the chain replaced by ideal
+taps at the nominal Vos of ss_cold, each referred to its own rail, samples 20,
+26, 13 and 17 settled at cycles 886 to 962 at 1.157 to 1.163 V. The chain's
+mismatch is. The 30 samples of the first step gave a spread (one sigma) of 13
+to 21 mV on seven taps and 39 mV on vbp1, because every replica and every
+mirror was a 0.15/0.13 um device.
+
+The attempts below were run with scratch copies of the netlist at ss_cold. Each
+ran the nominal warm bench for 3,000 cycles from the committed state file,
+took its end as the state, and then ran eight samples for 1,000 cycles from
+it. The drift is the largest move of the output or a tap over the last 200
+cycles, for the worst samples. The zero-state start is the startup bench at
+ss_cold.
+
+.. list-table:: Attempts on the settling of mismatch samples at ss_cold
+   :header-rows: 1
+
+   * - Change to the chain
+     - Spread of the taps, 30 samples
+     - Worst samples at cycle 1,000
+     - Zero-state start at ss_cold
+   * - none (landed chain)
+     - 13 to 39 mV
+     - sample 20 -33.3, 26 -33.3, 13 -18.5 mV (signoff run of 2026-12-24, from
+       the committed state)
+     - 1.0187 V 2 us after the switch
+   * - far reservoirs cut to the share that matches the chain's DC motion
+       (NMOS 0.05, 0.09, 0.125, 0.42, PMOS 0.21, 0.10, 0.066, 0.05 of each
+       tap's total)
+     - unchanged
+     - sample 20 -9.4, 26 -9.2, 13 -5.8 mV; samples 17 and 1 settled
+     - never reaches 0.90 V
+   * - every reservoir halved
+     - unchanged
+     - sample 20 -33.3, 26 -34.4 mV
+     - 0.681 V 2 us after the switch
+   * - replicas and mirrors 0.6/0.13 um, followers four times as wide (PMOS in
+       4 fingers)
+     - 3 to 19 mV
+     - sample 20 -6.3, 17 +4.3, 1 +3.1 mV; sample 2 settled
+     - not run
+   * - replicas and mirrors 1.2/0.13 um, followers eight times as wide (PMOS in
+       8 fingers), committed
+     - 2 to 13 mV
+     - sample 20 -2.0, 13 +3.9 (vbn4), 17 +3.8 mV; sample 4 settled
+     - 1.037 V 2 us after the switch
+
+The matched reservoirs remove most of the drag but take away the lift that the
+start needs, and halving the reservoirs makes the chain faster without
+changing the share that drags the taps. Wider replicas cut the distance that a
+sample has to walk, so the committed chain takes them. The PMOS followers must
+be split into fingers: a single finger of 80 or 160 um moved the PMOS taps by
+50 to 80 mV in the kit's model, against about 13 mV in fingers of 20 um. The
+committed chain draws 84.82 nA at ff_hot against the 100 nA of ``bias_current``,
+so it cannot be made wider again.
+
+The wider replicas shorten the walk but do not remove the drag. Sample 20 of
+the committed chain, run for 5,000 cycles from the committed ss_cold state
+(``python3 -m minrect.warm --corner ss_cold --cycles 5000`` with the header
+and netlist of its signoff run), ended at 0.9725 V, still falling by 5.9 mV
+per 200 cycles, so it too may lose its operating point in a longer run.
+
+In those scratch runs the nominal state itself had not settled (its own output
+and vbn4 still moved 2.4 to 2.8 mV per 200 cycles at cycle 3,000), so the
+samples' figures above are not those of the bench. The bench's figures with the
+state files of ``make states`` are in the table of operating figures above.
 
 The quiescent bench (``benches/quiescent.sp``) gives the chain current of the
 ``bias_current`` row and the RF-off current of the whole block, the stretch
 row ``standby_current``.
 
-.. list-table:: Quiescent bench, from the same run
+.. list-table:: Quiescent bench, from the run of the operating figures above
    :header-rows: 1
 
    * - Corner
      - chain_current
      - block_current
    * - tt
-     - 23.84 nA
-     - 18.85 nA
+     - 34.15 nA
+     - 14.30 nA
    * - ss_cold
-     - 11.26 nA
-     - 0.74 nA
+     - 14.58 nA
+     - 0.59 nA
    * - ff_hot
-     - 51.81 nA
-     - 151.22 nA
+     - 84.82 nA
+     - 178.18 nA
 
 The chain meets the ``bias_current`` row (100 nA at most) at every corner.
-The whole block draws 151 nA at ff_hot with the RF off, against the 100 nA of
+The whole block draws 178 nA at ff_hot with the RF off (151 nA with the first,
+minimum-width replicas), against the 100 nA of
 the stretch row ``standby_current``, because each stage's transistors sit
 about one Vos into weak inversion (finding R1). The bench starts the DC search
 of the block's stage nodes at even shares of its output with ``.nodeset``.
@@ -494,12 +626,11 @@ Vos at the warm bench's DC step, and the bench names the tap. ``t90`` is
 printed only when the output holds 0.90 V at switch plus 2 us and its last
 one-cycle mean is still at or above the 90 % level.
 
-The figures below come from ``signoff run signoff/rectifier.toml`` in the
-``.ci/run`` of commit fd84b4f, whose state files come from the ``make
-states`` below. On the netlist of commit e197c83 with the earlier ss_cold
-state file, ``signoff sim`` gave the same figures except ``t90`` (8.692 us)
-and ``tap_lag`` (164.3 mV) at ss_cold, because both take their reference from
-the state file.
+The figures below come from the same ``signoff run signoff/rectifier.toml``
+as the operating figures above, on the chain with replicas eight times the
+least width, whose state files come from the ``make states`` above. The first
+chain gave, in the ``.ci/run`` of commit fd84b4f, switch times of 0.811, 7.009
+and 0.195 us, a hold of 1.0187 V at ss_cold and ``t90`` of 9.552 us there.
 
 .. list-table:: Zero-state start, VRF 0.40 V, 5 pF
    :header-rows: 1
@@ -509,39 +640,39 @@ the state file.
      - ss_cold
      - ff_hot
    * - ``start``: i_300, i_600, i_900
-     - 5105, 7828, 8290 nA
-     - 1081, 1859, 2247 nA
-     - 23591, 25545, 18806 nA
+     - 5049, 7692, 8079 nA
+     - 1073, 1839, 2216 nA
+     - 23284, 25150, 18469 nA
    * - ``startup.switch_time``
-     - 0.811 us
-     - 7.009 us
-     - 0.195 us
+     - 0.822 us
+     - 7.057 us
+     - 0.198 us
    * - ``startup.vdc_hold``
-     - 1.1780 V
-     - 1.0187 V
-     - 1.1562 V
+     - 1.1784 V
+     - 1.0370 V
+     - 1.1569 V
    * - ``switch.vdc_hold``
-     - 1.1780 V
-     - 1.0184 V
-     - 1.1562 V
+     - 1.1784 V
+     - 1.0356 V
+     - 1.1569 V
    * - ``startup.t90``
-     - 1.047 us
-     - 9.552 us
-     - 0.268 us
+     - 1.078 us
+     - 9.083 us
+     - 0.276 us
    * - ``startup.tap_lag``
-     - 199.9 mV (vbp1)
-     - 172.3 mV (vbn4)
-     - 116.5 mV (vbp1)
+     - 200.0 mV (vbp1)
+     - 163.8 mV (vbn4)
+     - 135.9 mV (vbp1)
 
-The switch bench agrees with the startup bench to 0.3 mV or better at every
+The switch bench agrees with the startup bench to 1.4 mV or better at every
 corner. On the netlist before the change below they gave 1.223144 V against
 1.223144 V at tt and 0.098497 V against 0.098496 V at ss_cold.
 
 Note that the start at ss_cold is sensitive to the solver. On the earlier
 netlist, tightening reltol from 1e-4 to 5e-5 moved the switch from 10.69 to
 12.22 us, and adding a 0 V source in series with the load moved the tt
-crossings by about 0.6 %. The ss_cold ``t90`` of 9.55 us carries that
-uncertainty against the 10 us of the stretch row ``startup_90``.
+crossings by about 0.6 %. The ss_cold ``t90`` of 9.08 us, which now meets the
+10 us of the stretch row ``startup_90``, carries that uncertainty.
 
 Design of the start at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -653,8 +784,9 @@ other half cycle. A smaller stage-1 PMOS far reservoir still gained a little
 started with the switch at 0.81 and 0.20 us and held 1.178 and 1.156 V.
 
 The stage-4 NMOS tap is still capped by stage 4's share (73 mV at the switch
-against 183 mV in the warm state), and the stage-1 PMOS tap now lags at tt
-and ff_hot, where it sits above v1 at the switch (``tap_lag`` 200 and 116 mV)
+against 183 mV in the warm state, 79 mV with the wider replicas below), and
+the stage-1 PMOS tap now lags at tt and ff_hot, where it sits above v1 at the
+switch (``tap_lag`` 200 and 116 mV, 200 and 136 mV with the wider replicas)
 because its reservoir is mostly on v1. Neither stops the hold. After the
 switch at ss_cold the output first dips to 0.878 V, 0.35 us after the switch,
 as the NMOS taps follow vdc down through their far reservoirs, and then
@@ -808,10 +940,18 @@ and the table gives its output at the end.
      - 7.03 us, 0.943 V
      - 0.20 us, 1.156 V
 
+These tables were made on the first chain. On the chain with replicas eight
+times the least width, the faults run of the same ``signoff run`` as the
+operating figures gave, for ``driver_c1_cut``, 1.1937 V at the end of an
+unsettled run at tt, 1.0979 V unsettled at ss_cold and 1.1641 V settled at
+cycle 636 at ff_hot, and for ``vbn_short_vdc`` 0.6656, 0.2973 and 1.0293 V at
+the end of unsettled runs. The zero-state start was not rerun with the faults
+on that chain.
+
 ``vbn_short_vdc`` drives the warm output below 0.90 V at tt and ss_cold, and
 the zero-state start at ss_cold never reaches the switch, so ``startup_hold``
 and ``start_margin`` would catch it there too. ``driver_c1_cut`` moves the
-output by 22 to 49 mV and fails ``vdc_400`` only through the runs that do not
+output by 18 to 49 mV and fails ``vdc_400`` only through the runs that do not
 settle, so it stays a listed miss (``minrect:miss:driver_c1_cut_uncaught``).
 ``bias_chain_open`` hardly changes the zero-state start, because the
 reservoirs, not the chain, move the taps during a start of a few

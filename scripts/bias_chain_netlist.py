@@ -2,7 +2,7 @@
 
 # Used by scripts/bias_chain_schematic.py, which draws its lines as a schematic
 DEFAULT=dict(Lf=300, gf="v1", Wd=0.15, Ld=0.13, Kd=3, Kdp=10, Ldp=0.13, Kc=1,
-       Wt=0.3, Lt=4, Wb=0.15, Lb=30, Wtp=5, Ltp=1, Wbp=3, Lbp=1,
+       Wt=0.3, Lt=4, Wb=0.15, Lb=30, Wtp=5, Ltp=1, Ftp=1, Wbp=3, Lbp=1,
        Wm=0.3, Lm=10, Wmn=0.15, Lmn=0.13, Kmn=4, Cg0="100f", Cn4="600f", Cp1="600f", Cgs="40f", Cgp="80f", Ch0="60f", Lr=60, Wrp=1.5, Wpc4=0.6, Wnc1=0.3,
        boot="vdc", Cn_own=["0"]*4, Cn_far=["0"]*4, Cp_own=["0"]*4, Cp_far=["0"]*4)
 def stack(prefix, top, gate, bottom, body, typ, w, l, k):
@@ -39,7 +39,7 @@ def build(over={}):
     s.append(f"XB4 vbn4 vbn4 v3 v3 sg13_lv_nmos w={P['Wb']}u l={P['Lb']}u")
     if P['Cn4']!="0": s.append(f"CN4 vbn4 v3 {P['Cn4']}" if rail else f"CN4 vdc vbn4 {P['Cn4']}")
     # stage 4 PMOS tap: core follower
-    s.append(f"XTP4 gnd h0 vbp4 vdc sg13_lv_pmos w={P['Wtp']}u l={P['Ltp']}u")
+    s.append(f"XTP4 gnd h0 vbp4 vdc sg13_lv_pmos w={P['Wtp']}u l={P['Ltp']}u ng={int(P['Ftp'])}")
     s.append(f"XRP4 nm vbp4 vdc vdc sg13_lv_pmos w={P['Wrp']}u l={P['Lbp']}u")
     s.append(f"XBP4 vbp4 vbp4 vdc vdc sg13_lv_pmos w={P['Wbp']}u l={P['Lbp']}u")
     s+=stack("NM","nm","nm","gnd","gnd","n",P['Wmn'],P['Lmn'],Kmn)
@@ -47,7 +47,7 @@ def build(over={}):
     for i,vh in ((3,"v3"),(2,"v2")):
         s+=stack(f"NG{i}_",f"gp{i}","g0","gnd","gnd","n",P['Wd'],P['Ld'],Kd*Kc)
         s+=stack(f"DQ{i}_",f"gp{i}",f"gp{i}",vh,vh,"p",P['Wd'],P['Ldp'],Kdp*Kc)
-        s.append(f"XTP{i} gnd gp{i} vbp{i} {vh} sg13_lv_pmos w={P['Wtp']}u l={P['Ltp']}u")
+        s.append(f"XTP{i} gnd gp{i} vbp{i} {vh} sg13_lv_pmos w={P['Wtp']}u l={P['Ltp']}u ng={int(P['Ftp'])}")
         s.append(f"XBP{i} vbp{i} vbp{i} {vh} {vh} sg13_lv_pmos w={P['Wbp']}u l={P['Lbp']}u")
         if P['Cgp']!="0": s.append(f"CGP{i} gp{i} {vh} {P['Cgp']}" if rail else f"CGP{i} gp{i} gnd {P['Cgp']}")
     # stage 1 PMOS tap: current copy

@@ -28,9 +28,9 @@ for line in text.splitlines():
     if w[0].startswith("X"):
         d, g, s_, b, model = w[1:6]
         kv = dict(x.split("=") for x in w[6:])
-        devs.append(("m", "M" + w[0][1:], (d, g, s_, b), model, kv["w"], kv["l"]))
+        devs.append(("m", "M" + w[0][1:], (d, g, s_, b), model, kv["w"], kv["l"], kv.get("ng", "1")))
     elif w[0].startswith("C"):
-        devs.append(("c", w[0], (w[1], w[2]), None, fval(w[3]), None))
+        devs.append(("c", w[0], (w[1], w[2]), None, fval(w[3]), None, None))
 gnd_map = lambda n: n
 L = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 TITLE = over.get("_title", [])
@@ -51,12 +51,12 @@ def pin(x, y, net, right=True):
         L.append(f"N {x-40} {y} {x} {y} {{lab={net}}}")
         L.append(f"C {{devices/lab_pin.sym}} {x-40} {y} 0 0 {{name=l{lab} sig_type=std_logic lab={net}}}")
 col = 0; row = 0
-for kind, name, nets, model, w, l in devs:
+for kind, name, nets, model, w, l, fingers in devs:
     x = col * 260; y = row * 200
     if kind == "m":
         d, g, s_, b = nets
         sym = "sg13_lv_nmos" if model.endswith("nmos") else "sg13_lv_pmos"
-        L.append(f"C {{sg13g2_pr/{sym}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng=1\nm=1\nmodel={sym}\nspiceprefix=X\n}}")
+        L.append(f"C {{sg13g2_pr/{sym}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={fingers}\nm=1\nmodel={sym}\nspiceprefix=X\n}}")
         top, bot = (d, s_) if sym.endswith("nmos") else (s_, d)
         L.append(f"N {x+20} {y-30} {x+20} {y-60} {{lab={top}}}")
         L.append(f"C {{devices/lab_pin.sym}} {x+20} {y-60} 3 1 {{name=l{lab+1000} lab={top}}}"); lab += 1

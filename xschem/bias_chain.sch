@@ -53,7 +53,7 @@ N 260 30 260 60 {lab=gnd}
 C {devices/lab_pin.sym} 260 60 1 1 {name=l1005 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MD0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -69,7 +69,7 @@ N 540 0 580 0 {lab=gnd}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MFC0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -85,7 +85,7 @@ N 800 0 840 0 {lab=gnd}
 C {devices/lab_pin.sym} 840 0 0 1 {name=l14 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MDP0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -112,7 +112,7 @@ N 1300 30 1300 60 {lab=vdc}
 C {devices/lab_pin.sym} 1300 60 1 1 {name=l1019 lab=vdc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MT1
 l=4u
-w=0.3u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -176,7 +176,7 @@ N 280 200 320 200 {lab=vdc}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l36 sig_type=std_logic lab=vdc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=MPG2_0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -192,7 +192,7 @@ N 540 200 580 200 {lab=vdc}
 C {devices/lab_pin.sym} 580 200 0 1 {name=l40 sig_type=std_logic lab=vdc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MDN2_0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -208,7 +208,7 @@ N 800 200 840 200 {lab=v1}
 C {devices/lab_pin.sym} 840 200 0 1 {name=l44 sig_type=std_logic lab=v1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MT2
 l=4u
-w=0.3u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -251,7 +251,7 @@ N 1560 230 1560 260 {lab=v1}
 C {devices/lab_pin.sym} 1560 260 1 1 {name=l1053 lab=v1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 200 0 0 {name=MPG3_0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -267,7 +267,7 @@ N 1840 200 1880 200 {lab=vdc}
 C {devices/lab_pin.sym} 1880 200 0 1 {name=l58 sig_type=std_logic lab=vdc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDN3_0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -283,7 +283,7 @@ N 20 400 60 400 {lab=v2}
 C {devices/lab_pin.sym} 60 400 0 1 {name=l62 sig_type=std_logic lab=v2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MT3
 l=4u
-w=0.3u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -358,8 +358,8 @@ N 1320 400 1360 400 {lab=v3}
 C {devices/lab_pin.sym} 1360 400 0 1 {name=l80 sig_type=std_logic lab=v3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=MTP4
 l=1u
-w=20u
-ng=1
+w=160u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -406,7 +406,7 @@ N 20 600 60 600 {lab=vdc}
 C {devices/lab_pin.sym} 60 600 0 1 {name=l92 sig_type=std_logic lab=vdc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MNM0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -422,7 +422,7 @@ N 280 600 320 600 {lab=gnd}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l96 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MNG3_0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -438,7 +438,7 @@ N 540 600 580 600 {lab=gnd}
 C {devices/lab_pin.sym} 580 600 0 1 {name=l100 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 600 0 0 {name=MDQ3_0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -454,8 +454,8 @@ N 800 600 840 600 {lab=v3}
 C {devices/lab_pin.sym} 840 600 0 1 {name=l104 sig_type=std_logic lab=v3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 600 0 0 {name=MTP3
 l=1u
-w=20u
-ng=1
+w=160u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -497,7 +497,7 @@ N 1560 630 1560 660 {lab=v3}
 C {devices/lab_pin.sym} 1560 660 1 1 {name=l1113 lab=v3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 600 0 0 {name=MNG2_0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -513,7 +513,7 @@ N 1840 600 1880 600 {lab=gnd}
 C {devices/lab_pin.sym} 1880 600 0 1 {name=l118 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MDQ2_0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -529,8 +529,8 @@ N 20 800 60 800 {lab=v2}
 C {devices/lab_pin.sym} 60 800 0 1 {name=l122 sig_type=std_logic lab=v2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 800 0 0 {name=MTP2
 l=1u
-w=20u
-ng=1
+w=160u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -572,7 +572,7 @@ N 780 830 780 860 {lab=v2}
 C {devices/lab_pin.sym} 780 860 1 1 {name=l1131 lab=v2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MNC1_0
 l=0.13u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos

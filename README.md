@@ -196,9 +196,9 @@ These are the runs of `make states` on the netlist of this tree, as the state fi
 
 | Corner | Output first at 0.90 V | Output 2 us after the switch | State taken from |
 |---|---|---|---|
-| tt | 0.811 us | 1.1780 V | the zero-state start, then two warm runs (the second settled at cycle 200, 1.2151 V, 64.59 %) |
-| ss_cold | 7.009 us | 1.0187 V | the zero-state start, then six warm runs, none settled within 250 cycles; the state of the fourth, which settled at cycle 293 (1.1686 V, 75.13 %) |
-| ff_hot | 0.195 us | 1.1562 V | the zero-state start, then two warm runs (the second settled at cycle 200, 1.1772 V, 43.46 %) |
+| tt | 0.822 us | 1.1784 V | the zero-state start, then two warm runs (the second settled at cycle 207, 1.2212 V, 64.06 %) |
+| ss_cold | 7.057 us | 1.0370 V | the zero-state start, then six warm runs, none settled within 250 cycles; the state of the fourth, which settled at cycle 398 (1.1478 V, 74.01 %) |
+| ff_hot | 0.198 us | 1.1569 V | the zero-state start, then one warm run (settled at cycle 217, 1.1823 V, 38.42 %) |
 
 So every corner starts from zero and holds after the switch, and `make states` fails at ss_cold only because no warm run there settles within 250 cycles (finding R23).
 
@@ -212,46 +212,48 @@ The start from zero is judged by three `command` benches, `python3 -m minrect.st
 | `startup` | zero state, sink behind the switch, until the means reach 90 % of the state file's output and 2 us have passed since the switch, 20 us at most | `switch_time`, `t90` (us), `vdc_hold` (V) 2 us after the switch, and at the switch each stage's `share_i`, `vos_n_i`, `vos_p_i` and `tap_lag` (mV) |
 | `switch` | from the labelled nets of the state file's `[switch]` table, source in phase, sink on, 2 us | `vdc_hold` (V) |
 
-`t90` is printed only when the output holds after the switch. A run that never reaches 0.90 V prints no value. These are the figures on the schematic from `signoff run signoff/rectifier.toml` in the `.ci/run` of commit fd84b4f below (in `build/signoff/rectifier/spec/`). The start time of each corner is `switch_time`, the time at which the output first reaches 0.90 V.
+`t90` is printed only when the output holds after the switch. A run that never reaches 0.90 V prints no value. These are the figures on the schematic from `signoff run signoff/rectifier.toml` on the tree of the commit that widened the chain's replicas, run on three cores on 2026-12-24 (in `build/signoff/rectifier/spec/`). The start time of each corner is `switch_time`, the time at which the output first reaches 0.90 V.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| start time (`startup.switch_time`) | 0.811 us | 7.009 us | 0.195 us |
-| `startup.t90` (stretch `startup_90`, 10 us at most) | 1.047 us | 9.552 us | 0.268 us |
-| `startup.vdc_hold` (`startup_hold`, 0.90 V at least) | 1.1780 V | 1.0187 V | 1.1562 V |
-| `switch.vdc_hold` (`switch_hold`, 0.90 V at least) | 1.1780 V | 1.0184 V | 1.1562 V |
-| `start.margin` (`start_margin`, 10 nA at least) | 5105 nA | 1081 nA | 18806 nA |
-| `startup.tap_lag` | 200 mV (vbp1) | 172 mV (vbn4) | 116 mV (vbp1) |
+| start time (`startup.switch_time`) | 0.822 us | 7.057 us | 0.198 us |
+| `startup.t90` (stretch `startup_90`, 10 us at most) | 1.078 us | 9.083 us | 0.276 us |
+| `startup.vdc_hold` (`startup_hold`, 0.90 V at least) | 1.1784 V | 1.0370 V | 1.1569 V |
+| `switch.vdc_hold` (`switch_hold`, 0.90 V at least) | 1.1784 V | 1.0356 V | 1.1569 V |
+| `start.margin` (`start_margin`, 10 nA at least) | 5049 nA | 1073 nA | 18469 nA |
+| `startup.tap_lag` | 200 mV (vbp1) | 164 mV (vbn4) | 136 mV (vbp1) |
 
 The design of the chain's reservoirs for this start, with every attempt at ss_cold, is in `doc/rectifier.rst`.
 
 ### Figures
 
-These are the block's figures at schematic level from `signoff run signoff/rectifier.toml` in the `.ci/run` of commit fd84b4f below, and a run of the same command on cores 2 to 7 of commit 14f7a6d gave the same figures (warm operating bench of 1,000 cycles, 30 mismatch samples at each corner), in `build/signoff/rectifier/spec/`. The nominal rows are met at every corner and gate CI. The mismatch rows stay open in `signoff/pending`.
+These are the block's figures at schematic level from the same `signoff run signoff/rectifier.toml` (warm operating bench of 1,000 cycles, 30 mismatch samples at each corner), in `build/signoff/rectifier/spec/`. The nominal rows and the mismatch rows at tt are met and gate CI. The `_mismatch_extremes` rows stay open in `signoff/pending`, because most ss_cold samples do not settle.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdc, nominal run (`vdc_400`, 0.90 V at least) | 1.2152 V | 1.1693 V | 1.1772 V |
-| pce, nominal run (`pce_400`, 25 % at least) | 64.70 % | 74.03 % | 43.46 % |
-| settled at cycle, nominal run | 200 | 808 | 200 |
-| drift, nominal run (`settled`, 1 mV at most) | 0.008 mV | 0.076 mV | 0.009 mV |
-| mismatch samples settled | 23 of 30, at cycles 203 to 934 | 6 of 30, at cycles 227 to 973 | 30 of 30, at cycles 201 to 877 |
-| vdc and pce of the settled samples | 1.1943 to 1.2317 V, 51.61 to 68.23 % | 1.1553 to 1.1904 V, 63.75 to 76.72 % | 1.1477 to 1.1831 V, 33.81 to 48.54 % |
-| vdc at the end of the unsettled samples | 1.1463 to 1.2004 V | 0.9891 to 1.2300 V | |
-| chain_current (`bias_current`, 100 nA at most) | 23.84 nA | 11.26 nA | 51.81 nA |
-| block_current (stretch `standby_current`, 100 nA at most) | 18.85 nA | 0.74 nA | 151.22 nA |
+| vdc, nominal run (`vdc_400`, 0.90 V at least) | 1.2208 V | 1.1464 V | 1.1821 V |
+| pce, nominal run (`pce_400`, 25 % at least) | 63.80 % | 72.83 % | 38.42 % |
+| settled at cycle, nominal run | 200 | 689 | 200 |
+| drift, nominal run (`settled`, 1 mV at most) | 0.007 mV | 0.070 mV | 0.003 mV |
+| mismatch samples settled | 30 of 30, at cycles 200 to 722 | 5 of 30, at cycles 544 to 970 | 30 of 30, at cycles 200 to 303 |
+| vdc and pce of the settled samples | 1.2074 to 1.2280 V, 59.34 to 66.67 % | 1.1355 to 1.1491 V, 72.09 to 74.63 % | 1.1792 to 1.1828 V, 35.33 to 40.89 % |
+| vdc at the end of the unsettled samples | | 1.1003 to 1.1802 V | |
+| chain_current (`bias_current`, 100 nA at most) | 34.15 nA | 14.58 nA | 84.82 nA |
+| block_current (stretch `standby_current`, 100 nA at most) | 14.30 nA | 0.59 nA | 178.18 nA |
 
-Every settled run held `vdc` at 1.1477 V or more and `pce` at 33.81 % or more, with a drift of 0.081 mV or less. The samples that do not settle are still moving by 1 to 33 mV per 200 cycles at cycle 1,000, which is the slow mode of finding R23: each run restarts the taps at their DC values, and at ss_cold the followers that move them carry a fraction of a nA. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
+Every settled run held `vdc` at 1.1355 V or more and `pce` at 35.33 % or more, with a drift of 0.070 mV or less. The ss_cold samples that do not settle are still moving by 1.0 to 8.3 mV per 200 cycles at cycle 1,000. This is finding R23: a sample starts from the nominal state, its chain's own offsets move its operating point, and on the way the reservoirs drag the taps with the output faster than the chain's followers, which carry about a nA at ss_cold, can restore them. Widening the chain's replicas eight times cut the spread of the taps over the samples from 13 to 39 mV to 2 to 13 mV, which settled every tt sample and narrowed the ss_cold spread, and `doc/rectifier.rst` gives the attempts. With the first replicas 23 of 30 tt samples and 6 of 30 ss_cold samples settled. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
 
 To run one bench at one corner while you design, use `signoff sim signoff/rectifier.toml operating --corner ss_cold --schematic --samples 0 --out build/signoff/NAME`. Without `--samples 0` it also runs the 30 mismatch samples.
 
-The bias chain's schematic is written by `python3 scripts/bias_chain_schematic.py "$(cat xschem/bias_chain.json)" xschem/bias_chain` from the sizes in `xschem/bias_chain.json`, and a test fails when the committed schematic differs from what it writes. The script also writes a plain `xschem/bias_chain.sym`, while the block is drawn against the committed symbol, so restore that file with `git checkout xschem/bias_chain.sym` afterwards. To characterise the chain, run `make netlists` and then `taskset -c 2-7 python3 scripts/bias_chain_corners.py`. It runs a DC deck and a supply-ramp deck at tt, ss_cold and ff_hot in `build/bias_chain/CORNER/`, prints Vos of every tap and the chain current at vdc = 0.9, 1.0 and 1.25 V, and prints each tap's share of its DC value when vdc first reaches 0.90 V on the ramp. It exits 1 when a tap is more than 20 % short, which vbp1 is at every corner today (its reservoir is mostly on v1), and five taps at ss_cold. To see which series holds back an operating run, run `python3 -m minrect.post.taps --folder RUN` on its folder.
+The bias chain's schematic is written by `python3 scripts/bias_chain_schematic.py "$(cat xschem/bias_chain.json)" xschem/bias_chain` from the sizes in `xschem/bias_chain.json`, and a test fails when the committed schematic differs from what it writes. The script also writes a plain `xschem/bias_chain.sym`, while the block is drawn against the committed symbol, so restore that file with `git checkout xschem/bias_chain.sym` afterwards. To characterise the chain, run `make netlists` and then `taskset -c 2-7 python3 scripts/bias_chain_corners.py`. It runs a DC deck and a supply-ramp deck at tt, ss_cold and ff_hot in `build/bias_chain/CORNER/`, prints Vos of every tap and the chain current at vdc = 0.9, 1.0 and 1.25 V, and prints each tap's share of its DC value when vdc first reaches 0.90 V on the ramp. It exits 1 when a tap is more than 20 % short, which vbp1 is at every corner today (its reservoir is mostly on v1), and six taps at ss_cold. To see which series holds back an operating run, run `python3 -m minrect.post.taps --folder RUN` on its folder.
 
 | Chain parameter in `xschem/bias_chain.json` | Meaning |
 |---|---|
 | `boot` | "rail" holds each replica gate to its own rail; "vdc" couples it to vdc |
 | `Cn_own`, `Cp_own` | reservoir of taps 1 to 4 to the stage's own rail (VL for NMOS, VH for PMOS) |
 | `Cn_far`, `Cp_far` | reservoir of taps 1 to 4 to vdc (NMOS) or gnd (PMOS) |
+| `Wd`, `Wmn`, `Wnc1` | width in um of the short replicas and mirrors (L 0.13 um) |
+| `Wt`, `Wtp`, `Ftp` | width in um of the NMOS and PMOS followers, and the finger count of the PMOS followers |
 
 To rerun the driver sizing, run `make netlists` and then, for example, `python3 scripts/driver_sizing.py charge --corners ss_cold --cycles 6000 --out RUNS`. The `charge` mode prints each driver output's charge time and swing ratio beside the hand model, and the `operating` mode prints VDC, PCE, the settling time and the cost per simulated microsecond. Both put ideal taps in their scratch decks, which are no part of any cell, and use `vntol=1e-4`, because at ss_cold the DC point does not converge otherwise. You can resize a driver cell's pair with `--driver-n`, `--driver-p`, `--driver-nb` or `--driver-pb` (W,L in um) and its coupling capacitors with `--cap-n`, `--cap-p`, `--cap-nb` or `--cap-pb` (side in um). `--netlist` takes another netlist of the block, and `--cores` and `--jobs` set the taskset core list and the number of runs at once. `--variant` rewrites the edge-stage drivers in the scratch deck only, and every result line names the variants it ran with.
 
