@@ -12,7 +12,7 @@ SOURCES := $(wildcard minrect/*.py minrect/primitives/*.py)
 SCHEMATICS := $(wildcard $(SCHEMATIC_DIR)/*.sch)
 XSCHEM_NETLISTS := $(SCHEMATICS:$(SCHEMATIC_DIR)/%.sch=$(XSCHEM_DIR)/%.spice)
 
-.PHONY: all layouts netlists extracted checks signoff test clean gds check-vias check-rings check-rules mim-density states check-states
+.PHONY: all layouts netlists extracted checks signoff test clean gds check-vias check-rings check-rules mim-density states check-states sweep
 .SECONDARY:
 
 all: layouts
@@ -74,15 +74,21 @@ checks: check-vias check-rings check-rules check-states
 # State files of the warm benches: each must fit the netlist just built
 STATES := $(wildcard benches/states/*.toml)
 
-check-states: $(XSCHEM_DIR)/driven_gate_rectifier.spice
+check-states: $(XSCHEM_DIR)/driven_gate_rectifier.spice $(XSCHEM_DIR)/four_transistor_rectifier.spice
 	$(PYTHON) -m minrect.states --netlist $< $(STATES)
 
 # Record the state of every corner, outside CI: a zero-state start, then a warm
 # operating run from its end. STATES_CORES spreads the corners over those cores.
 STATES_CORES ?=
 
-states: $(XSCHEM_DIR)/driven_gate_rectifier.spice
+states: $(XSCHEM_DIR)/driven_gate_rectifier.spice $(XSCHEM_DIR)/four_transistor_rectifier.spice
 	$(PYTHON) -m minrect.record --netlist $< --out build/states --cores "$(STATES_CORES)"
+
+# Sweep both designs over the full VRF list, outside CI, and write doc/sweep.txt
+SWEEP_CORES ?=
+
+sweep: $(XSCHEM_DIR)/driven_gate_rectifier.spice $(XSCHEM_DIR)/four_transistor_rectifier.spice
+	$(PYTHON) -m minrect.sweep --full --cores "$(SWEEP_CORES)"
 
 # Sign off every configuration, failing on SIGNOFF FAIL or ERROR
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -869,6 +869,90 @@ the DC point, and an isolated p-well for that NMOS pair. Neither was designed.
 ``python3 scripts/driver_sizing.py operating --variant stage1-nmos-driver stage4-dtmos``
 writes these scratch netlists.
 
+The peer
+--------
+
+``xschem/four_transistor_rectifier.sch`` is the conventional four-stage
+rectifier that the block is judged against. It holds exactly the block's
+rectifier transistors (MN 10 fingers of 1 um, MP 10 fingers of 2 um, L = 0.13 um,
+the same instance names, wells and rails) and its Cr = 1 pF on stages 2 to 4,
+with each gate cross-connected to the other node of its stage, as in the
+four-transistor cell. It has no gate driver and no bias chain, and its ports
+are those of the block in the same order. ``scripts/peer_schematic.py`` writes
+the schematic, and ``tests/test_peer.py`` holds it to the block device by
+device. It is a cell of ``signoff/rectifier.toml`` with no layout yet.
+
+Warm runs away from the operating point
+---------------------------------------
+
+The sensitivity and sweep benches run the warm bench at other RF levels, and
+the sensitivity bench runs the peer as well. ``benches/operating.sp`` now holds
+only the source and the load, and ``python3 -m minrect.warm`` adds the design
+under test as ``Xdut`` and the level as the parameter ``vrf``. The peer has no
+taps, so its runs have no first step, and the second holds ``.ic`` on the stage
+outputs and the x and y nodes alone.
+
+Each run starts from a state file of its own design, corner and level.
+``benches/points.toml`` lists the levels, and ``make states`` records a file
+for each of them beside the block's operating state
+(``benches/states/CORNER-DESIGN-MV.toml``, for example ``tt-peer-465.toml``).
+The block walks out from its operating state at 0.40 V, one level after the
+other, so that each level starts from the end of its neighbour. The peer
+starts at its highest level from even shares of 0.90 V and walks down. At
+each level the warm runs of 4,000 cycles repeat, as for the operating state,
+until one settles within 250 cycles of its own start, six runs at most.
+
+Sensitivity bench
+-----------------
+
+``python3 -m minrect.sensitivity`` runs each design warm at the three levels
+that ``benches/points.toml`` gives for the corner, each from its own state
+file, for 1,000 cycles with the operating bench's settle rule. The crossing of
+a design is interpolated on the straight line between the first pair of
+neighbouring levels whose outputs lie below and at or above 0.90 V, both
+settled. Levels that do not bracket 0.90 V, or a bracket with an unsettled
+run, give no value. The bench prints ``vrf_driven`` and ``vrf_peer`` (V),
+``margin``, the peer's crossing less the block's (mV), and ``drift``, the
+largest drift of the six runs (mV), which has no value when a run did not
+settle.
+
+Sweep bench
+-----------
+
+``python3 -m minrect.sweep`` runs the block warm with the 4 uA load at the
+short list of ``benches/points.toml`` (0.30, 0.375 and 0.45 V), each from its
+own state file. It prints one line for each level (``vdc``, ``pce`` and
+``drift``, or that the run did not settle), then ``pce_peak`` and ``vrf_peak``
+over the settled levels, ``vdc_300`` from the level at exactly 0.30 V (the
+bench fails without it) and ``drift``, the largest of any level, with no value
+when a level did not settle.
+
+``make sweep`` (``python3 -m minrect.sweep --full``) runs both designs over
+the full list from 0.25 to 0.70 V in steps of 25 mV, outside CI, and writes
+``doc/sweep.txt``. Each level starts from the end of its neighbour: the block
+walks up and down from its operating state at 0.40 V, and the peer walks down
+from 0.70 V, where it starts from even shares of 0.90 V. A level runs 2,000
+cycles and reruns from its own end, three runs at most, until a run settles.
+Set ``SWEEP_CORES`` to spread the six walks over cores.
+
+Leakage bench
+-------------
+
+``python3 -m minrect.leakage`` places each of the block's eight driver
+instances on its own in one deck, with its x and y (and, for a boosted cell,
+kx and ky) driven by bench sources that reproduce its stage's nodes at the
+operating point, its rail held at the stage's DC level, and its bias node on a
+DC source at the tap of the warm bench's first step. The x and y sources are
+sines at the state file's DC level, with the amplitude and phase fitted to a
+recorded warm run of 60 cycles that the bench runs first, and the stage
+transistors whose gates hang on the driver outputs are copied onto the same
+sources as gate loads. A driver's figure is the one-cycle mean of the current
+drawn from its bias node (positive when drawn from the node), taken over 20
+cycles once it moves less than 0.1 nA across 200 cycles. The run is 3,000
+cycles at 80 steps a cycle, and ``bias_node`` is the largest magnitude of the
+eight. Against a resistor of known value on one bias node in a second deck
+the bench's measurement agreed to five digits (``tests/test_leakage.py``).
+
 Planted faults at schematic level
 ---------------------------------
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from minrect import spice, states, warm
+from minrect import points, spice, states, warm
 from minrect.post import operating
 from minrect.post.waveform import WaveformError, cycle_means, read_wrdata
 
@@ -30,6 +30,7 @@ COMMAND = "make states"
 
 # Estimated output of each corner, and the estimated driver offsets
 ESTIMATED_VDC = {"tt": 1.16, "ss_cold": 1.25, "ff_hot": 1.22}
+PEER_VDC = 0.90
 OFFSET_N = 0.18
 OFFSET_P = -0.168
 XY_ABOVE_VL = 0.19
@@ -39,9 +40,9 @@ class RecordError(Exception):
     """A run that cannot give a state"""
 
 
-def estimate(corner):
+def estimate(corner, output=None):
     """Stage outputs at even shares, x and y at VL plus half the swing, and the mean driver offsets"""
-    output = ESTIMATED_VDC[corner]
+    output = ESTIMATED_VDC[corner] if output is None else output
     shares = {f"xdut.v{stage}": output * stage / 4 for stage in (1, 2, 3)} | {"vdc": output}
     nodes = dict(shares)
     nodes["rf_p"] = nodes["rf_n"] = XY_ABOVE_VL
@@ -155,15 +156,125 @@ def step_fraction(starts, ends, smallest=SMALLEST_STEP):
     return float(min(1.0, max(smallest, 1 / (1 - slope))))
 
 
-def settled_state(folder):
+def settled_state(folder, design=states.BLOCK):
     """Stage outputs, x and y nodes and driver offsets over the last 20 cycles of a recording run"""
-    nets = warm.read_nets(folder)
+    nets = warm.read_nets(folder, design)
     times = nets["time"]
     means = {net: cycle_means(times, nets[net], operating.PERIOD, times[0])[-operating.MEASURED_CYCLES:].mean()
-             for net in warm.record_nets()}
+             for net in warm.record_nets(design)}
     nodes = {node: float(means[node]) for node in states.NODES}
-    offsets = {output: float(means[output] - means[tap]) for output, tap in states.DRIVER_TAPS.items()}
+    offsets = {output: float(means[output] - means[tap]) for output, tap in states.driver_taps(design).items()}
     return nodes, offsets
+
+
+def settle(folder, header, netlist, initial, length, cycles, vrf=warm.VRF, label="operating run", tag=""):
+    """Warm runs from initial until one settles within QUICK_SETTLE cycles of its own start
+
+    Returns the state arguments (nodes, offsets), the notes, and a problem or None.
+    Reruns start from the state that the run before recorded, and keep the state
+    of the run that settled soonest.
+    """
+    design = initial.get("design", states.BLOCK)
+    notes, starts, ends, best = [], [], [], None
+    for attempt in range(1, PASSES + 1):
+        run_folder = Path(folder) / f"{label.split()[0]}{attempt}"
+        name = f"{label[0].upper()}{label[1:]} {attempt}"
+
+        # Keep the state of the runs before a void rerun; a void first run has none
+        try:
+            _, found, _ = warm.run(run_folder, header, netlist, initial, length, record=True, vrf=vrf)
+        except warm.WarmError as error:
+            if attempt == 1:
+                raise
+            notes.append(f"{name}: void ({error})")
+            print(f"states: {tag}: {notes[-1]}", flush=True)
+            break
+        nodes, offsets = settled_state(run_folder, design)
+        if found is None:
+            notes.append(f"{name}: not settled within {length} cycles; state from its last 20 cycles")
+        else:
+            notes.append(f"{name}: settled at cycle {found['settled_cycle']}, vdc {found['vdc']:.4f} V, "
+                         f"pce {found['pce']:.2f} %; state from its last 20 cycles")
+        print(f"states: {tag}: {notes[-1]}", flush=True)
+        if found is not None and (best is None or found["settled_cycle"] < best[0]):
+            best = (found["settled_cycle"], attempt, nodes, offsets)
+        if found is not None and found["settled_cycle"] <= QUICK_SETTLE:
+            return (nodes, offsets), notes, None, attempt
+        if attempt == PASSES:
+            break
+
+        # Step towards the state that a run ends where it began; a plain rerun from
+        # the end overshoots where the end swings to the other side (ss_cold)
+        ends.append(nodes["vdc"])
+        starts.append(initial["nodes"]["vdc"])
+        fraction = step_fraction(starts, ends)
+        if fraction < 1:
+            notes.append(f"{name[:-len(str(attempt))]}{attempt + 1} starts {fraction:.2f} of the way from run "
+                         f"{attempt}'s start to its end")
+            print(f"states: {tag}: {notes[-1]}", flush=True)
+        initial = {"design": design,
+                   "nodes": {key: value + fraction * (nodes[key] - value) for key, value in initial["nodes"].items()},
+                   "offsets": {key: value + fraction * (offsets[key] - value) for key, value in initial["offsets"].items()}}
+        length = cycles
+
+    # Keep the state of the run that settled soonest, since the last one may have swung away
+    problem = f"no run of {PASSES} settled within {QUICK_SETTLE} cycles of its own start"
+    if best is not None:
+        _, kept, nodes, offsets = best
+        notes.append(f"State from the end of {label} {kept}, which settled soonest")
+    return (nodes, offsets), notes, problem, PASSES
+
+
+def level_runs(corner, base, netlist, operating_state, cycles, estimate_cycles, state_folder, missing_only=False):
+    """States of the block and the peer at the levels of benches/points.toml; returns the failures
+
+    The block walks out from its operating state, one level after the other, so
+    that each run starts near its end. The peer starts from even shares of 0.90 V
+    at its highest level, where it holds its output, and walks down.
+    """
+    failures = []
+    header = (Path(base) / corner / "header.spice").resolve()
+    for design in states.DESIGNS:
+        levels = points.levels(design, corner)
+        design_netlist = states.netlist_path(design, Path(netlist).parent).resolve()
+        if not design_netlist.is_file():
+            raise RecordError(f"no netlist {design_netlist}; run make netlists first")
+        text = design_netlist.read_text()
+        if design == states.BLOCK:
+            origin, first = states.OPERATING_VRF, dict(operating_state, design=design)
+            length = cycles
+        else:
+            origin = max(levels)
+            nodes, _ = estimate(corner, PEER_VDC)
+            first, length = {"design": design, "nodes": nodes, "offsets": {}}, estimate_cycles
+        walks = [sorted(level for level in levels if level >= origin),
+                 sorted((level for level in levels if level < origin), reverse=True)]
+        if design != states.BLOCK:
+            walks = [sorted(levels, reverse=True)]
+        for walk in walks:
+            state, run_length = first, length
+            for level in walk:
+                short = f"{states.DESIGNS[design]}-{round(level * 1000)}"
+                tag = f"{corner} {short}"
+                path = Path(state_folder) / states.file_name(corner, design, level)
+
+                # Keep a level already recorded from this netlist, and walk on from it
+                if missing_only and path.is_file() and states.check(path, netlist) == []:
+                    kept = states.read(path)
+                    print(f"states: {tag}: kept {path}", flush=True)
+                    state, run_length = {"design": design, "nodes": kept["nodes"], "offsets": kept["offsets"]}, cycles
+                    continue
+                print(f"states: {tag}: warm runs at VRF {level:g} V", flush=True)
+                (nodes, offsets), notes, problem = settle(Path(base) / corner / short, header, design_netlist,
+                                                          state, run_length, cycles, level, "level run", tag)[:3]
+                if problem:
+                    notes.append(f"make states failed here: {problem}")
+                    failures.append(f"{short}: {problem}")
+                states.write(path, corner, text, COMMAND, f"warm runs of {cycles} cycles walking from VRF "
+                             f"{origin:g} V", nodes, offsets, notes=notes, design=design, vrf=level)
+                print(f"states: {tag}: wrote {path}", flush=True)
+                state, run_length = {"design": design, "nodes": nodes, "offsets": offsets}, cycles
+    return failures
 
 
 def corner_run(corner, base, netlist, cycles, estimate_cycles):
@@ -201,44 +312,11 @@ def corner_run(corner, base, netlist, cycles, estimate_cycles):
 
     # Rerun from each recorded state until a run from it settles at once, so that
     # the state is one that the warm bench itself holds, taps from the DC point included
-    starts, ends, best = [], [], None
-    for attempt in range(1, PASSES + 1):
-        run_folder = folder / f"operating{attempt}"
-        _, found, _ = warm.run(run_folder, header, netlist, initial, length, record=True)
-        nodes, offsets = settled_state(run_folder)
-        if found is None:
-            notes.append(f"Operating run {attempt}: not settled within {length} cycles; state from its last 20 cycles")
-        else:
-            notes.append(f"Operating run {attempt}: settled at cycle {found['settled_cycle']}, vdc {found['vdc']:.4f} V, "
-                         f"pce {found['pce']:.2f} %; state from its last 20 cycles")
-        print(f"states: {corner}: {notes[-1]}", flush=True)
-        if found is not None and (best is None or found["settled_cycle"] < best[0]):
-            best = (found["settled_cycle"], attempt, nodes, offsets)
-        if found is not None and found["settled_cycle"] <= QUICK_SETTLE:
-            break
-        if attempt == PASSES:
-            continue
-
-        # Step towards the state that a run ends where it began; a plain rerun from
-        # the end overshoots where the end swings to the other side (ss_cold)
-        ends.append(nodes["vdc"])
-        starts.append(initial["nodes"]["vdc"])
-        fraction = step_fraction(starts, ends)
-        if fraction < 1:
-            notes.append(f"Operating run {attempt + 1} starts {fraction:.2f} of the way from run {attempt}'s start "
-                         f"to its end")
-            print(f"states: {corner}: {notes[-1]}", flush=True)
-        initial = {key: {name: initial[key][name] + fraction * (end[name] - initial[key][name]) for name in end}
-                   for key, end in (("nodes", nodes), ("offsets", offsets))}
-        length = cycles
-    else:
-        problem = f"no run of {PASSES} settled within {QUICK_SETTLE} cycles of its own start"
+    (nodes, offsets), run_notes, problem, attempt = settle(folder, header, netlist, initial, length, cycles,
+                                                           tag=corner)
+    notes += run_notes
+    if problem:
         failure = f"{failure}; {problem}" if failure else problem
-
-        # Keep the state of the run that settled soonest, since the last one may have swung away
-        if best is not None:
-            _, kept, nodes, offsets = best
-            notes.append(f"State from the end of operating run {kept}, which settled soonest")
     source += f", then {attempt - 1} more from the states it recorded" if attempt > 1 else ""
     switch = {"time": start["switch"], "nets": start["nets"]} if start["nets"] else None
     return dict(corner=corner, source=source, nodes=nodes, offsets=offsets, switch=switch, notes=notes), failure
@@ -253,6 +331,10 @@ def main(argv=None):
     parser.add_argument("--cores", default="", help="cores for the runs, such as 2-7 (default: any)")
     parser.add_argument("--cycles", type=int, default=OPERATING_CYCLES)
     parser.add_argument("--estimate-cycles", type=int, default=ESTIMATE_CYCLES)
+    parser.add_argument("--levels-only", action="store_true",
+                        help="keep each corner's operating state and record the other levels alone")
+    parser.add_argument("--levels-missing", action="store_true",
+                        help="with --levels-only, keep every level whose state file fits the netlist")
     args = parser.parse_args(argv)
 
     netlist = Path(args.netlist)
@@ -292,7 +374,8 @@ def run_in_process(corner, args, core):
     """One corner in its own Python process on its own core; its lines name the corner"""
     command = [sys.executable, "-m", "minrect.record", "--one", corner, "--netlist", args.netlist,
                "--out", args.out, "--states", args.states, "--cycles", str(args.cycles),
-               "--estimate-cycles", str(args.estimate_cycles)]
+               "--estimate-cycles", str(args.estimate_cycles)] + (["--levels-only"] if args.levels_only else []) \
+        + (["--levels-missing"] if args.levels_missing else [])
     if core is not None:
         command = ["taskset", "-c", str(core)] + command
     done = subprocess.run(command, stdin=subprocess.DEVNULL)
@@ -308,6 +391,8 @@ def one(argv):
     parser.add_argument("--states", required=True)
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--estimate-cycles", type=int, required=True)
+    parser.add_argument("--levels-only", action="store_true")
+    parser.add_argument("--levels-missing", action="store_true")
     args = parser.parse_args(argv)
     text = Path(args.netlist).read_text()
 
@@ -317,18 +402,30 @@ def one(argv):
     spice.write_spiceinit(init)
     os.environ["SPICE_USERINIT_DIR"] = str(init.resolve())
     try:
-        found, failure = corner_run(args.one, args.out, args.netlist, args.cycles, args.estimate_cycles)
-    except (RecordError, warm.WarmError, WaveformError, states.StateError, spice.KitError) as error:
+        if args.levels_only:
+            state = states.read(Path(args.states) / f"{args.one}.toml")
+            found, failure = {"nodes": state["nodes"], "offsets": state["offsets"]}, None
+            (Path(args.out) / args.one).mkdir(parents=True, exist_ok=True)
+            (Path(args.out) / args.one / "header.spice").write_text(spice.corner_header(args.one))
+        else:
+            found, failure = corner_run(args.one, args.out, args.netlist, args.cycles, args.estimate_cycles)
+            notes = found.pop("notes")
+            if failure:
+                notes.append(f"make states failed at this corner: {failure}")
+            path = Path(args.states) / f"{args.one}.toml"
+            states.write(path, netlist_text=text, command=COMMAND, notes=notes, **found)
+            print(f"states: {args.one}: wrote {path}")
+
+        # Walk to the other levels from the operating state
+        failures = level_runs(args.one, args.out, args.netlist, {"nodes": found["nodes"], "offsets": found["offsets"]},
+                              args.cycles, args.estimate_cycles, args.states, args.levels_missing)
+    except (RecordError, warm.WarmError, WaveformError, states.StateError, spice.KitError,
+            points.PointsError) as error:
         print(f"states: {args.one}: FAIL: {error}")
         return 1
-    notes = found.pop("notes")
-    if failure:
-        notes.append(f"make states failed at this corner: {failure}")
-    path = Path(args.states) / f"{args.one}.toml"
-    states.write(path, netlist_text=text, command=COMMAND, notes=notes, **found)
-    print(f"states: {args.one}: wrote {path}")
-    if failure:
-        print(f"states: {args.one}: FAIL: {failure}")
+    failures = ([failure] if failure else []) + failures
+    if failures:
+        print(f"states: {args.one}: FAIL: {'; '.join(failures)}")
         return 1
     return 0
 

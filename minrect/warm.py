@@ -14,6 +14,7 @@ from minrect.post.waveform import WaveformError, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "benches" / "operating.sp"
 CYCLES = 1000
+VRF = 0.40
 STEP = 54e-12
 DC_FILE = "dc.txt"
 DC_OPTIONS = ".option gmin=1e-15"
@@ -28,10 +29,17 @@ class WarmError(Exception):
     """A step that did not run cleanly"""
 
 
-def deck(title, header, netlist, ics, control):
+def circuit(design=states.BLOCK, vrf=VRF):
+    """The design under test with the source and load at vrf"""
+    if design not in states.DESIGNS:
+        raise WarmError(f"no design {design}; the warm benches know {', '.join(states.DESIGNS)}")
+    return f"Xdut rf_p rf_n vdc 0 {design}\n.param vrf={vrf:.9g}\n" + CIRCUIT.read_text()
+
+
+def deck(title, header, netlist, ics, control, design=states.BLOCK, vrf=VRF):
     """Text of one step's deck"""
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
-                      CIRCUIT.read_text(), ics, ".control", "set wr_singlescale", "set wr_vecnames",
+                      circuit(design, vrf), ics, ".control", "set wr_singlescale", "set wr_vecnames",
                       *control, ".endc", ".end"]) + "\n"
 
 
@@ -58,7 +66,7 @@ def run_ngspice(folder, name, text):
     return log
 
 
-def solve_taps(folder, header, netlist, state):
+def solve_taps(folder, header, netlist, state, vrf=VRF):
     """Step 1: the taps of the DC point with the stage outputs and the x and y nodes set"""
     columns = " ".join(f"v({tap})" for tap in states.TAPS)
 
@@ -67,7 +75,7 @@ def solve_taps(folder, header, netlist, state):
     # with the chain open the search then fell back to the transient op.
     ics = states.ic_lines(state["nodes"]) + "\n" + DC_OPTIONS
     text = deck("warm operating bench, step 1: DC point", header, netlist, ics,
-                [f"tran {STEP:g} {STEP:g}", f"wrdata {DC_FILE} {columns}"])
+                [f"tran {STEP:g} {STEP:g}", f"wrdata {DC_FILE} {columns}"], vrf=vrf)
     run_ngspice(folder, "step1", text)
     table = read_wrdata(Path(folder) / DC_FILE, len(states.TAPS) + 1)
     if table[0, 0] != 0:
@@ -78,52 +86,62 @@ def solve_taps(folder, header, netlist, state):
 def start_values(state, taps):
     """Every .ic of step 2: the state's nodes, the taps, and each driver output at its tap plus its offset"""
     values = dict(state["nodes"])
+    if not taps:
+        return values
     values.update(taps)
     values.update({output: taps[tap] + state["offsets"][output] for output, tap in states.DRIVER_TAPS.items()})
     return values
 
 
-def transient(folder, header, netlist, values, cycles, record=False):
+def transient(folder, header, netlist, values, cycles, record=False, design=states.BLOCK, vrf=VRF):
     """Step 2: the operating run of cycles RF periods from values"""
     # Write a deck of its own, because an .ic line holds its node in every analysis
     # of a deck, and a driver output held in step 1 would drag its tap through a
     # boosted clamp. The same header draws the same mismatch sample.
-    columns = ["v(vdc)", "v(rf_p,rf_n)", "i(vrf)"] + [f"v({tap})" for tap in states.TAPS]
+    columns = ["v(vdc)", "v(rf_p,rf_n)", "i(vrf)"] + [f"v({tap})" for tap in states.taps(design)]
     control = [f"tran {STEP:g} {cycles * operating.PERIOD:.9g}", f"wrdata {operating.DATA_FILE} {' '.join(columns)}"]
     if record:
-        control.append(f"wrdata {NETS_FILE} " + " ".join(f"v({net})" for net in record_nets()))
-    text = deck(f"warm operating bench, step 2: {cycles} cycles", header, netlist, states.ic_lines(values), control)
+        control.append(f"wrdata {NETS_FILE} " + " ".join(f"v({net})" for net in record_nets(design)))
+    text = deck(f"warm operating bench, step 2: {cycles} cycles", header, netlist, states.ic_lines(values), control,
+                design, vrf)
     run_ngspice(folder, "step2", text)
 
 
-def record_nets():
+def record_nets(design=states.BLOCK):
     """Nets that a recording run writes: stage outputs, x and y, taps and driver outputs"""
-    return states.NODES + states.TAPS + list(states.DRIVER_TAPS)
+    return states.NODES + states.taps(design) + list(states.driver_taps(design))
 
 
-def read_nets(folder):
+def read_nets(folder, design=states.BLOCK):
     """Columns of a recording run by net name, with the time first"""
-    nets = record_nets()
+    nets = record_nets(design)
     table = read_wrdata(Path(folder) / NETS_FILE, len(nets) + 1)
     found = {"time": table[:, 0]}
     found.update({net: table[:, index + 1] for index, net in enumerate(nets)})
     return found
 
 
-def state_path(corner, folder=None):
-    return Path(folder or ROOT / states.FOLDER) / f"{corner}.toml"
+def state_path(corner, folder=None, design=states.BLOCK, vrf=VRF):
+    return Path(folder or ROOT / states.FOLDER) / states.file_name(corner, design, vrf)
 
 
-def run(folder, header, netlist, state, cycles=CYCLES, record=False):
-    """Both steps; returns the taps of step 1 and the figures, or None for figures when the run does not settle"""
+def run(folder, header, netlist, state, cycles=CYCLES, record=False, vrf=VRF):
+    """Both steps; returns the taps of step 1 and the figures, or None for figures when the run does not settle
+
+    The design is the state's. A design without taps (the peer) has no first step,
+    and its second step holds .ic on the state's nodes alone.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"warm: step 1, DC point in {folder}", flush=True)
-    taps = solve_taps(folder, header, netlist, state)
-    print("warm: taps " + " ".join(f"{tap.split('.')[-1]} {value:.5f}" for tap, value in taps.items()), flush=True)
-    print(f"warm: step 2, {cycles} cycles", flush=True)
-    transient(folder, header, netlist, start_values(state, taps), cycles, record)
-    result = operating.read_run(folder / operating.DATA_FILE)
+    design = state.get("design", states.BLOCK)
+    taps = {}
+    if states.taps(design):
+        print(f"warm: step 1, DC point in {folder}", flush=True)
+        taps = solve_taps(folder, header, netlist, state, vrf)
+        print("warm: taps " + " ".join(f"{tap.split('.')[-1]} {value:.5f}" for tap, value in taps.items()), flush=True)
+    print(f"warm: step 2, {design} at VRF {vrf:g} V, {cycles} cycles", flush=True)
+    transient(folder, header, netlist, start_values(state, taps), cycles, record, design, vrf)
+    result = operating.read_run(folder / operating.DATA_FILE, states.taps(design))
     return taps, operating.figures(result), result
 
 

@@ -241,3 +241,77 @@ def test_step_fraction_is_bounded_and_refuses_unequal_lists():
         record.step_fraction([1.0, 1.1], [1.0])
     with pytest.raises(record.RecordError):
         record.step_fraction([], [])
+
+
+# Walks to the levels of benches/points.toml
+
+def test_level_runs_walk_out_from_the_operating_state_and_down_for_the_peer(tmp_path, monkeypatch):
+    from minrect import points, states
+    table = tmp_path / "points.toml"
+    table.write_text("[sweep]\nvrf = [0.30, 0.375, 0.45]\n[sensitivity.driven]\ntt = [0.33, 0.35, 0.37]\n"
+                     "[sensitivity.peer]\ntt = [0.45, 0.47, 0.49]\n")
+    monkeypatch.setattr(points, "FILE", table)
+    for design in states.DESIGNS:
+        (tmp_path / f"{design}.spice").write_text(f".subckt {design} rf_p rf_n vdc gnd\n.ends\n")
+    (tmp_path / "tt").mkdir()
+    calls = []
+
+    def settle(folder, header, netlist, initial, length, cycles, vrf, label, tag):
+        calls.append((initial["design"], vrf, initial["nodes"]["vdc"], length))
+        nodes = dict(initial["nodes"], vdc=vrf)
+        return (nodes, initial["offsets"]), [f"settled at {vrf}"], None, 1
+    monkeypatch.setattr(record, "settle", settle)
+    nodes = {name: 1.2 for name in states.NODES}
+    offsets = {name: 0.18 for name in states.DRIVER_TAPS}
+    failures = record.level_runs("tt", tmp_path, tmp_path / f"{states.BLOCK}.spice", {"nodes": nodes, "offsets": offsets},
+                                 4000, 10000, tmp_path)
+    for call in calls:
+        print(f"{states.DESIGNS[call[0]]} at {call[1]} V from vdc {call[2]} V, {call[3]} cycles")
+    block = [(vrf, start) for design, vrf, start, _ in calls if design == states.BLOCK]
+    peer = [(vrf, start, length) for design, vrf, start, length in calls if design == states.PEER]
+    assert failures == []
+    assert block == [(0.45, 1.2), (0.375, 1.2), (0.37, 0.375), (0.35, 0.37), (0.33, 0.35), (0.30, 0.33)]
+    assert peer == [(0.49, record.PEER_VDC, 10000), (0.47, 0.49, 4000), (0.45, 0.47, 4000)]
+    written = sorted(path.name for path in tmp_path.glob("tt-*.toml"))
+    print(f"written {written}")
+    assert written == ["tt-driven-300.toml", "tt-driven-330.toml", "tt-driven-350.toml", "tt-driven-370.toml",
+                       "tt-driven-375.toml", "tt-driven-450.toml", "tt-peer-450.toml", "tt-peer-470.toml",
+                       "tt-peer-490.toml"]
+    assert states.read(tmp_path / "tt-peer-470.toml")["vrf"] == 0.47
+
+
+def test_peer_keeps_the_operating_level_and_the_block_does_not(tmp_path):
+    from minrect import points, states
+    table = tmp_path / "points.toml"
+    table.write_text("[sweep]\nvrf = [0.30, 0.40, 0.45]\n[sensitivity.driven]\nff_hot = [0.33, 0.35, 0.40]\n"
+                     "[sensitivity.peer]\nff_hot = [0.37, 0.385, 0.40]\n")
+    block, peer = points.levels(states.BLOCK, "ff_hot", table), points.levels(states.PEER, "ff_hot", table)
+    print(f"block {block}, peer {peer}")
+    assert 0.40 not in block and peer == [0.37, 0.385, 0.40]
+
+
+def test_a_void_rerun_keeps_the_state_of_the_run_before(tmp_path, monkeypatch):
+    from minrect import states, warm
+    nodes = {name: 1.1 for name in states.NODES}
+    calls = []
+
+    def run(folder, header, netlist, state, cycles, record=False, vrf=0.4):
+        calls.append(folder.name)
+        if len(calls) == 2:
+            raise warm.WarmError("step1: ngspice printed 'Note: Transient op finished successfully'")
+        return {}, None, None
+    monkeypatch.setattr(warm, "run", run)
+    monkeypatch.setattr(record, "settled_state", lambda folder, design: (dict(nodes, vdc=0.8), {}))
+    (found_nodes, _), notes, problem, _ = record.settle(tmp_path, "h", "n", {"design": states.PEER, "nodes": nodes,
+                                                                             "offsets": {}}, 100, 100, 0.3, "level run",
+                                                        "test")
+    print(notes, problem)
+    assert calls == ["level1", "level2"] and found_nodes["vdc"] == 0.8
+    assert "Level run 2: void" in notes[-1] and problem
+
+    # A void first run has no state to keep
+    calls.clear()
+    calls.append("before")
+    with pytest.raises(warm.WarmError):
+        record.settle(tmp_path, "h", "n", {"design": states.PEER, "nodes": nodes, "offsets": {}}, 100, 100, 0.3,
+                      "level run", "test")

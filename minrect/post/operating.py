@@ -30,10 +30,16 @@ class BenchError(Exception):
     """A bench run that cannot be judged"""
 
 
-def read_run(path):
-    """Columns of the deck's wrdata file by name"""
-    table = read_wrdata(path, len(COLUMNS))
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+def read_run(path, taps=TAPS):
+    """Columns of the deck's wrdata file by name; a design without taps (the peer) writes none"""
+    columns = COLUMNS[:4] + [tap.split(".")[-1] for tap in taps]
+    table = read_wrdata(path, len(columns))
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+def series(run):
+    """Names of the series that the settle rule follows: the output and every tap of the run"""
+    return ["vdc"] + [name for name in TAPS if name in run]
 
 
 def source_power(times, voltage, current, start, stop):
@@ -64,7 +70,7 @@ def figures(run, period=PERIOD, cycles=MEASURED_CYCLES, load=LOAD_CURRENT):
     """The bench's figures, or None when the run never settles"""
     times = run["time"]
     start = times[0]
-    means = {name: cycle_means(times, run[name], period, start) for name in ["vdc"] + TAPS}
+    means = {name: cycle_means(times, run[name], period, start) for name in series(run)}
     last = settled_together(list(means.values()))
     if last is None or last + cycles >= len(means["vdc"]):
         return None
@@ -83,13 +89,13 @@ def figures(run, period=PERIOD, cycles=MEASURED_CYCLES, load=LOAD_CURRENT):
             "vdc": vdc,
             "pce": vdc * load / power_in * 100,
             "ripple": ripple(times, run["vdc"], first, cycles, period) * 1e3,
-            "taps": {name: float(np.mean(means[name][last + 1:last + 1 + cycles])) for name in TAPS}}
+            "taps": {name: float(np.mean(means[name][last + 1:last + 1 + cycles])) for name in series(run)[1:]}}
 
 
 def tail(run, period=PERIOD, cycles=SETTLE_CYCLES):
     """Output's last one-cycle mean, and the series that moved most over the last window with its move"""
     times = run["time"]
-    means = {name: cycle_means(times, run[name], period, times[0]) for name in ["vdc"] + TAPS}
+    means = {name: cycle_means(times, run[name], period, times[0]) for name in series(run)}
     if len(means["vdc"]) <= cycles:
         raise WaveformError(f"{len(means['vdc'])} cycles hold no window of {cycles} cycles")
     moves = {name: float(series[-1] - series[-1 - cycles]) for name, series in means.items()}

@@ -168,12 +168,13 @@ The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, 
 | `gate_driver_p` | x y vb gx gy vh | C1 = C2 = 220 fF, cross-coupled PMOS pair W 5 um, L 0.25 um, bodies on vh |
 | `bias_chain` | vdc v3 v2 v1 gnd vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 | the tap network, fed from vdc, 32 transistors and a reservoir on every tap |
 | `driven_gate_rectifier` | rf_p rf_n vdc gnd | the block |
+| `four_transistor_rectifier` | rf_p rf_n vdc gnd | the peer: the block's rectifier transistors and Cr with each gate cross-connected to the other node of its stage, no drivers and no chain |
 
 The NMOS drivers of stages 1 to 3 and the PMOS drivers of stages 2 to 4 are boosted cells. Each takes the gates of its clamp pair from x and y of the neighbouring stage (the stage above for an NMOS driver, the stage below for a PMOS driver, so rf_p and rf_n for stage 2), which lets them charge within 0.1 us at ss_cold. Stage 4's NMOS driver and stage 1's PMOS driver keep the cross-coupled cells. At ss_cold the stage-1 PMOS driver does not charge on its own, so no bench may start it uncharged.
 
 ### Warm operating bench
 
-A real tag reaches its operating point through a start in which every coupling capacitor charges. The operating bench therefore starts warm, in two ngspice decks that `python3 -m minrect.warm` writes and runs in the run folder (`step1.sp` and `step2.sp`, each with its log). Both include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so both draw the same mismatch sample from the run's seed, and both hold the circuit of `benches/operating.sp` (the block, the floating 0.40 V source at 915 MHz, 5 pF and the 4 uA sink).
+A real tag reaches its operating point through a start in which every coupling capacitor charges. The operating bench therefore starts warm, in two ngspice decks that `python3 -m minrect.warm` writes and runs in the run folder (`step1.sp` and `step2.sp`, each with its log). Both include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so both draw the same mismatch sample from the run's seed, and both hold the block as `Xdut` and the circuit of `benches/operating.sp` (the floating source at 915 MHz, 0.40 V for this bench, 5 pF and the 4 uA sink).
 
 1. Step 1 solves the DC point with the RF off and with `.ic` on the four stage outputs and the eight x and y nodes, taken from the corner's state file, and on nothing else. It reads the eight bias taps at that point.
 2. Step 2 is the transient of 1,000 RF cycles at a step of 54 ps. It has `.ic` on the same nodes, on every tap at the value that step 1 solved, and on every driver output at its tap plus the offset that the state file records.
@@ -201,6 +202,8 @@ These are the runs of `make states` on the netlist of this tree, as the state fi
 | ff_hot | 0.198 us | 1.1569 V | the zero-state start, then one warm run (settled at cycle 217, 1.1823 V, 38.42 %) |
 
 So every corner starts from zero and holds after the switch, and `make states` fails at ss_cold only because no warm run there settles within 250 cycles (finding R23).
+
+The sweep and sensitivity benches run the warm bench at other RF levels, and the sensitivity bench runs the peer too, so `make states` then records a state file for each design at each level of `benches/points.toml` (`benches/states/CORNER-DESIGN-MV.toml`, such as `tt-peer-465.toml`, with `design` and `vrf` in the file). The block walks out from its operating state at 0.40 V, one level after the other, so that each level starts from the end of its neighbour. The peer starts at its highest level from even shares of 0.90 V and walks down. Each level reruns warm runs of 4,000 cycles until one settles within 250 cycles of its own start, six runs at most, and a void rerun (a DC point that converged only by ngspice's transient fallback) keeps the state of the run before. `python3 -m minrect.record --levels-only --levels-missing --cores 2-4` records only the levels that have no state file from the netlist just built. The peer has no taps, so its warm runs have no first step, and the second holds `.ic` on the stage outputs and the x and y nodes alone. `benches/operating.sp` holds only the source and the load, and `python3 -m minrect.warm` adds the design under test as `Xdut` and the level as the parameter `vrf`.
 
 ### Start, startup and switch benches
 
@@ -267,7 +270,8 @@ To rerun the driver sizing, run `make netlists` and then, for example, `python3 
 | `make extracted` | Extracts the cells that the benches simulate (`bridge_stage`) with Magic into `build/extracted`, and merges the fingers of each transistor with `python3 -m minrect.merge` |
 | `make checks` | Runs the own checks (`check-vias`, `check-rings`, `check-rules` and `check-states`) |
 | `make check-states` | Holds every state file in `benches/states/` to the block's netlist just built |
-| `make states` | Records the state of every corner into `benches/states/`, outside CI (above) |
+| `make states` | Records the state of every corner and of every level of `benches/points.toml` into `benches/states/`, outside CI (above) |
+| `make sweep` | Sweeps both designs from 0.25 to 0.70 V and writes `doc/sweep.txt`, outside CI (below) |
 | `make check-rings` | Runs the closed-ring check on the GDS of every cell (below) |
 | `make check-rules` | Runs the latch-up tie check and the wide-metal spacing check on the GDS of every cell (below) |
 | `make mim-density` | Prints the capacitance and the area per pF of each MIM array, from the last `signoff run signoff/primitives.toml` |
