@@ -914,7 +914,45 @@ settled. Levels that do not bracket 0.90 V, or a bracket with an unsettled
 run, give no value. The bench prints ``vrf_driven`` and ``vrf_peer`` (V),
 ``margin``, the peer's crossing less the block's (mV), and ``drift``, the
 largest drift of the six runs (mV), which has no value when a run did not
-settle.
+settle. The bench names both cells in ``signoff/rectifier.toml``, because a
+command bench receives in ``$SIGNOFF_NETLIST`` only the cells that it names:
+with the block alone every run of the peer failed on an unknown subcircuit
+(``.ci/run`` of commit 4d5afe5).
+
+.. list-table:: Sensitivity bench on the schematic (signoff sim signoff/rectifier.toml sensitivity --schematic, 2026-12-25)
+   :header-rows: 1
+
+   * - Corner
+     - Block, vdc at its three levels
+     - Peer, vdc at its three levels
+     - Figures
+   * - tt
+     - 0.335 V not settled (0.8421 V at the end, vbn4 rising 2.05 mV per
+       200 cycles), 0.35 V 0.9621 V, 0.365 V 1.0528 V
+     - 0.45 V 0.4658 V, 0.465 V 0.8227 V, 0.48 V 1.1175 V
+     - ``vrf_peer`` 0.4689 V, no ``vrf_driven``, ``margin`` or ``drift``
+   * - ss_cold
+     - 0.365 V not settled (0.1855 V, rising 9.7 mV per 200 cycles),
+       0.38 V not settled (0.8882 V, falling 31 mV), 0.395 V 1.0884 V
+     - 0.575 V 0.7836 V, 0.59 V 1.2456 V, 0.605 V 1.6278 V
+     - ``vrf_peer`` 0.5788 V, no ``vrf_driven``, ``margin`` or ``drift``
+   * - ff_hot
+     - 0.315 V 0.8303 V, 0.33 V 0.9029 V, 0.345 V 0.9695 V
+     - 0.37 V 0.7977 V, 0.385 V 0.9767 V, 0.40 V 1.1135 V
+     - ``vrf_driven`` 0.3294 V, ``vrf_peer`` 0.3786 V, ``margin``
+       49.18 mV, ``drift`` 0.013 mV
+
+The ``sensitivity`` row (50 mV at least) misses at ff_hot by 0.8 mV. A
+quadratic through the three levels of each design gives 48.7 mV, so a finer
+set of levels would not change the verdict. The ideal-offset study found
+55 to 64 mV at ff_hot for a Vos of 0.10 to 0.15 V. The chain now gives 116 to
+154 mV of NMOS Vos at ff_hot, and the block needs 0.329 V where the study's
+block needed 0.315 V, while the peer's crossing (0.379 V) matches the study's.
+No design change was tried on this row in this session. At tt and ss_cold the
+block near its crossing does not settle within the 1,000 cycles from its state
+file, because ``make states`` found no state there that settles within 250
+cycles (finding R23, at the lower levels as at 0.40 V). If the tt run at
+0.335 V had settled at its last value, the margin there would be about 127 mV.
 
 Sweep bench
 -----------
@@ -935,6 +973,63 @@ from 0.70 V, where it starts from even shares of 0.90 V. A level runs 2,000
 cycles and reruns from its own end, three runs at most, until a run settles.
 Set ``SWEEP_CORES`` to spread the six walks over cores.
 
+The short list in CI gave the following (``.ci/run`` of commit 4d5afe5, held to
+two cores).
+
+.. list-table:: Sweep bench on the schematic, 4 uA
+   :header-rows: 1
+
+   * - Corner
+     - 0.30 V
+     - 0.375 V
+     - 0.45 V
+     - Figures
+   * - tt
+     - -0.7001 V (the block collapses), drift 0.002 mV
+     - 1.1058 V, 68.52 %
+     - 1.4129 V, 50.73 %
+     - ``pce_peak`` 68.52 % at 0.375 V, ``vdc_300`` -0.700 V, ``drift``
+       0.006 mV
+   * - ss_cold
+     - void: the DC point of the state at 0.30 V fell back to ngspice's
+       transient op
+     -
+     -
+     - none, the bench fails
+   * - ff_hot
+     - 0.7491 V, 54.85 %
+     - 1.0901 V, 43.59 %
+     - 1.3523 V, 29.07 %
+     - ``pce_peak`` 54.85 % at 0.30 V, ``vdc_300`` 0.749 V, ``drift``
+       0.026 mV
+
+At ss_cold the block collapses at 0.30 V as well (the state file records
+-0.8128 V), and the DC point of that collapsed state does not converge, so the
+bench voids its run and ``sweep_settled`` has no value there. The stretch row
+``vdc_300`` (0.60 V) is met at ff_hot only, and ``pce_peak`` (40 %) at tt and
+ff_hot.
+
+``doc/sweep.txt`` holds the full sweep of both designs. ``make sweep
+SWEEP_CORES=0-2`` ran the walks on 2026-12-24 and 2026-12-25. The walk of the
+block at ss_cold stopped on a void run at 0.30 V, so it was rerun with
+``python3 -m minrect.sweep --walk ss_cold --design driven_gate_rectifier``
+after the walks learned to carry on past a void run, and the table was then
+written with ``python3 -m minrect.sweep --full --keep-walks``, which keeps
+each walk's own results. The block's highest PCE in the full sweep is 67.34 %
+at 0.375 V at tt, 62.85 % at 0.425 V at ss_cold (the levels from 0.35 to
+0.40 V did not settle within three runs of 2,000 cycles there) and 54.47 % at
+0.30 V at ff_hot. Below its crossing the peer cannot supply the 4 uA, and the
+bench's ideal sink pulls its output to -5 to -6 V, which a real load would not
+do.
+
+Note that the settle rule watches the output and the taps but not the driver
+outputs. In the walks of ``make states`` at 0.45 V and tt, three runs ended
+at 1.4096, 1.4129 and 1.4129 V with a PCE of 42.21, 50.36 and 50.73 %,
+because the coupling capacitors were still charging after the first run had
+passed the rule. A figure from a run that starts near its own state, as every
+CI run does, is not affected, but a PCE from a run started far from its state
+can read low.
+
 Leakage bench
 -------------
 
@@ -952,6 +1047,29 @@ cycles once it moves less than 0.1 nA across 200 cycles. The run is 3,000
 cycles at 80 steps a cycle, and ``bias_node`` is the largest magnitude of the
 eight. Against a resistor of known value on one bias node in a second deck
 the bench's measurement agreed to five digits (``tests/test_leakage.py``).
+
+.. list-table:: Leakage bench on the schematic (``.ci/run`` of commit 4d5afe5)
+   :header-rows: 1
+
+   * - Corner
+     - ``bias_node``
+     - Largest driver
+   * - tt
+     - 0.1063 nA
+     - Xdp1 (vbp1)
+   * - ss_cold
+     - 0.4545 nA
+     - Xdp4 (vbp4)
+   * - ff_hot
+     - 0.0841 nA
+     - Xdp1 (vbp1)
+
+Every corner meets the stretch row ``bias_leakage`` (8 nA). Note that at
+ss_cold the stage-3 and stage-4 PMOS drivers are still decaying over about
+1,300 cycles when the 0.1 nA rule takes them as settled, and in runs of 6,000
+cycles they fell to about 0.02 nA, so the ss_cold figure is the level of a slow
+tail, not a steady leakage. The run takes about 130 s of one core at each
+corner.
 
 Planted faults at schematic level
 ---------------------------------
@@ -1041,16 +1159,24 @@ settle, so it stays a listed miss (``minrect:miss:driver_c1_cut_uncaught``).
 reservoirs, not the chain, move the taps during a start of a few
 microseconds, but it moves the taps of the warm bench's first step by 72 to
 139 mV (``tests/test_chain_open.py``), and the warm output falls at tt and
-ff_hot. It is aimed at the ``sensitivity`` row, which has no bench yet. While
-``vdc_400`` fails without a fault, ``signoff`` simulates none of them, and
-each fault stays pending.
+ff_hot. It is aimed at the ``sensitivity`` row. On the chain with replicas
+eight times the least width, the sensitivity bench on a patched copy
+(``tests/faults/bias_chain_open.patch`` applied to a clone, ``make netlists``,
+then ``python3 -m minrect.sensitivity`` at each corner with the block's and
+the peer's netlists in one file) gave no settled run of the block at any
+level and any corner (at tt its output fell by about 90 mV per 200 cycles),
+so ``vrf_driven`` and ``margin`` have no value and the row fails, while the
+peer's runs were those of the sound design (``vrf_peer`` 0.4689 V at tt).
+``signoff`` simulates a fault only once its target row passes without it, so
+``rectifier:faults:bias_chain_open`` stays pending while ``sensitivity`` is
+open.
 
 Sign-off configuration
 ----------------------
 
-``signoff/rectifier.toml`` lists the six cells with ``layout = ""`` and runs
-the operating, quiescent, start, startup and switch benches at the three
-corners, with the 30 mismatch samples of the mismatch rows at tt and of the
+``signoff/rectifier.toml`` lists the seven cells (the block, its five cells
+and the peer) with ``layout = ""`` and runs the operating, quiescent, start,
+startup, switch, sensitivity, sweep and leakage benches at the three corners, with the 30 mismatch samples of the mismatch rows at tt and of the
 ``*_mismatch_extremes`` rows at ss_cold and ff_hot, 93 operating runs in all.
 Until the layout exists, ``signoff`` holds the schematic to each row as the
 item ROW/schematic. The rows ``vdc_400``, ``pce_400``, ``settled``,
@@ -1067,9 +1193,11 @@ first layout of the rectifier must then be DRC- and LVS-clean when it is
 added to the configuration, because only ``tool:`` rows may be added to the
 pending list.
 
-In the ``.ci/run`` that gave the figures above, held to two cores
-(``taskset -c 0,1``), the whole run took 33 min 22 s. The rectifier's spec
-check took 1362 s for 93 warm operating runs of 1,000 cycles, three quiescent
-runs and the start, startup and switch runs at the three corners, and its
-faults check 76 s. The verdict is SIGNOFF OPEN, with every failing item under
+The ``.ci/run`` of commit af20ef2 (the widened chain), held to two cores
+(``taskset -c 6,7``) while other runs shared the remaining cores, took 36 min
+4 s, with the rectifier's spec check at 1454 s and its faults at 81 s. The
+``.ci/run`` of commit 4d5afe5, which added the peer and the sensitivity, sweep
+and leakage benches, took 42 min 31 s on the same two cores (the rectifier's spec check 1744 s, its faults 268 s). In that run the
+sensitivity bench failed on the peer, which the bench's netlist did not hold;
+naming both cells adds the peer's nine runs, about 1.5 minutes of one core. The verdict is SIGNOFF OPEN, with every failing item under
 a row of ``signoff/pending``.

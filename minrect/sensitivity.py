@@ -17,7 +17,7 @@ def run_level(folder, header, netlist, corner, design, vrf, state_folder=None, c
     if abs(state["vrf"] - vrf) > 1e-9 or state["design"] != design:
         raise states.StateError(f"the state file for {design} at {vrf:g} V holds {state['design']} at {state['vrf']:g} V")
     _, found, run = warm.run(folder, header, netlist, state, cycles, vrf=vrf)
-    operating.report(found, run)
+    operating.report(found, run, figures=False)
     if found is None:
         return None, None
     return found["vdc"], found["drift"]

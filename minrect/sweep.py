@@ -38,7 +38,7 @@ def bench(args):
         print(f"sweep: run at VRF {vrf:g} V in {folder}", flush=True)
         _, found, run = warm.run(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), state,
                                  warm.CYCLES, vrf=vrf)
-        operating.report(found, run)
+        operating.report(found, run, figures=False)
         rows.append({"vrf": vrf} | ({} if found is None else {name: found[name] for name in ("vdc", "pce", "drift")}))
         print(point_line(table.rows(rows[-1:])[0]), flush=True)
     return rows
@@ -95,11 +95,14 @@ def walk(corner, design, folder, netlist, cycles=FULL_CYCLES, runs=FULL_RUNS, le
     return [rows[vrf] for vrf in sorted(rows)]
 
 
-def write_table(path, results, netlists):
+def write_table(path, results, netlists, kept=()):
     """The full sweep as a plain table, with the command and the netlists that made it"""
     lines = [f"# VRF sweep with the 4 uA load, written by {COMMAND} (python3 -m minrect.sweep --full)",
              f"# Warm runs of {FULL_CYCLES} cycles, each level from the end of the level before, rerun up to "
              f"{FULL_RUNS} times until settled",
+             "# A dash: no run of the level settled, or a run was void (its DC point fell back to the transient op)",
+             "# A negative vdc: the block cannot supply the 4 uA, and the bench's ideal sink pulls the output below gnd",
+             *[f"# Walk kept from an earlier run of the same command (--keep-walks): {name}" for name in kept],
              *[f"# Netlist {name}: sha256 {states.netlist_hash(Path(netlist).read_text())[:12]}"
                for name, netlist in netlists.items()],
              "# design corner vrf_V vdc_V pce_pct drift_mV settled_cycle runs"]
@@ -118,11 +121,14 @@ def full(args):
     jobs = [(design, corner) for corner in spice.corners() for design in states.DESIGNS]
     cores = record.parse_cores(args.cores)
 
+    kept = []
+
     def one(index_job):
         index, (design, corner) = index_job
         walked = Path(args.out) / corner / states.DESIGNS[design] / "walk.txt"
         if args.keep_walks and walked.is_file():
             print(f"sweep: kept the walk of {design} at {corner} in {walked}", flush=True)
+            kept.append(f"{states.DESIGNS[design]} {corner}")
             return (design, corner), read_walk(walked)
         command = [sys.executable, "-m", "minrect.sweep", "--walk", corner, "--design", design,
                    "--netlist", str(netlists[design]), "--folder", args.out]
@@ -137,7 +143,7 @@ def full(args):
 
     with ThreadPoolExecutor(max_workers=max(1, len(cores) or len(jobs))) as pool:
         results = dict(pool.map(one, enumerate(jobs)))
-    write_table(args.table, {key: results[key] for key in jobs}, netlists)
+    write_table(args.table, {key: results[key] for key in jobs}, netlists, sorted(kept))
     print(f"sweep: wrote {args.table}")
     return 0
 

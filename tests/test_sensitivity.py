@@ -169,7 +169,7 @@ def fake_runs(monkeypatch, outputs, error=None):
                                           "ripple": 0.4, "taps": {}}
         return {}, found, {"time": [0.0, 1.0], "vdc": [vdc or 0.0] * 2}
     monkeypatch.setattr(warm, "run", run)
-    monkeypatch.setattr("minrect.post.operating.report", lambda found, run=None: None)
+    monkeypatch.setattr("minrect.post.operating.report", lambda found, run=None, figures=True: None)
 
 
 def write_states(folder, corner, levels):
@@ -257,3 +257,13 @@ def test_sweep_bench_prints_every_point_and_its_figures(tmp_path, monkeypatch, c
     assert code == 0 and len(lines) == 3
     assert float(found["vdc_300"]) == 0.70 and float(found["pce_peak"]) == 50.0 and float(found["vrf_peak"]) == 0.30
     assert float(found["drift"]) == pytest.approx(0.05 + 0.45 / 100)
+
+
+def test_a_run_of_a_bench_of_several_runs_prints_no_figure_line(capsys):
+    from minrect.post import operating
+    operating.report({"settled_cycle": 200, "vdc": 1.1, "pce": 60.0, "drift": 0.01, "ripple": 0.4, "taps": {}},
+                     figures=False)
+    output = capsys.readouterr().out
+    print(output)
+    assert "settled at cycle 200" in output and "vdc 1.1000 V" in output
+    assert not [line for line in output.splitlines() if " = " in line]

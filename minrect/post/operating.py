@@ -103,8 +103,12 @@ def tail(run, period=PERIOD, cycles=SETTLE_CYCLES):
     return float(means["vdc"][-1]), worst, moves[worst]
 
 
-def report(found, run=None):
-    """Print the figures of a run, or say that it did not settle and where it ended"""
+def report(found, run=None, figures=True):
+    """Print the figures of a run, or say that it did not settle and where it ended
+
+    With figures False a settled run is summed up on one line without the
+    name = value form, so that a bench of several runs prints only its own figures.
+    """
     if found is None:
         print("operating: the output and the taps did not settle within the run, so no value is printed")
         if run is not None and len(run["time"]) > 1:
@@ -117,6 +121,9 @@ def report(found, run=None):
                   f"over the last {SETTLE_CYCLES} cycles")
         return
     print(f"operating: settled at cycle {found['settled_cycle']}")
+    if not figures:
+        print(f"operating: vdc {found['vdc']:.4f} V, pce {found['pce']:.2f} %, drift {found['drift']:.4f} mV")
+        return
     print(f"settled_cycle = {found['settled_cycle']}")
     for name in ("drift", "vdc", "pce", "ripple"):
         print(f"{name} = {found[name]:.6g}")

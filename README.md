@@ -260,6 +260,45 @@ The bias chain's schematic is written by `python3 scripts/bias_chain_schematic.p
 
 To rerun the driver sizing, run `make netlists` and then, for example, `python3 scripts/driver_sizing.py charge --corners ss_cold --cycles 6000 --out RUNS`. The `charge` mode prints each driver output's charge time and swing ratio beside the hand model, and the `operating` mode prints VDC, PCE, the settling time and the cost per simulated microsecond. Both put ideal taps in their scratch decks, which are no part of any cell, and use `vntol=1e-4`, because at ss_cold the DC point does not converge otherwise. You can resize a driver cell's pair with `--driver-n`, `--driver-p`, `--driver-nb` or `--driver-pb` (W,L in um) and its coupling capacitors with `--cap-n`, `--cap-p`, `--cap-nb` or `--cap-pb` (side in um). `--netlist` takes another netlist of the block, and `--cores` and `--jobs` set the taskset core list and the number of runs at once. `--variant` rewrites the edge-stage drivers in the scratch deck only, and every result line names the variants it ran with.
 
+### Peer, sensitivity, sweep and leakage benches
+
+The peer `four_transistor_rectifier` (`xschem/four_transistor_rectifier.sch`, written by `scripts/peer_schematic.py`) holds exactly the block's rectifier transistors and Cr, with each gate cross-connected to the other node of its stage, and no drivers or chain. Three more `command` benches use the warm runs:
+
+| Bench | Run | Figures |
+|---|---|---|
+| `sensitivity` (`python3 -m minrect.sensitivity`) | both designs warm at the three levels of `benches/points.toml` around their 0.90 V crossing, from their state files, 1,000 cycles each | `vrf_driven`, `vrf_peer` (V), interpolated between the first bracketing pair of settled runs, `margin` (mV) and `drift` (mV, largest of the six runs); no value without a settled bracket |
+| `sweep` (`python3 -m minrect.sweep`) | the block at 0.30, 0.375 and 0.45 V with the 4 uA load, from the state files | one line per level, `pce_peak`, `vrf_peak`, `vdc_300` and `drift` |
+| `leakage` (`python3 -m minrect.leakage`) | the block's eight drivers, each with its x and y on fitted sines, its rail held and its bias node on a DC source at its tap, 3,000 cycles | `bias_node` (nA), the largest one-cycle mean tap current once every driver moves less than 0.1 nA across 200 cycles |
+
+These are the figures on the schematic. The sensitivity figures are from `signoff sim signoff/rectifier.toml sensitivity --schematic` at each corner on 2026-12-25, the others from the `.ci/run` of commit 4d5afe5 (Run times).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `sensitivity.vrf_driven` | no value (0.335 V run not settled) | no value (0.365 and 0.38 V runs not settled) | 0.3294 V |
+| `sensitivity.vrf_peer` | 0.4689 V | 0.5788 V | 0.3786 V |
+| `sensitivity.margin` (`sensitivity`, 50 mV at least) | no value | no value | 49.18 mV |
+| `sweep.pce_peak` (stretch, 40 % at least) | 68.52 % at 0.375 V | no value (bench void) | 54.85 % at 0.30 V |
+| `sweep.vdc_300` (stretch, 0.60 V at least) | -0.700 V | no value (bench void) | 0.749 V |
+| `sweep.drift` (`sweep_settled`, 1 mV at most) | 0.006 mV | no value (bench void) | 0.026 mV |
+| `leakage.bias_node` (stretch `bias_leakage`, 8 nA at most) | 0.106 nA | 0.455 nA | 0.084 nA |
+
+The block collapses at 0.30 V at tt and ss_cold with the 4 uA load, and at ss_cold the DC point of that collapsed state does not converge, so the sweep bench voids its run there. `sensitivity` misses at ff_hot by 0.8 mV, and at tt and ss_cold the block's runs near its crossing do not settle within 1,000 cycles (finding R23); `doc/rectifier.rst` gives every run.
+
+`make sweep` runs both designs from 0.25 to 0.70 V in steps of 25 mV outside CI and writes `doc/sweep.txt`, with the command, the netlists' hashes and how its walks were run. This is the block's part of it at every 50 mV (vdc and PCE; "not settled" means that no run of the level settled within three runs of 2,000 cycles):
+
+| VRF | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.25 V | not settled | not settled | not settled |
+| 0.30 V | not settled | not settled | 0.766 V, 54.5 % |
+| 0.35 V | not settled | not settled | 0.992 V, 48.3 % |
+| 0.40 V | 1.221 V, 63.8 % | not settled | 1.182 V, 38.4 % |
+| 0.45 V | 1.413 V, 47.1 % | 1.423 V, 61.1 % | 1.350 V, 27.1 % |
+| 0.50 V | 1.577 V, 34.8 % | 1.608 V, 50.6 % | 1.507 V, 20.4 % |
+| 0.55 V | 1.732 V, 25.3 % | 1.779 V, 44.1 % | 1.658 V, 15.4 % |
+| 0.60 V | 1.882 V, 18.6 % | 1.933 V, 32.6 % | 1.805 V, 11.9 % |
+| 0.65 V | 2.029 V, 14.0 % | 2.082 V, 23.6 % | 1.949 V, 9.3 % |
+| 0.70 V | 2.172 V, 10.8 % | 2.226 V, 17.5 % | 2.092 V, 7.5 % |
+
 ## Build targets
 
 | Target | What it does |
@@ -355,15 +394,14 @@ The extracted capacitance includes 1 to 7 fF of wiring between the plates, which
 
 The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs of the via and ring cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device. A via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal. A guard ring is a tap and its metal alone, so `make check-rings` stands in for it with its `--rings` test.
 
-`signoff run signoff/rectifier.toml` holds the rectifier's six cells at schematic level (`layout = ""`). It runs the warm operating bench, the quiescent bench and the start, startup and switch benches at tt, ss_cold and ff_hot, with the 30 mismatch samples of each mismatch row, and it plants the three rectifier faults in the schematics. The verdict is SIGNOFF OPEN. The schematic meets `vdc_400`, `pce_400`, `settled`, `start_margin`, `startup_hold`, `switch_hold` and `bias_current` at every corner, and those items gate CI. The mismatch rows stay open in `signoff/pending` with their best figures, because some samples at tt and ss_cold do not settle within the 1,000 cycles. `driver_c1_cut` and `vbn_short_vdc` are caught by `vdc_400` and gate CI, and `bias_chain_open` stays open until its `sensitivity` row has a bench. With no layout, `signoff` judges nothing under the locked rows `rectifier:drc:*` and `rectifier:lvs:*` and refuses a row under which nothing fails, so both rows were dropped, and the first layout of the rectifier must come in DRC- and LVS-clean.
+`signoff run signoff/rectifier.toml` holds the rectifier's seven cells, the block, its five cells and the peer, at schematic level (`layout = ""`). It runs the warm operating bench, the quiescent bench, the start, startup and switch benches and the sensitivity, sweep and leakage benches at tt, ss_cold and ff_hot, with the 30 mismatch samples of each mismatch row, and it plants the three rectifier faults in the schematics. The verdict is SIGNOFF OPEN. The schematic meets `vdc_400`, `pce_400`, `settled`, `start_margin`, `startup_hold`, `switch_hold` and `bias_current` at every corner and the mismatch rows at tt, and those items gate CI. The `_mismatch_extremes` rows, `sensitivity` and `sweep_settled` stay open in `signoff/pending` with their best figures. `driver_c1_cut` and `vbn_short_vdc` are caught by `vdc_400` and gate CI, and `bias_chain_open` stays open until its `sensitivity` row is met without it. With no layout, `signoff` judges nothing under the locked rows `rectifier:drc:*` and `rectifier:lvs:*` and refuses a row under which nothing fails, so both rows were dropped, and the first layout of the rectifier must come in DRC- and LVS-clean.
 
 ## Run times
 
-These times were measured on 2026-12-24 on a fresh clone of commit fd84b4f, with `.ci/run` held to two cores by `taskset -c 0,1` while other runs shared the remaining cores. Python, klayout and pytest were already installed.
+These times were measured on 2026-12-25 on a fresh clone of commit 4d5afe5, with `.ci/run` held to two cores by `taskset -c 6,7` while other runs shared the remaining cores. Python, klayout and pytest were already installed.
 
 | Command | Time |
 |---|---|
-| `env HOME=$(mktemp -d) bash .ci/run` | 33 min 22 s |
-| `make test` within it | 152 s |
+| `env HOME=$(mktemp -d) bash .ci/run` | 42 min 31 s |
 
-In that run `signoff` reported drc 164 s, lvs 148 s, pex 148 s, spec 286 s and faults 76 s for the primitives, whose checks run side by side, and spec 1362 s and faults 76 s for the rectifier. The rectifier's spec check is 93 warm operating runs of 1,000 cycles (1.09 us each, after the DC step), three quiescent runs, and at each corner a start, a startup and a switch run (about 22 us of simulated time at ss_cold, 7 us at tt and 6 us at ff_hot). The faults check simulates `vdc_400` under `driver_c1_cut` and `vbn_short_vdc` at the three corners. The `.ci/run` before the start benches took 23 min 44 s.
+In that run `signoff` reported drc 154 s, lvs 144 s, pex 144 s, spec 258 s and faults 70 s for the primitives, whose checks run side by side, and spec 1744 s and faults 268 s for the rectifier. The rectifier's spec check is 93 warm operating runs of 1,000 cycles (1.09 us each, after the DC step), three quiescent runs, at each corner a start, a startup and a switch run (about 22 us of simulated time at ss_cold, 7 us at tt and 6 us at ff_hot), the sensitivity bench (six warm runs of 1,000 cycles), the sweep bench (three) and the leakage bench (a recorded warm run of 60 cycles and 3,000 cycles of the eight drivers, about 130 s of one core). In that run the sensitivity bench failed on the peer, which its netlist did not hold; the bench now names both cells, which adds the peer's nine runs, about 1.5 minutes of one core. The `.ci/run` of commit af20ef2, before the peer and its benches, took 36 min 4 s on the same two cores, and the one of commit fd84b4f, before the chain's replicas were widened, 33 min 22 s on two cores.
