@@ -1,7 +1,6 @@
 """Leakage bench of the driver bias nodes"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -35,24 +34,10 @@ class LeakageError(Exception):
 
 # Block netlist
 
-def logical_lines(text):
-    """Lines of a netlist with continuations joined and comments dropped, lower case"""
-    lines = []
-    for raw in text.lower().splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def block_devices(text, block=states.BLOCK):
     """[(instance, nets, model, parameters)] of the block's own lines, and the ports of every subcircuit"""
     ports, devices, inside = {}, [], None
-    for line in logical_lines(text):
+    for line in states.logical_lines(text.lower()):
         words = line.split()
         if words[0] == ".subckt" and len(words) > 1:
             ports[words[1]] = [word for word in words[2:] if "=" not in word]
@@ -251,11 +236,8 @@ def report(found, taps_of):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES, help=f"RF cycles of the transient (default {CYCLES})")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default $SIGNOFF_CORNER")
+    warm.add_bench_arguments(parser)
     parser.add_argument("--state", help="state file (default benches/states/CORNER.toml)")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
     args = parser.parse_args(argv)
 
     # Refuse a run without its inputs

@@ -178,7 +178,8 @@ def settle(folder, header, netlist, initial, length, cycles, vrf=warm.VRF, label
     notes, starts, ends, best = [], [], [], None
     for attempt in range(1, PASSES + 1):
         run_folder = Path(folder) / f"{label.split()[0]}{attempt}"
-        name = f"{label[0].upper()}{label[1:]} {attempt}"
+        title = label[0].upper() + label[1:]
+        name = f"{title} {attempt}"
 
         # Keep the state of the runs before a void rerun; a void first run has none
         try:
@@ -209,7 +210,7 @@ def settle(folder, header, netlist, initial, length, cycles, vrf=warm.VRF, label
         starts.append(initial["nodes"]["vdc"])
         fraction = step_fraction(starts, ends)
         if fraction < 1:
-            notes.append(f"{name[:-len(str(attempt))]}{attempt + 1} starts {fraction:.2f} of the way from run "
+            notes.append(f"{title} {attempt + 1} starts {fraction:.2f} of the way from run "
                          f"{attempt}'s start to its end")
             print(f"states: {tag}: {notes[-1]}", flush=True)
         initial = {"design": design,
@@ -225,13 +226,26 @@ def settle(folder, header, netlist, initial, length, cycles, vrf=warm.VRF, label
     return (nodes, offsets), notes, problem, PASSES
 
 
-def level_runs(corner, base, netlist, operating_state, cycles, estimate_cycles, state_folder, missing_only=False):
-    """States of the block and the peer at the levels of benches/points.toml; returns the failures
+def walk_plan(corner, design, levels, operating_state):
+    """Where a walk over levels starts and the order of its levels
 
-    The block walks out from its operating state, one level after the other, so
-    that each run starts near its end. The peer starts from even shares of 0.90 V
-    at its highest level, where it holds its output, and walks down.
+    The block walks up and then down from its operating state at 0.40 V, so that
+    each level starts from the end of its neighbour. The peer starts from even
+    shares of 0.90 V at its highest level, where it holds its output, and walks
+    down. Returns the origin, the first state and the lists of levels in order.
     """
+    if design == states.BLOCK:
+        origin = states.OPERATING_VRF
+        first = {"design": design, "nodes": operating_state["nodes"], "offsets": operating_state["offsets"]}
+        return origin, first, [sorted(level for level in levels if level >= origin),
+                               sorted((level for level in levels if level < origin), reverse=True)]
+    first = {"design": design, "nodes": estimate(corner, PEER_VDC)[0], "offsets": {}}
+    return max(levels), first, [sorted(levels, reverse=True)]
+
+
+def level_runs(corner, base, netlist, operating_state, cycles, estimate_cycles, state_folder, missing_only=False):
+    """States of the block and the peer at the levels of benches/points.toml, walked as walk_plan orders them;
+    returns the failures"""
     failures = []
     header = (Path(base) / corner / "header.spice").resolve()
     for design in states.DESIGNS:
@@ -240,17 +254,8 @@ def level_runs(corner, base, netlist, operating_state, cycles, estimate_cycles, 
         if not design_netlist.is_file():
             raise RecordError(f"no netlist {design_netlist}; run make netlists first")
         text = design_netlist.read_text()
-        if design == states.BLOCK:
-            origin, first = states.OPERATING_VRF, dict(operating_state, design=design)
-            length = cycles
-        else:
-            origin = max(levels)
-            nodes, _ = estimate(corner, PEER_VDC)
-            first, length = {"design": design, "nodes": nodes, "offsets": {}}, estimate_cycles
-        walks = [sorted(level for level in levels if level >= origin),
-                 sorted((level for level in levels if level < origin), reverse=True)]
-        if design != states.BLOCK:
-            walks = [sorted(levels, reverse=True)]
+        origin, first, walks = walk_plan(corner, design, levels, operating_state)
+        length = cycles if design == states.BLOCK else estimate_cycles
         for walk in walks:
             state, run_length = first, length
             for level in walk:

@@ -1,7 +1,6 @@
 """Sensitivity bench: VRF of a settled 0.90 V, block against peer"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -13,9 +12,7 @@ from minrect.post.waveform import WaveformError
 
 def run_level(folder, header, netlist, corner, design, vrf, state_folder=None, cycles=warm.CYCLES):
     """One warm run of design at vrf from its own state file; returns (vdc, drift), None for an unsettled run"""
-    state = states.read(warm.state_path(corner, state_folder, design, vrf))
-    if abs(state["vrf"] - vrf) > 1e-9 or state["design"] != design:
-        raise states.StateError(f"the state file for {design} at {vrf:g} V holds {state['design']} at {state['vrf']:g} V")
+    state = warm.level_state(corner, state_folder, design, vrf)
     _, found, run = warm.run(folder, header, netlist, state, cycles, vrf=vrf)
     operating.report(found, run, figures=False)
     if found is None:
@@ -25,10 +22,7 @@ def run_level(folder, header, netlist, corner, design, vrf, state_folder=None, c
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default $SIGNOFF_CORNER")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+    warm.add_bench_arguments(parser)
     parser.add_argument("--states", help="folder of the state files (default benches/states)")
     parser.add_argument("--points", default=str(points.FILE), help="table of levels (default benches/points.toml)")
     args = parser.parse_args(argv)

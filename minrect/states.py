@@ -34,7 +34,6 @@ CHAIN_NETS = [f"xdut.xbias.{net}" for net in ("g0", "h0", "pm", "nm", "gn2", "gn
 SWITCH_NETS = NODES + TAPS + list(DRIVER_TAPS) + CHAIN_NETS
 
 
-
 def taps(design):
     """Taps of a design: the block's eight, none for the peer"""
     return list(TAPS) if design == BLOCK else []
@@ -166,7 +165,8 @@ def ignored_ics(log):
 
 # Nets of a netlist
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped"""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].strip()
@@ -182,7 +182,7 @@ def _logical_lines(text):
 def subcircuits(text):
     """{name: (ports, [(instance, nets, model)])} of a netlist's subcircuits, lower case"""
     found, current = {}, None
-    for line in _logical_lines(text.lower()):
+    for line in logical_lines(text.lower()):
         words = line.split()
         if words[0] == ".subckt":
             if len(words) < 2:
@@ -226,22 +226,22 @@ def nets(text, block=BLOCK, instance=INSTANCE, bench_ports=BENCH_PORTS):
     return names
 
 
-def check(state_path, netlist_path):
+def check(state_path, block_netlist):
     """Problems of one state file against the netlist just built, as a list of messages
 
-    netlist_path is the block's netlist; a state of the peer is checked against
+    block_netlist is the block's netlist; a state of the peer is checked against
     the peer's netlist in the same folder.
     """
     state = read(state_path)
-    netlist_path = Path(netlist_path)
+    path = Path(block_netlist)
     if state["design"] != BLOCK:
-        netlist_path = netlist_path.parent / f"{state['design']}.spice"
-    if not netlist_path.is_file():
-        raise StateError(f"no netlist {netlist_path}: build it first")
-    text = netlist_path.read_text()
+        path = netlist_path(state["design"], path.parent)
+    if not path.is_file():
+        raise StateError(f"no netlist {path}: build it first")
+    text = path.read_text()
     problems = []
     if state["netlist_sha256"] != netlist_hash(text):
-        problems.append(f"written from another netlist than {netlist_path} (hash {state['netlist_sha256'][:12]}, "
+        problems.append(f"written from another netlist than {path} (hash {state['netlist_sha256'][:12]}, "
                         f"netlist {netlist_hash(text)[:12]}); run make states")
     known = nets(text, block=state["design"])
     named = [*state["nodes"], *state["offsets"], *driver_taps(state["design"]).values()]
@@ -272,7 +272,8 @@ def main(argv=None):
             failed += 1
         else:
             design = read(path)["design"]
-            print(f"states: {path}: PASS ({netlist_path(design, Path(args.netlist).parent)})")
+            checked = args.netlist if design == BLOCK else netlist_path(design, Path(args.netlist).parent)
+            print(f"states: {path}: PASS ({checked})")
     print(f"states: {len(args.states) - failed} of {len(args.states)} state files fit {args.netlist}")
     return 1 if failed else 0
 

@@ -31,9 +31,7 @@ def bench(args):
     """The short list of CI, each point warm from its own state file"""
     rows = []
     for vrf in points.read(args.points)["sweep"]:
-        state = states.read(warm.state_path(args.corner, args.states, states.BLOCK, vrf))
-        if abs(state["vrf"] - vrf) > 1e-9 or state["design"] != states.BLOCK:
-            raise states.StateError(f"the state file for VRF {vrf:g} V holds {state['design']} at {state['vrf']:g} V")
+        state = warm.level_state(args.corner, args.states, states.BLOCK, vrf)
         folder = Path(args.folder) / f"vrf_{round(vrf * 1000)}"
         print(f"sweep: run at VRF {vrf:g} V in {folder}", flush=True)
         _, found, run = warm.run(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), state,
@@ -45,31 +43,19 @@ def bench(args):
 
 
 def walk(corner, design, folder, netlist, cycles=FULL_CYCLES, runs=FULL_RUNS, levels=FULL):
-    """Every level of levels for one design, each from the end of the level before, outside CI
+    """Every level of levels for one design in the order of record.walk_plan, outside CI
 
-    The block starts from its operating state and walks up and down from there.
-    The peer starts from even shares of 0.90 V at the highest level, where it
-    holds its output, and walks down. A level reruns from its own end, up to runs
-    times, until a run settles.
+    A level reruns from its own end, up to runs times, until a run settles.
     """
     folder = Path(folder) / corner / states.DESIGNS[design]
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder)
     header = folder / "header.spice"
     header.write_text(spice.corner_header(corner))
-    if design == states.BLOCK:
-        operating_state = states.read(warm.state_path(corner))
-        origin, first = states.OPERATING_VRF, {"design": design, "nodes": operating_state["nodes"],
-                                               "offsets": operating_state["offsets"]}
-    else:
-        origin = max(levels)
-        first = {"design": design, "nodes": record.estimate(corner, record.PEER_VDC)[0], "offsets": {}}
+    operating_state = states.read(warm.state_path(corner)) if design == states.BLOCK else None
+    _, first, walks = record.walk_plan(corner, design, levels, operating_state)
     os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
     rows = {}
-    walks = [sorted(level for level in levels if level >= origin),
-             sorted((level for level in levels if level < origin), reverse=True)]
-    if design != states.BLOCK:
-        walks = [sorted(levels, reverse=True)]
     for direction in walks:
         state = first
         for vrf in direction:
@@ -161,10 +147,7 @@ def read_walk(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default $SIGNOFF_CORNER")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+    warm.add_bench_arguments(parser)
     parser.add_argument("--states", help="folder of the state files (default benches/states)")
     parser.add_argument("--points", default=str(points.FILE), help="table of levels (default benches/points.toml)")
     parser.add_argument("--full", action="store_true", help="the full list for both designs, outside CI")

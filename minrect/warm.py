@@ -14,7 +14,7 @@ from minrect.post.waveform import WaveformError, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "benches" / "operating.sp"
 CYCLES = 1000
-VRF = 0.40
+VRF = states.OPERATING_VRF
 STEP = 54e-12
 DC_FILE = "dc.txt"
 DC_OPTIONS = ".option gmin=1e-15"
@@ -145,6 +145,23 @@ def run(folder, header, netlist, state, cycles=CYCLES, record=False, vrf=VRF):
     return taps, operating.figures(result), result
 
 
+def add_bench_arguments(parser):
+    """The corner, folder, header and netlist of a command bench, from the SIGNOFF variables by default"""
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default $SIGNOFF_CORNER")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+
+
+def level_state(corner, folder, design, vrf):
+    """The state file of design at vrf, refusing one that records another design or level"""
+    state = states.read(state_path(corner, folder, design, vrf))
+    if abs(state["vrf"] - vrf) > 1e-9 or state["design"] != design:
+        raise states.StateError(f"the state file for {design} at {vrf:g} V holds {state['design']} at "
+                                f"{state['vrf']:g} V")
+    return state
+
+
 def missing_input(args):
     """What a bench run lacks of its corner, folder, header and netlist, or None"""
     for name in ("corner", "folder", "header", "netlist"):
@@ -159,11 +176,8 @@ def missing_input(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES, help="RF cycles of the transient (default 1000)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default $SIGNOFF_CORNER")
+    add_bench_arguments(parser)
     parser.add_argument("--state", help="state file (default benches/states/CORNER.toml)")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
     parser.add_argument("--record", action="store_true", help=f"also write every labelled net to {NETS_FILE}")
     args = parser.parse_args(argv)
 
