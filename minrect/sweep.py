@@ -88,6 +88,9 @@ def write_table(path, results, netlists, kept=()):
              f"{FULL_RUNS} times until settled",
              "# A dash: no run of the level settled, or a run was void (its DC point fell back to the transient op)",
              "# A negative vdc: the block cannot supply the 4 uA, and the bench's ideal sink pulls the output below gnd",
+             "# The block has no limiter: an output above 1.6 V, the VDS_MAX and VDB_MAX of sg13_lv_nmos and sg13_lv_pmos "
+             "in the kit's models, lies across the bias chain's devices, so such a row is simulated beyond the device "
+             "rating and is not an operating point",
              *[f"# Walk kept from an earlier run of the same command (--keep-walks): {name}" for name in kept],
              *[f"# Netlist {name}: sha256 {states.netlist_hash(Path(netlist).read_text())[:12]}"
                for name, netlist in netlists.items()],

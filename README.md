@@ -299,6 +299,8 @@ The block collapses at 0.30 V at tt and ss_cold with the 4 uA load, and at ss_co
 | 0.65 V | 2.029 V, 14.0 % | 2.082 V, 23.6 % | 1.949 V, 9.3 % |
 | 0.70 V | 2.172 V, 10.8 % | 2.226 V, 17.5 % | 2.092 V, 7.5 % |
 
+The block has no limiter. From VRF 0.50 V with the 4 uA sink (1.608 V at ss_cold), and at lower levels with a lighter sink, its output passes 1.6 V, the VDS_MAX and VDB_MAX of sg13_lv_nmos and sg13_lv_pmos in the kit's models, and the bias chain's devices take the whole output, so the levels above that point are simulated beyond the device rating and are not operating points.
+
 ## Build targets
 
 | Target | What it does |
