@@ -12,7 +12,7 @@ SOURCES := $(wildcard minrect/*.py minrect/primitives/*.py)
 SCHEMATICS := $(wildcard $(SCHEMATIC_DIR)/*.sch)
 XSCHEM_NETLISTS := $(SCHEMATICS:$(SCHEMATIC_DIR)/%.sch=$(XSCHEM_DIR)/%.spice)
 
-.PHONY: all layouts netlists extracted checks signoff test clean gds check-vias check-rings check-rules mim-density states check-states sweep
+.PHONY: all layouts netlists extracted checks signoff test clean gds check-vias check-rings check-rules mim-density states check-states sweep longrun
 .SECONDARY:
 
 all: layouts
@@ -89,6 +89,16 @@ SWEEP_CORES ?=
 
 sweep: $(XSCHEM_DIR)/driven_gate_rectifier.spice $(XSCHEM_DIR)/four_transistor_rectifier.spice
 	$(PYTHON) -m minrect.sweep --full --cores "$(SWEEP_CORES)"
+
+# Long zero-state starts of benches/longrun.toml, outside CI, and doc/longrun.txt
+# from them; the report is written when a case fails too, and the target then fails
+LONGRUN_CORES ?=
+
+longrun: $(XSCHEM_DIR)/driven_gate_rectifier.spice
+	@status=0; \
+	$(PYTHON) -m minrect.longrun --netlist $< --out build/longrun --cores "$(LONGRUN_CORES)" || status=1; \
+	$(PYTHON) -m minrect.longrun --report --out build/longrun || status=1; \
+	exit $$status
 
 # Sign off every configuration, failing on SIGNOFF FAIL or ERROR
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

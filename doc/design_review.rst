@@ -386,6 +386,11 @@ in the architecture.
        effect at every corner with the warm start is in the fault table of
        ``doc/rectifier.rst``, and ``minrect:miss:driver_c1_cut_uncaught``
        lists it.
+   * - R33
+     - ss_cold start: the stage-1 PMOS pair latched; vntol 1e-4 start figures were solver artefacts; at 1e-6 the outcome changes with the step.
+     - high
+     - No cross-coupled driver; benches at vntol 1e-6.
+     - ``make longrun``; start rows open.
 
 Second review of the plan
 -------------------------

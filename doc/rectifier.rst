@@ -4,10 +4,12 @@ Driven-gate rectifier at schematic level
 This note describes the four-stage driven-gate block as it stands at
 schematic level, with its gate drivers and its bias chain, and what each was
 measured to do. Each figure names the command that made it. The block starts
-from zero and holds its output after the power-on switch at every corner, and
-its nominal warm runs settle. It is not finished, because mismatch samples at
-tt and ss_cold do not settle within the operating bench, so those rows stay
-open in ``signoff/pending`` with the best figures below.
+from zero and holds its output after the power-on switch at tt and ff_hot,
+and its nominal warm runs settle at every corner. It is not finished: at
+ss_cold its zero-state start does not reliably hold after the switch (its
+outcome changes with the simulation's time step), and most
+mismatch samples there do not settle within the operating bench, so those
+rows stay open in ``signoff/pending`` with the best figures below.
 
 The block
 ---------
@@ -30,19 +32,27 @@ the folder changes.
    * - ``gate_driver_nb``
      - x y vb gx gy vl kx ky
      - C1 (y to gx) = C2 (x to gy) = 150 fF, NMOS pair W 0.5 um, L 0.75 um,
-       gates on kx and ky, bodies on vl (stages 1 to 3)
+       gates on kx and ky, bodies on vl (every stage)
    * - ``gate_driver_pb``
      - x y vb gx gy vh kx ky
      - C1 = C2 = 220 fF, PMOS pair W 7 um, L 0.25 um, gates on kx and ky,
-       bodies on vh (stages 2 to 4)
+       bodies on vh (every stage)
+   * - ``negative_clamp``
+     - x y kx ky gnd
+     - C1 (x to kx) = C2 (y to ky) = 150 fF, NMOS diodes W 10 um, L 0.13 um
+       from kx and ky to gnd (x0 and y0 for the stage-1 PMOS driver)
+   * - ``positive_clamp``
+     - x y kx ky vh
+     - C1 (x to kx) = C2 (y to ky) = 150 fF, PMOS diodes W 10 um, L 0.13 um
+       from kx and ky to vh (x5 and y5 for the stage-4 NMOS driver)
    * - ``gate_driver_n``
      - x y vb gx gy vl
      - C1 = C2 = 150 fF, cross-coupled NMOS pair W 3 um, L 0.75 um, bodies on
-       vl (stage 4)
+       vl; not used by the block
    * - ``gate_driver_p``
      - x y vb gx gy vh
      - C1 = C2 = 220 fF, cross-coupled PMOS pair W 5 um, L 0.25 um, bodies on
-       vh (stage 1)
+       vh; not used by the block
    * - ``bias_chain``
      - vdc v3 v2 v1 gnd vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4
      - the tap network, fed from vdc
@@ -51,8 +61,9 @@ the folder changes.
      - the block
 
 You can probe v1, v2, v3 and vdc, the stage nodes x2 to x4 and y2 to y4
-(stage 1 uses rf_p and rf_n), the taps vbn1 to vbn4 and vbp1 to vbp4, and the
-driver outputs gnx\ *i*, gny\ *i*, gpx\ *i* and gpy\ *i*.
+(stage 1 uses rf_p and rf_n), the clamp nodes x0, y0, x5 and y5, the taps
+vbn1 to vbn4 and vbp1 to vbp4, and the driver outputs gnx\ *i*, gny\ *i*,
+gpx\ *i* and gpy\ *i*.
 
 Gate drivers
 ------------
@@ -67,7 +78,20 @@ stage's own x node and sits about one stage voltage higher, so the clamp sees
 about 0.45 V from the first cycle and little or none in the other half cycle.
 The PMOS drivers of stages 2 to 4 (``gate_driver_pb``) take theirs from x and
 y of the stage below (rf_p and rf_n for stage 2). Stage 4's NMOS driver and
-stage 1's PMOS driver have no such neighbour and keep the cross-coupled cells.
+stage 1's PMOS driver have no such neighbour, so the block makes one from
+rf_p and rf_n. ``negative_clamp`` couples rf_p and rf_n onto x0 and y0 through
+150 fF and holds the top of each near gnd with an NMOS diode, so x0 and y0
+swing below ground in phase with x and y of stage 1, as x and y of a stage 0
+would. ``positive_clamp`` does the same above vdc with PMOS diodes for x5 and
+y5. The stage-1 PMOS driver and the stage-4 NMOS driver are then boosted
+cells like the others, and no driver is cross-coupled. A cross-coupled pair
+regenerates any difference between its two outputs, and at ss_cold, where
+its clamps saw only the 0.33 V coupled swing, the stage-1 PMOS pair held its
+two outputs apart for tens of microseconds. The diodes conduct only
+sub-threshold currents at ss_cold, so from the zero state x5 and y5 lag vdc
+by about 0.19 V when the output first reaches 0.90 V (Start at ss_cold,
+below), while in operation they sit 0.23 V above vdc and x0 and y0 0.19 V
+below gnd (``benches/states/ss_cold.toml``).
 
 The charge times come from
 ``python3 scripts/driver_sizing.py charge --corners C --cycles N --cores 2-4 --jobs 1 --out DIR``
@@ -77,7 +101,10 @@ A charge time runs from the RF turning on to the end of the first cycle after
 which every one-cycle minimum (NMOS) or maximum (PMOS) stays within 10 % of its
 settled distance from its tap. The hand model of the swing ratio
 (``minrect.models.driver``, C1 at cap_bcs, the Miller-doubled gate load) is
-given in brackets.
+given in brackets. The table was measured at ``vntol=1e-4`` on the cells
+before the clamps, where the stage-4 NMOS and stage-1 PMOS drivers were the
+cross-coupled ``gate_driver_n`` and ``gate_driver_p``, and it was not rerun
+for the clamped drivers.
 
 .. list-table:: Charge time and swing ratio
    :header-rows: 1
@@ -350,37 +377,37 @@ away each time (1.1488 to 1.2059 V, then 1.2059 to 1.0980 V, in the first
 through the last two runs where end equals start, never less than 0.15 of
 the way from a run's start to its end.
 
-.. list-table:: make states on the netlist of the chain with replicas eight times the least width
+.. list-table:: make states on the netlist of this tree
    :header-rows: 1
 
    * - Corner
      - Zero-state start
      - Warm runs
    * - tt
-     - 0.90 V at 0.822 us, 1.1784 V 2 us after the switch, 1.2021 V at
+     - 0.90 V at 0.972 us, 1.1859 V 2 us after the switch, 1.2038 V at
        20 us
-     - settled at cycle 784, then at cycle 207 (1.2212 V, 64.06 %)
+     - settled at cycle 792, then at cycle 236 (1.2289 V, 62.78 %)
    * - ss_cold
-     - 0.90 V at 7.057 us, 1.0370 V 2 us after the switch, 1.1691 V at
-       20 us
-     - settled at cycles 2203, 2410, 1439, 398 and 3732 (1.1051, 1.1811,
-       1.1566, 1.1478 and 1.1632 V), then not in 4,000 cycles, the state
-       from the run that settled at cycle 398
+     - 0.2812 V at 20 us, no switch
+     - from estimates: not settled in 10,000 cycles, then settled at cycles
+       2863, 1912, 755 and 200 (1.2056, 1.1648, 1.1565 and 1.1582 V), the
+       state from the last
    * - ff_hot
-     - 0.90 V at 0.198 us, 1.1569 V 2 us after the switch, 1.1836 V at
+     - 0.90 V at 0.197 us, 1.1625 V 2 us after the switch, 1.1906 V at
        20 us
-     - settled at cycle 217 (1.1823 V, 38.42 %)
+     - settled at cycle 200 (1.1904 V, 37.52 %)
 
-So every corner now starts from zero and holds after the switch, and
-``make states`` fails at ss_cold only because no warm run there settles
-within 250 cycles (finding R23).
+So tt and ff_hot start from zero and hold after the switch, and ``make
+states`` fails at ss_cold, because there the zero-state start does not reach
+0.90 V within 20 us (Start at ss_cold, below). The x and y nodes of a state
+file include x0, y0, x5 and y5, the nodes of the clamps, so the warm benches
+start them at their recorded level as they do the x and y nodes of the stages.
 
 Operating figures
 -----------------
 
-The figures below come from ``signoff run signoff/rectifier.toml`` on the
-tree of the commit that widened the chain's replicas, with its state files, run
-on three cores on 2026-12-24 (its logs in
+The figures below come from ``signoff run signoff/rectifier.toml`` on this
+tree with its state files, run on two cores on 2026-12-25 (its logs in
 ``build/signoff/rectifier/spec/operating/``), with the 30 mismatch samples at
 each corner. "Settled" counts the runs that settled within the 1,000 cycles and
 so printed figures.
@@ -394,35 +421,31 @@ so printed figures.
      - VDC and PCE of the settled samples
      - vdc at the end of the unsettled runs
    * - tt
-     - settled at cycle 200, 1.2208 V, 63.80 %, drift 0.007 mV, ripple
-       0.40 mV
-     - 30 of 30 (cycles 200 to 722)
-     - 1.2074 to 1.2280 V, 59.34 to 66.67 %
+     - settled at cycle 200, 1.2285 V, 62.55 %, drift 0.009 mV, ripple
+       0.44 mV
+     - 30 of 30 (cycles 200 to 949)
+     - 1.2049 to 1.2350 V, 53.78 to 66.86 %
      -
    * - ss_cold
-     - settled at cycle 689, 1.1464 V, 72.83 %, drift 0.070 mV, ripple
-       0.38 mV
-     - 5 of 30 (cycles 544 to 970)
-     - 1.1355 to 1.1491 V, 72.09 to 74.63 %
-     - 1.1003 to 1.1802 V, moving 1.0 to 8.3 mV per 200 cycles
+     - settled at cycle 200, 1.1594 V, 77.70 %, drift 0.073 mV, ripple
+       0.27 mV
+     - 5 of 30 (cycles 238 to 385)
+     - 1.1579 to 1.1626 V, 76.39 to 77.65 %
+     - 1.0626 to 1.2206 V, moving 1.2 to 17.2 mV per 200 cycles
    * - ff_hot
-     - settled at cycle 200, 1.1821 V, 38.42 %, drift 0.003 mV, ripple
-       0.57 mV
-     - 30 of 30 (cycles 200 to 303)
-     - 1.1792 to 1.1828 V, 35.33 to 40.89 %
+     - settled at cycle 200, 1.1903 V, 37.66 %, drift 0.003 mV, ripple
+       0.62 mV
+     - 30 of 30 (cycles 200 to 392)
+     - 1.1857 to 1.1912 V, 31.56 to 41.40 %
      -
 
-With the first, minimum-width replicas (``.ci/run`` of commit fd84b4f) 23 of
-30 samples settled at tt, 6 of 30 at ss_cold, where the unsettled ones ended at
-0.9891 to 1.2300 V and moved by up to 33 mV per 200 cycles, and 30 of 30 at
-ff_hot. The wider replicas lowered the PCE at ff_hot from 43.46 to 38.42 %,
-because the NMOS Vos there rose by 11 to 27 mV.
-
 The nominal rows ``vdc_400``, ``pce_400`` and ``settled`` are met on the
-schematic at every corner and gate CI, and so are the mismatch rows at tt
+schematic in the warm bench at every corner and gate CI (from the zero-state
+start at ss_cold they are not; Start at ss_cold, below), and so are the
+mismatch rows at tt
 (``vdc_400_mismatch``, ``pce_400_mismatch`` and ``settled_mismatch``). Every
 settled run holds ``vdc_400`` and ``pce_400`` with margin, and its drift was
-0.070 mV or less. What fails is the settling of mismatch samples at ss_cold,
+0.091 mV or less. What fails is the settling of mismatch samples at ss_cold,
 so the ``_mismatch_extremes`` rows stay open (finding R23). The next section
 gives the cause, the attempts and what was changed.
 
@@ -557,17 +580,16 @@ row ``standby_current``.
      - block_current
    * - tt
      - 34.15 nA
-     - 14.30 nA
+     - 14.44 nA
    * - ss_cold
      - 14.58 nA
-     - 0.59 nA
+     - 0.65 nA
    * - ff_hot
      - 84.82 nA
-     - 178.18 nA
+     - 178.32 nA
 
 The chain meets the ``bias_current`` row (100 nA at most) at every corner.
-The whole block draws 178 nA at ff_hot with the RF off (151 nA with the first,
-minimum-width replicas), against the 100 nA of
+The whole block draws 178 nA at ff_hot with the RF off, against the 100 nA of
 the stretch row ``standby_current``, because each stage's transistors sit
 about one Vos into weak inversion (finding R1). The bench starts the DC search
 of the block's stage nodes at even shares of its output with ``.nodeset``.
@@ -575,11 +597,8 @@ Without it the search failed at ss_cold, and ngspice's transient fallback
 printed -5779 nA for the chain, which ``signoff`` refused by its sign. At tt
 and ff_hot both give the same figures to six digits.
 
-At ss_cold the DC point of the block does not converge at reltol 1e-4 with
-ngspice's default vntol of 1 uV, and ngspice then falls back to a transient
-operating point that drops every ``.ic``. With ``vntol=1e-4`` it converges,
-and at tt and ff_hot the waveforms at both tolerances agreed to 0.36 uV. The
-rectifier configuration therefore runs with ``reltol=1e-4 vntol=1e-4``.
+The quiescent bench converges at the benches' ``vntol`` of 1 uV at every
+corner (see Solver tolerance below).
 
 Zero-state start
 ----------------
@@ -627,10 +646,8 @@ printed only when the output holds 0.90 V at switch plus 2 us and its last
 one-cycle mean is still at or above the 90 % level.
 
 The figures below come from the same ``signoff run signoff/rectifier.toml``
-as the operating figures above, on the chain with replicas eight times the
-least width, whose state files come from the ``make states`` above. The first
-chain gave, in the ``.ci/run`` of commit fd84b4f, switch times of 0.811, 7.009
-and 0.195 us, a hold of 1.0187 V at ss_cold and ``t90`` of 9.552 us there.
+as the operating figures above, run on two cores on 2026-12-25 with the state
+files of this tree.
 
 .. list-table:: Zero-state start, VRF 0.40 V, 5 pF
    :header-rows: 1
@@ -640,62 +657,148 @@ and 0.195 us, a hold of 1.0187 V at ss_cold and ``t90`` of 9.552 us there.
      - ss_cold
      - ff_hot
    * - ``start``: i_300, i_600, i_900
-     - 5049, 7692, 8079 nA
-     - 1073, 1839, 2216 nA
-     - 23284, 25150, 18469 nA
+     - 4472, 6075, 5527 nA
+     - no value
+     - 23329, 25643, 18983 nA
    * - ``startup.switch_time``
-     - 0.822 us
-     - 7.057 us
-     - 0.198 us
+     - 0.972 us
+     - no value
+     - 0.197 us
    * - ``startup.vdc_hold``
-     - 1.1784 V
-     - 1.0370 V
-     - 1.1569 V
+     - 1.1859 V
+     - no value
+     - 1.1625 V
    * - ``switch.vdc_hold``
-     - 1.1784 V
-     - 1.0356 V
-     - 1.1569 V
+     - 1.1859 V
+     - no value
+     - 1.1625 V
    * - ``startup.t90``
-     - 1.078 us
-     - 9.083 us
-     - 0.276 us
+     - 1.397 us
+     - no value
+     - 0.277 us
    * - ``startup.tap_lag``
-     - 200.0 mV (vbp1)
-     - 163.8 mV (vbn4)
-     - 135.9 mV (vbp1)
+     - 181.5 mV (vbp1)
+     -
+     - 132.2 mV (vbp1)
 
-The switch bench agrees with the startup bench to 1.4 mV or better at every
-corner. On the netlist before the change below they gave 1.223144 V against
-1.223144 V at tt and 0.098497 V against 0.098496 V at ss_cold.
+At ss_cold the output reaches only 0.2812 V in the benches' 20 us, so the
+start and startup benches print no value, the state file has no ``[switch]``
+table, and the switch bench fails. The rows ``start_margin``,
+``startup_hold`` and ``switch_hold`` are therefore open at ss_cold in
+``signoff/pending``.
 
-Note that the start at ss_cold is sensitive to the solver. On the earlier
-netlist, tightening reltol from 1e-4 to 5e-5 moved the switch from 10.69 to
-12.22 us, and adding a 0 V source in series with the load moved the tt
-crossings by about 0.6 %. The ss_cold ``t90`` of 9.08 us, which now meets the
-10 us of the stretch row ``startup_90``, carries that uncertainty.
+Solver tolerance
+~~~~~~~~~~~~~~~~
 
-Design of the start at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every rectifier bench runs at ``reltol=1e-4 vntol=1e-6``. The kit's
+transistors are OSDI models, and ngspice's OSDI interface sets no convergence
+test on device currents (``src/osdi/osdiinit.c`` of ngspice fills no
+``DEVconvTest``), so a Newton step is accepted on node voltages alone. At the
+``vntol=1e-4`` that the configuration used before, the error left at each time
+step on the block's high-impedance nodes (driver outputs, taps, the clamp
+nodes) acted like a current of about a nA, more than the clamps and the chain
+carry at ss_cold. At
+``vntol`` of 1e-6, 1e-7 and 1e-8 the same runs agree: the block's start
+at ss_cold had 0.0647 V at 6.56 us at 1e-6 and at 1e-7, and the negative clamp
+alone, driven by a 0.2 V sine, gave the same cycle means to 1 uV at 1e-6, 1e-7
+and 1e-8 over 20 us. At tt and ff_hot the tolerance hardly matters: 20,000-cycle
+zero-state starts of this netlist gave 1.2106 and 1.2042 V at tt and 1.1906
+and 1.1906 V at ff_hot at the two tolerances, and cost 8 % more at 1e-6. The
+DC step of the warm benches alone is solved at ``vntol=1e-4``
+(``minrect.warm.DC_OPTIONS``), because at 1 uV the DC search from a collapsed
+ss_cold state fell back to ngspice's transient operating point, and the taps
+that it reads need no more. The start figures of ss_cold in earlier versions of
+this note came from ``vntol=1e-4`` and do not hold. At ``vntol=1e-6`` the
+outcome of that start still changes with the largest time step (Start at
+ss_cold, below).
 
-At ss_cold the chain carries 6 nA at vdc = 0.90 V, so during a start of a few
-microseconds its followers cannot move the taps. The reservoirs do, as
-capacitive dividers between a tap's own rail and its far rail. A divider
-gives each tap a Vos that is a fixed share of the voltage between those
-rails. For the stage-4 NMOS tap that is a share of stage 4's own share of
-the output, and for the stage-1 PMOS tap a share of stage 1's, because no
-passive network can put vbn4 above vdc or vbp1 below gnd. The first chain
-coupled vbp1 to gnd alone, so the stage-1 PMOS Vos took almost all of stage
-1's share (324 mV at the switch, against 261 mV in the warm state held at
-0.90 V). Stage 1 then carried the largest share, stage 4 the least, and the
-stage-4 NMOS Vos was capped at 23 mV by that share.
+Start at ss_cold
+~~~~~~~~~~~~~~~~
 
-The attempts below were run with a scratch deck of the zero-state start with
-the latch and the sink (the same elements as ``benches/startup.sp``), one
-sample a cycle, on scratch copies of the netlist, at ss_cold. Shares and Vos
-are the values of the sampled point at the switch, in mV, stages 1 to 4.
-"Far" and "own" are the reservoirs to the far rail and the own rail, in pF.
+At ss_cold the RF swing on every clamp node is about 0.33 V against
+thresholds near 0.55 V, the chain carries 6 nA at vdc = 0.90 V, and every
+coupled level forms through sub-threshold currents of pA to nA. The start is
+slow, and the simulation does not settle its outcome: the time at which the
+output first reaches 0.90 V, and whether the output holds after the switch,
+change with the largest time step and do not converge as the step shrinks.
+These are zero-state starts of this netlist with the sink behind the switch,
+the 70 us cases of ``make longrun`` (``doc/longrun.txt``) and the 17.5 us
+cases of ``benches/longrun_steps.toml`` (``python3 -m minrect.longrun CASE
+--cases-file benches/longrun_steps.toml``).
 
-.. list-table:: Attempts at ss_cold, zero-state start with the switch
+.. list-table:: Zero-state start at ss_cold against the largest step
+   :header-rows: 1
+
+   * - Largest step
+     - Output first at 0.90 V
+     - One-cycle mean 2 us later
+     - End of the run
+   * - 54 ps (the startup bench)
+     - not within 20 us (0.2812 V at 20 us)
+     -
+     -
+   * - 20 ps (``ss_cold_20ps``)
+     - 22.07 us
+     - 0.504 V
+     - collapsed, -0.814 V at 70 us
+   * - 10 ps (``ss_cold_10ps``)
+     - 8.99 us
+     - 1.101 V
+     - 1.1423 V, 69.79 %, drift 0.031 mV at 70 us
+   * - 5 ps (``c5``)
+     - 6.75 us
+     - 1.001 V
+     - 1.0229 V, 52.58 % at 17.5 us, down from 1.0922 V at 10.9 us
+   * - 2.5 ps (``c2p5``)
+     - 10.05 us
+     - 0.827 V
+     - 1.1162 V, 57.80 % at 17.5 us
+   * - 10 ps, mismatch sample 1 (``seed1_10ps``)
+     - 9.05 us
+     - 1.074 V
+     - 1.1259 V, 67.50 % at 17.5 us
+   * - 10 ps, mismatch sample 2 (``seed2_10ps``)
+     - 8.83 us
+     - 1.106 V
+     - 1.1384 V, 68.26 % at 17.5 us
+
+At 20 ps the ramp case and mismatch sample 1 dip to 0.56 and 0.55 V after
+the switch and recover to about 1.01 V by 70 us, while the nominal block and
+mismatch samples 2 to 4 collapse. At 10 ps the nominal block and samples 1
+and 2 hold. Steps of 20 ps and more thus start late and mostly collapse, and
+steps of 10 ps and less start within 6.75 to 10.05 us, but the hold 2 us
+after the switch still ranges from 0.827 to 1.106 V. So the start at ss_cold
+sits on an edge, where a difference as
+small as one step's integration error decides whether the output holds
+0.90 V after the switch, and no step gives a trajectory that a finer one
+repeats. The warm operating point moves with the step as well: from
+``benches/states/ss_cold.toml``, the operating bench at its 54 ps step
+settles at 1.1594 V at cycle 200 and holds 1.1582 V at cycle 3,000, while
+the same bench at a 10 ps and a 5 ps step (scratch runs of ``minrect.warm``
+with ``STEP`` set, 3,000 cycles) rises from 1.1836 and 1.1766 V at cycle
+1,000 to 1.2133 and 1.2058 V at the end, not settled, with vbn4 still moving
+1.36 and 1.75 mV per 200 cycles; the PCE of the last 400 cycles is 77.12,
+76.90 and 76.82 %. The ss_cold figures
+of every bench are those of its own step and are not shown to be converged
+(``minrect:miss:ss_cold_step``).
+
+At the switch the start is skewed: stage 4 carries almost none of the
+output, the stage-4 NMOS tap is at or below v3 and the stage-1 PMOS tap at
+v1, and x5 and y5 lag vdc, because their diodes have not charged their
+coupling capacitors. The block then delivers less than the 4 uA of the sink,
+and the output falls until the slow nodes catch up or the block collapses.
+The netlist before the clamps, with the cross-coupled stage-1 PMOS and
+stage-4 NMOS drivers, is as marginal: its zero-state start at ss_cold
+switched at 38.69 us and collapsed at a 54 ps step, and switched at 15.49 us
+and held 1.1285 V at 70 us at a 20 ps step (``python3 -m minrect.longrun``
+on its netlist, commit 33695b0).
+
+The attempts below ran the zero-state start with the sink behind the switch
+at ss_cold and ``vntol=1e-6``, 54 ps step, on scratch copies of this netlist
+(``python3 -m minrect.longrun`` with ``--netlist``). Shares and Vos are the
+one-cycle means over the 20 cycles before the switch, in mV, stages 1 to 4.
+
+.. list-table:: Attempts at ss_cold, zero-state start with the switch, vntol 1e-6
    :header-rows: 1
 
    * - Change
@@ -704,94 +807,53 @@ are the values of the sampled point at the switch, in mV, stages 1 to 4.
      - Shares
      - Vos,n
      - Vos,p
-   * - none (first chain)
-     - 10.72 us
-     - 0.098 V
-     - 353, 266, 212, 69
-     - 172, 126, 98, 23
-     - 324, 252, 251, 209
-   * - vbn4 fed from a node pumped above vdc by a PMOS pair on x4 and y4
-       (1 um, 100 fF), with its far reservoir on that node
-     - not within 20 us
+   * - this netlist (the clamps of x0, y0, x5 and y5 on diodes)
+     - 36.33 us
+     - -0.079 V, collapsed
+     - 258, 329, 297, 16
+     - 149, 235, 177, -6
+     - -2, 200, 204, 167
+   * - the far reservoir of vbn4 on v3
+     - 37.97 us
+     - -0.009 V, collapsed
+     - 262, 330, 297, 11
+     - 149, 234, 174, -20
+     - 0, 202, 206, 168
+   * - and the far reservoir of vbp1 on v1
+     - 38.48 us
+     - -0.008 V, collapsed
+     - 231, 329, 307, 33
+     - 149, 245, 195, -20
+     - -41, 191, 201, 167
+   * - x5 and y5 coupled from x4 and y4, diodes 40 um wide
+     - not within 45 us (0.48 V)
      -
-     - stage 4 negative
-     - vbn4 below v3
      -
-   * - vbp1: far 0.50, own 0.30
-     - 8.46 us
-     - 0.279 V
-     - 348, 255, 186, 111
-     - 176, 131, 108, 55
-     - 231, 257, 247, 209
-   * - and vbn2, vbn3: far 0.60 and 0.90, own 0.70 and 0.40
-     - 8.40 us
-     - 0.301 V
-     - 346, 302, 167, 85
-     - 177, 231, 161, 35
-     - 230, 269, 257, 209
-   * - and vbn4: far 1.30, own 0.10
-     - 8.36 us
-     - 0.270 V
-     - 345, 298, 155, 102
-     - 177, 232, 164, 60
-     - 230, 268, 253, 209
-   * - and vbp1: far 0.35, own 0.45
-     - 7.34 us
-     - 0.618 V
-     - 334, 276, 181, 109
-     - 179, 240, 187, 65
-     - 193, 265, 252, 206
-   * - and vbp4: far 0.50, own 0.40
-     - 7.37 us
-     - 0.572 V
-     - 334, 277, 182, 108
-     - 179, 240, 187, 63
-     - 204, 265, 252, 419
-   * - vbp1: far 0.25, own 0.55 (NMOS taps as above)
-     - 7.05 us
-     - 0.899 V
-     - 327, 265, 196, 112
-     - 180, 245, 200, 67
-     - 165, 261, 251, 205
-   * - and the clamps of the stage-3 and stage-4 PMOS drivers from two
-       stages below
-     - 6.69 us
-     - 0.979 V
-     - 320, 225, 232, 123
-     - 182, 249, 232, 73
-     - 160, 239, 225, 200
-   * - vbp1: far 0.15, own 0.65 (committed)
-     - 6.99 us
-     - 1.014 V
-     - 318, 259, 205, 119
-     - 182, 250, 210, 73
-     - 133, 256, 249, 205
-   * - vbp1: far 0.10, own 0.70
-     - 6.99 us
-     - 1.028 V
-     - 311, 256, 207, 126
-     - 183, 253, 217, 79
-     - 118, 253, 247, 205
+     -
+     -
+   * - and both far reservoirs as above
+     - not within 45 us (0.57 V)
+     -
+     -
+     -
+     -
+   * - x0, y0, x5 and y5 restored by stacks of four 0.3/0.13 um switches gated
+       by gny1, gnx1, gpy4 and gpx4 in place of the diodes
+     - 35.05 us
+     - -0.035 V, collapsed
+     - 231, 325, 305, 38
+     - 147, 245, 196, 13
+     - -6, 190, 199, 165
 
-The committed chain leans the stage-1 PMOS tap on v1 and the NMOS taps of
-stages 2 to 4 on vdc. Stage 1 then takes a smaller share, the start reaches
-0.90 V in 7 us instead of 10.7 us, and the block holds. The PMOS clamps from
-two stages below helped less than the reservoirs and were left out, because
-at ff_hot a clamp gate one stage further down overdrives the clamp in the
-other half cycle. A smaller stage-1 PMOS far reservoir still gained a little
-(0.10 pF), so 0.15 pF is not the optimum, but the hold was already above
-0.90 V and the change was kept small. At tt and ff_hot the committed chain
-started with the switch at 0.81 and 0.20 us and held 1.178 and 1.156 V.
-
-The stage-4 NMOS tap is still capped by stage 4's share (73 mV at the switch
-against 183 mV in the warm state, 79 mV with the wider replicas below), and
-the stage-1 PMOS tap now lags at tt and ff_hot, where it sits above v1 at the
-switch (``tap_lag`` 200 and 116 mV, 200 and 136 mV with the wider replicas)
-because its reservoir is mostly on v1. Neither stops the hold. After the
-switch at ss_cold the output first dips to 0.878 V, 0.35 us after the switch,
-as the NMOS taps follow vdc down through their far reservoirs, and then
-recovers to 1.17 V by 20 us. The dip is 22 mV below the switch level, so the
-row's 2 us delay is what lets this block pass.
+None of them holds at that step. With these attempts and the step study,
+``startup_hold``, ``start_margin`` and ``switch_hold`` stay unmet at ss_cold,
+and from the zero-state start so do ``vdc_400``, ``pce_400`` and ``settled``:
+the 20 ps and 54 ps starts collapse, and the 10 ps start, the best, holds
+1.101 V after the switch and 1.1423 V and 69.79 % at 70 us, but a finer step
+does not repeat it. A start that holds needs stage 4 and the edge taps to
+carry their share before the output reaches 0.90 V, with a margin that no
+step of the integration can undo, which the chain cannot give within the
+``bias_current`` row, and is not designed yet.
 
 Block with ideal taps
 ---------------------
@@ -919,7 +981,7 @@ command bench receives in ``$SIGNOFF_NETLIST`` only the cells that it names:
 with the block alone every run of the peer failed on an unknown subcircuit
 (``.ci/run`` of commit 4d5afe5).
 
-.. list-table:: Sensitivity bench on the schematic (signoff sim signoff/rectifier.toml sensitivity --schematic, 2026-12-25)
+.. list-table:: Sensitivity bench on the schematic (signoff run signoff/rectifier.toml, 2026-12-25)
    :header-rows: 1
 
    * - Corner
@@ -927,32 +989,25 @@ with the block alone every run of the peer failed on an unknown subcircuit
      - Peer, vdc at its three levels
      - Figures
    * - tt
-     - 0.335 V not settled (0.8421 V at the end, vbn4 rising 2.05 mV per
-       200 cycles), 0.35 V 0.9621 V, 0.365 V 1.0528 V
-     - 0.45 V 0.4658 V, 0.465 V 0.8227 V, 0.48 V 1.1175 V
-     - ``vrf_peer`` 0.4689 V, no ``vrf_driven``, ``margin`` or ``drift``
+     - 0.335 V 0.8658 V, 0.35 V 0.9756 V, 0.365 V 1.0644 V
+     - 0.45 V 0.4669 V, 0.465 V 0.8233 V, 0.48 V 1.1179 V
+     - ``vrf_driven`` 0.3397 V, ``vrf_peer`` 0.4689 V, ``margin``
+       129.23 mV, ``drift`` 0.093 mV
    * - ss_cold
-     - 0.365 V not settled (0.1855 V, rising 9.7 mV per 200 cycles),
-       0.38 V not settled (0.8882 V, falling 31 mV), 0.395 V 1.0884 V
-     - 0.575 V 0.7836 V, 0.59 V 1.2456 V, 0.605 V 1.6278 V
+     - 0.365 V 0.8045 V, 0.38 V not settled (0.6877 V at the end, rising
+       21.5 mV per 200 cycles), 0.395 V 1.1199 V
+     - 0.575 V 0.7836 V, 0.59 V 1.2457 V, 0.605 V 1.6278 V
      - ``vrf_peer`` 0.5788 V, no ``vrf_driven``, ``margin`` or ``drift``
    * - ff_hot
-     - 0.315 V 0.8303 V, 0.33 V 0.9029 V, 0.345 V 0.9695 V
+     - 0.315 V 0.8445 V, 0.33 V 0.9148 V, 0.345 V 0.9798 V
      - 0.37 V 0.7977 V, 0.385 V 0.9767 V, 0.40 V 1.1135 V
-     - ``vrf_driven`` 0.3294 V, ``vrf_peer`` 0.3786 V, ``margin``
-       49.18 mV, ``drift`` 0.013 mV
+     - ``vrf_driven`` 0.3268 V, ``vrf_peer`` 0.3786 V, ``margin``
+       51.72 mV, ``drift`` 0.007 mV
 
-The ``sensitivity`` row (50 mV at least) misses at ff_hot by 0.8 mV. A
-quadratic through the three levels of each design gives 48.7 mV, so a finer
-set of levels would not change the verdict. The ideal-offset study found
-55 to 64 mV at ff_hot for a Vos of 0.10 to 0.15 V. The chain now gives 116 to
-154 mV of NMOS Vos at ff_hot, and the block needs 0.329 V where the study's
-block needed 0.315 V, while the peer's crossing (0.379 V) matches the study's.
-No design change was tried on this row in this session. At tt and ss_cold the
-block near its crossing does not settle within the 1,000 cycles from its state
-file, because ``make states`` found no state there that settles within 250
-cycles (finding R23, at the lower levels as at 0.40 V). If the tt run at
-0.335 V had settled at its last value, the margin there would be about 127 mV.
+The ``sensitivity`` row (50 mV at least) is met at tt and ff_hot. At ss_cold
+the block's run at 0.38 V does not settle within the 1,000 cycles from its
+state file (finding R23), so the first pair that brackets 0.90 V has an
+unsettled run and the bench gives no value.
 
 Sweep bench
 -----------
@@ -973,8 +1028,8 @@ from 0.70 V, where it starts from even shares of 0.90 V. A level runs 2,000
 cycles and reruns from its own end, three runs at most, until a run settles.
 Set ``SWEEP_CORES`` to spread the six walks over cores.
 
-The short list in CI gave the following (``.ci/run`` of commit 4d5afe5, held to
-two cores).
+The short list gave the following in the ``signoff run
+signoff/rectifier.toml`` of this tree on 2026-12-25.
 
 .. list-table:: Sweep bench on the schematic, 4 uA
    :header-rows: 1
@@ -985,11 +1040,11 @@ two cores).
      - 0.45 V
      - Figures
    * - tt
-     - -0.7001 V (the block collapses), drift 0.002 mV
-     - 1.1058 V, 68.52 %
-     - 1.4129 V, 50.73 %
-     - ``pce_peak`` 68.52 % at 0.375 V, ``vdc_300`` -0.700 V, ``drift``
-       0.006 mV
+     - -0.6995 V (the block collapses), drift 0.002 mV
+     - 1.1157 V, 67.91 %
+     - 1.4185 V, 49.44 %
+     - ``pce_peak`` 67.91 % at 0.375 V, ``vdc_300`` -0.700 V, ``drift``
+       0.004 mV
    * - ss_cold
      - void: the DC point of the state at 0.30 V fell back to ngspice's
        transient op
@@ -997,11 +1052,11 @@ two cores).
      -
      - none, the bench fails
    * - ff_hot
-     - 0.7491 V, 54.85 %
-     - 1.0901 V, 43.59 %
-     - 1.3523 V, 29.07 %
-     - ``pce_peak`` 54.85 % at 0.30 V, ``vdc_300`` 0.749 V, ``drift``
-       0.026 mV
+     - 0.7670 V, 54.94 %
+     - 1.0987 V, 42.74 %
+     - 1.3608 V, 28.59 %
+     - ``pce_peak`` 54.94 % at 0.30 V, ``vdc_300`` 0.767 V, ``drift``
+       0.010 mV
 
 At ss_cold the block collapses at 0.30 V as well (the state file records
 -0.8128 V), and the DC point of that collapsed state does not converge, so the
@@ -1009,7 +1064,8 @@ bench voids its run and ``sweep_settled`` has no value there. The stretch row
 ``vdc_300`` (0.60 V) is met at ff_hot only, and ``pce_peak`` (40 %) at tt and
 ff_hot.
 
-``doc/sweep.txt`` holds the full sweep of both designs. ``make sweep
+``doc/sweep.txt`` holds the full sweep of both designs, made on the netlist
+before the clamps at ``vntol=1e-4`` and not rerun for this one. ``make sweep
 SWEEP_CORES=0-2`` ran the walks on 2026-12-24 and 2026-12-25. The walk of the
 block at ss_cold stopped on a void run at 0.30 V, so it was rerun with
 ``python3 -m minrect.sweep --walk ss_cold --design driven_gate_rectifier``
@@ -1048,28 +1104,27 @@ cycles at 80 steps a cycle, and ``bias_node`` is the largest magnitude of the
 eight. Against a resistor of known value on one bias node in a second deck
 the bench's measurement agreed to five digits (``tests/test_leakage.py``).
 
-.. list-table:: Leakage bench on the schematic (``.ci/run`` of commit 4d5afe5)
+.. list-table:: Leakage bench on the schematic (signoff run of 2026-12-25)
    :header-rows: 1
 
    * - Corner
      - ``bias_node``
      - Largest driver
    * - tt
-     - 0.1063 nA
+     - 0.0106 nA
      - Xdp1 (vbp1)
    * - ss_cold
-     - 0.4545 nA
-     - Xdp4 (vbp4)
+     - 0.1042 nA
+     - Xdp2 (vbp2)
    * - ff_hot
-     - 0.0841 nA
+     - 0.0701 nA
      - Xdp1 (vbp1)
 
-Every corner meets the stretch row ``bias_leakage`` (8 nA). Note that at
-ss_cold the stage-3 and stage-4 PMOS drivers are still decaying over about
-1,300 cycles when the 0.1 nA rule takes them as settled, and in runs of 6,000
-cycles they fell to about 0.02 nA, so the ss_cold figure is the level of a slow
-tail, not a steady leakage. The run takes about 130 s of one core at each
-corner.
+Every corner meets the stretch row ``bias_leakage`` (8 nA). In this run the
+last driver to pass the 0.1 nA rule was Xdp2 at ss_cold, at cycle 532. With
+the earlier cells the ss_cold figure was the level of a tail that was still
+decaying when the rule took it; that was not rechecked with 6,000-cycle runs
+for the clamped drivers.
 
 Planted faults at schematic level
 ---------------------------------
@@ -1142,19 +1197,20 @@ and the table gives its output at the end.
      - 7.03 us, 0.943 V
      - 0.20 us, 1.156 V
 
-These tables were made on the first chain. On the chain with replicas eight
-times the least width, the faults run of the same ``signoff run`` as the
-operating figures gave, for ``driver_c1_cut``, 1.1937 V at the end of an
-unsettled run at tt, 1.0979 V unsettled at ss_cold and 1.1641 V settled at
-cycle 636 at ff_hot, and for ``vbn_short_vdc`` 0.6656, 0.2973 and 1.0293 V at
-the end of unsettled runs. The zero-state start was not rerun with the faults
-on that chain.
+These tables were made on the first chain and the cross-coupled drivers at
+``vntol=1e-4``. On this netlist, the faults run of the same ``signoff run`` as
+the operating figures gave, for ``driver_c1_cut``, 1.2023 V settled at cycle
+976 at tt, 1.1106 V at the end of an unsettled run at ss_cold and 1.1731 V
+settled at cycle 624 at ff_hot, and for ``vbn_short_vdc`` 0.6115, 0.2864 and
+1.0493 V at the end of unsettled runs. The zero-state start was not rerun with
+the faults on this netlist.
 
 ``vbn_short_vdc`` drives the warm output below 0.90 V at tt and ss_cold, and
 the zero-state start at ss_cold never reaches the switch, so ``startup_hold``
 and ``start_margin`` would catch it there too. ``driver_c1_cut`` moves the
-output by 18 to 49 mV and fails ``vdc_400`` only through the runs that do not
-settle, so it stays a listed miss (``minrect:miss:driver_c1_cut_uncaught``).
+output by 17 to 49 mV and fails ``vdc_400`` only through its ss_cold run, which
+does not settle, so it stays a listed miss
+(``minrect:miss:driver_c1_cut_uncaught``).
 ``bias_chain_open`` hardly changes the zero-state start, because the
 reservoirs, not the chain, move the taps during a start of a few
 microseconds, but it moves the taps of the warm bench's first step by 72 to
@@ -1174,16 +1230,21 @@ open.
 Sign-off configuration
 ----------------------
 
-``signoff/rectifier.toml`` lists the seven cells (the block, its five cells
-and the peer) with ``layout = ""`` and runs the operating, quiescent, start,
-startup, switch, sensitivity, sweep and leakage benches at the three corners, with the 30 mismatch samples of the mismatch rows at tt and of the
-``*_mismatch_extremes`` rows at ss_cold and ff_hot, 93 operating runs in all.
-Until the layout exists, ``signoff`` holds the schematic to each row as the
-item ROW/schematic. The rows ``vdc_400``, ``pce_400``, ``settled``,
-``start_margin``, ``startup_hold``, ``switch_hold`` and ``bias_current`` are
-met on the schematic, so their pending rows now cover the layout item alone
-and their schematic items gate CI. With ``vdc_400`` met, ``signoff`` now
-simulates the faults aimed at it, and it catches ``driver_c1_cut`` and
+``signoff/rectifier.toml`` lists nine cells (the block, the four driver
+cells and two clamp cells, of which ``gate_driver_n`` and ``gate_driver_p``
+are no longer used, the chain and the peer) with ``layout = ""`` and runs the
+operating, quiescent, start, startup, switch, sensitivity, sweep and leakage
+benches at the three corners, with the 30 mismatch samples of the mismatch
+rows at tt and of the ``*_mismatch_extremes`` rows at ss_cold and ff_hot, 93
+operating runs in all, at ``reltol=1e-4 vntol=1e-6``. Until the layout
+exists, ``signoff`` holds the schematic to each row as the item
+ROW/schematic. The rows ``vdc_400``, ``pce_400``, ``settled`` and
+``bias_current`` are met on the schematic in the warm bench, so their
+pending rows cover the layout item alone and their schematic items gate CI.
+``start_margin``, ``startup_hold`` and ``switch_hold`` are met at tt and
+ff_hot but fail at ss_cold, and each is one item over the three corners, so
+they are open under star rows. With ``vdc_400`` met, ``signoff`` simulates
+the faults aimed at it, and it catches ``driver_c1_cut`` and
 ``vbn_short_vdc``.
 
 With no layout, ``signoff`` judges no cell in drc and lvs and reports the
@@ -1199,5 +1260,9 @@ The ``.ci/run`` of commit af20ef2 (the widened chain), held to two cores
 ``.ci/run`` of commit 4d5afe5, which added the peer and the sensitivity, sweep
 and leakage benches, took 42 min 31 s on the same two cores (the rectifier's spec check 1744 s, its faults 268 s). In that run the
 sensitivity bench failed on the peer, which the bench's netlist did not hold;
-naming both cells adds the peer's nine runs, about 1.5 minutes of one core. The verdict is SIGNOFF OPEN, with every failing item under
-a row of ``signoff/pending``.
+naming both cells adds the peer's nine runs, about 1.5 minutes of one core.
+The ``make signoff`` of this tree on 2026-12-25, held to two cores while the
+long runs filled the other six, reported the rectifier's spec check at 2946 s
+and its faults at 308 s; at ss_cold each start bench now runs its full 20 us.
+The verdict is SIGNOFF OPEN, with every failing item under a row of
+``signoff/pending``.

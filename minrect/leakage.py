@@ -185,7 +185,7 @@ def measure_swings(folder, header, netlist, state, taps, cycles=SWING_CYCLES):
     """Fitted fundamental of every x and y node in a short recorded warm run"""
     warm.transient(folder, header, netlist, warm.start_values(state, taps), cycles, True)
     nets = warm.read_nets(folder)
-    return {node: leakage.fundamental(nets["time"], nets[node]) for node in states.XY_NODES}
+    return {node: leakage.fundamental(nets["time"], nets[node]) for node in states.xy_nodes(states.BLOCK)}
 
 
 def run(folder, header, netlist, state, cycles=CYCLES):

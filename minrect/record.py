@@ -34,13 +34,14 @@ PEER_VDC = 0.90
 OFFSET_N = 0.18
 OFFSET_P = -0.168
 XY_ABOVE_VL = 0.19
+OUTER_SWING_HALF = 0.17
 
 
 class RecordError(Exception):
     """A run that cannot give a state"""
 
 
-def estimate(corner, output=None):
+def estimate(corner, output=None, design=states.BLOCK):
     """Stage outputs at even shares, x and y at VL plus half the swing, and the mean driver offsets"""
     output = ESTIMATED_VDC[corner] if output is None else output
     shares = {f"xdut.v{stage}": output * stage / 4 for stage in (1, 2, 3)} | {"vdc": output}
@@ -49,6 +50,9 @@ def estimate(corner, output=None):
     for stage in (2, 3, 4):
         low = shares[f"xdut.v{stage - 1}"]
         nodes[f"xdut.x{stage}"] = nodes[f"xdut.y{stage}"] = low + XY_ABOVE_VL
+    if design == states.BLOCK:
+        nodes.update({"xdut.x0": -OUTER_SWING_HALF, "xdut.y0": -OUTER_SWING_HALF,
+                      "xdut.x5": output + OUTER_SWING_HALF, "xdut.y5": output + OUTER_SWING_HALF})
     offsets = {output_net: OFFSET_N if ".gn" in output_net else OFFSET_P for output_net in states.DRIVER_TAPS}
     return nodes, offsets
 
@@ -162,7 +166,7 @@ def settled_state(folder, design=states.BLOCK):
     times = nets["time"]
     means = {net: cycle_means(times, nets[net], operating.PERIOD, times[0])[-operating.MEASURED_CYCLES:].mean()
              for net in warm.record_nets(design)}
-    nodes = {node: float(means[node]) for node in states.NODES}
+    nodes = {node: float(means[node]) for node in states.stage_nodes(design)}
     offsets = {output: float(means[output] - means[tap]) for output, tap in states.driver_taps(design).items()}
     return nodes, offsets
 
@@ -239,8 +243,16 @@ def walk_plan(corner, design, levels, operating_state):
         first = {"design": design, "nodes": operating_state["nodes"], "offsets": operating_state["offsets"]}
         return origin, first, [sorted(level for level in levels if level >= origin),
                                sorted((level for level in levels if level < origin), reverse=True)]
-    first = {"design": design, "nodes": estimate(corner, PEER_VDC)[0], "offsets": {}}
+    first = {"design": design, "nodes": estimate(corner, PEER_VDC, design)[0], "offsets": {}}
     return max(levels), first, [sorted(levels, reverse=True)]
+
+
+def fits(path, netlist):
+    """True when a state file fits the netlist; a file that lacks a node of it does not"""
+    try:
+        return states.check(path, netlist) == []
+    except states.StateError:
+        return False
 
 
 def level_runs(corner, base, netlist, operating_state, cycles, estimate_cycles, state_folder, missing_only=False):
@@ -264,7 +276,7 @@ def level_runs(corner, base, netlist, operating_state, cycles, estimate_cycles, 
                 path = Path(state_folder) / states.file_name(corner, design, level)
 
                 # Keep a level already recorded from this netlist, and walk on from it
-                if missing_only and path.is_file() and states.check(path, netlist) == []:
+                if missing_only and path.is_file() and fits(path, netlist):
                     kept = states.read(path)
                     print(f"states: {tag}: kept {path}", flush=True)
                     state, run_length = {"design": design, "nodes": kept["nodes"], "offsets": kept["offsets"]}, cycles

@@ -46,7 +46,7 @@ def corners(limits=LIMITS):
     return found
 
 
-def corner_header(name, seed=None, options="reltol=1e-4 vntol=1e-4", limits=LIMITS):
+def corner_header(name, seed=None, options="reltol=1e-4 vntol=1e-6", limits=LIMITS):
     """Kit sections, options and temperature of one corner; a seed draws one mismatch sample"""
     table = corners(limits)
     if name not in table:

@@ -22,7 +22,12 @@ BENCH_PORTS = {"rf_p": "rf_p", "rf_n": "rf_n", "vdc": "vdc", "gnd": "0"}
 
 STAGE_OUTPUTS = ["xdut.v1", "xdut.v2", "xdut.v3", "vdc"]
 XY_NODES = ["rf_p", "rf_n"] + [f"xdut.{side}{stage}" for stage in (2, 3, 4) for side in "xy"]
-NODES = STAGE_OUTPUTS + XY_NODES
+
+# Nodes that the block's clamps make from rf_p and rf_n for its edge drivers: x and y
+# of a stage 0 below gnd for the stage-1 PMOS driver and of a stage 5 above vdc for
+# the stage-4 NMOS driver; the peer has none
+OUTER_NODES = ["xdut.x0", "xdut.y0", "xdut.x5", "xdut.y5"]
+NODES = STAGE_OUTPUTS + XY_NODES + OUTER_NODES
 TAPS = [f"xdut.vbn{stage}" for stage in range(1, 5)] + [f"xdut.vbp{stage}" for stage in range(1, 5)]
 
 # Each driver output and the tap of its driver
@@ -32,6 +37,16 @@ DRIVER_TAPS = {f"xdut.g{kind}{side}{stage}": f"xdut.vb{kind}{stage}"
 # Labelled nets of the chain, recorded at the switch beside the others
 CHAIN_NETS = [f"xdut.xbias.{net}" for net in ("g0", "h0", "pm", "nm", "gn2", "gn3", "gp2", "gp3")]
 SWITCH_NETS = NODES + TAPS + list(DRIVER_TAPS) + CHAIN_NETS
+
+
+def stage_nodes(design):
+    """Stage outputs and x and y nodes of a design, the outer ones for the block alone"""
+    return list(NODES) if design == BLOCK else [node for node in NODES if node not in OUTER_NODES]
+
+
+def xy_nodes(design):
+    """x and y nodes of a design"""
+    return [node for node in stage_nodes(design) if node not in STAGE_OUTPUTS]
 
 
 def taps(design):
@@ -112,7 +127,7 @@ def read(path):
     if state["design"] not in DESIGNS:
         raise StateError(f"{path} design = {state['design']!r} is neither {BLOCK} nor {PEER}")
     state["vrf"] = _number(data.get("vrf", OPERATING_VRF), f"{path} vrf")
-    state["nodes"] = _table(data, "nodes", NODES, path)
+    state["nodes"] = _table(data, "nodes", stage_nodes(state["design"]), path)
     state["offsets"] = _table(data, "offsets", list(driver_taps(state["design"])), path) if driver_taps(state["design"]) \
         else {}
     state["switch"] = None
@@ -140,7 +155,7 @@ def write(path, corner, netlist_text, command, source, nodes, offsets, switch=No
             f'command = "{command}"', f'source = "{source}"']
     if design != BLOCK or at:
         body += [f'design = "{design}"', f"vrf = {vrf:.9g}"]
-    body += ["", "# Stage outputs and x and y nodes, in V", "[nodes]", _quoted({name: nodes[name] for name in NODES})]
+    body += ["", "# Stage outputs and x and y nodes, in V", "[nodes]", _quoted({name: nodes[name] for name in stage_nodes(design)})]
     if driver_taps(design):
         body += ["", "# Cycle mean of each driver output less its tap, in V", "[offsets]",
                  _quoted({name: offsets[name] for name in DRIVER_TAPS})]

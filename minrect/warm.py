@@ -17,7 +17,7 @@ CYCLES = 1000
 VRF = states.OPERATING_VRF
 STEP = 54e-12
 DC_FILE = "dc.txt"
-DC_OPTIONS = ".option gmin=1e-15"
+DC_OPTIONS = ".option gmin=1e-15 vntol=1e-4"
 NETS_FILE = "nets.txt"
 
 # Lines of an ngspice log that void a run
@@ -72,7 +72,9 @@ def solve_taps(folder, header, netlist, state, vrf=VRF):
 
     # Lower gmin for this DC search alone. The chain carries a fraction of a nA at
     # ss_cold, so the default 1 pA/V on every junction is a large share of it, and
-    # with the chain open the search then fell back to the transient op.
+    # with the chain open the search then fell back to the transient op. Solve it
+    # at a vntol of 100 uV too: at the benches' 1 uV the search from a collapsed
+    # ss_cold state fell back the same way, and the taps it gives need no more.
     ics = states.ic_lines(state["nodes"]) + "\n" + DC_OPTIONS
     text = deck("warm operating bench, step 1: DC point", header, netlist, ics,
                 [f"tran {STEP:g} {STEP:g}", f"wrdata {DC_FILE} {columns}"], vrf=vrf)
@@ -109,7 +111,7 @@ def transient(folder, header, netlist, values, cycles, record=False, design=stat
 
 def record_nets(design=states.BLOCK):
     """Nets that a recording run writes: stage outputs, x and y, taps and driver outputs"""
-    return states.NODES + states.taps(design) + list(states.driver_taps(design))
+    return states.stage_nodes(design) + states.taps(design) + list(states.driver_taps(design))
 
 
 def read_nets(folder, design=states.BLOCK):

@@ -61,6 +61,9 @@ RECTIFIER_N = (10.0, 0.13, 10)
 RECTIFIER_P = (20.0, 0.13, 10)
 
 
+CLAMPS = ("negative_clamp", "positive_clamp")
+
+
 class SizingError(Exception):
     """A run that cannot be judged"""
 
@@ -267,6 +270,13 @@ def block_netlist(pairs=None, caps=None, netlist=None, variants=(), vos_p=None):
         text.append(".ends")
         sizes[f"driver_{short}"] = driver_size(lines)
         sizes[f"cap_{short}"] = driver_cap(lines)
+    # Copy the clamps that make the edge drivers' gate nodes as they are
+    for name in sorted(used & set(CLAMPS)):
+        if name not in circuits:
+            raise SizingError(f"{netlist} holds no subcircuit {name}")
+        text.append(f".subckt {name} {' '.join(circuits[name]['ports'])}")
+        text += circuits[name]["lines"]
+        text.append(".ends")
     text.append("* block elements at top level, so that the stage nodes can be held")
     text += circuits["driven_gate_rectifier"]["lines"]
     return "\n".join(text), sizes

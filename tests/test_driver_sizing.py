@@ -72,6 +72,27 @@ def test_takes_every_driver_cell_the_block_uses(tmp_path):
     assert "Xdn1 rf_p rf_n vbn1 gnx1 gny1 gnd x2 y2 gate_driver_nb" in netlist
 
 
+CLAMP = """
+.subckt negative_clamp x y kx ky gnd
+XC1 x kx cap_cmim w=9.95e-6 l=9.95e-6 m=1
+XC2 y ky cap_cmim w=9.95e-6 l=9.95e-6 m=1
+XM1 kx kx gnd gnd sg13_lv_nmos w=10u l=0.13u ng=1 m=1
+XM2 ky ky gnd gnd sg13_lv_nmos w=10u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_copies_the_clamp_of_the_edge_driver(tmp_path):
+    text = BLOCK.replace("Xdp1 rf_p rf_n vbp1 gpx1 gpy1 v1 gate_driver_p\n",
+                         "Xdp1 rf_p rf_n vbp1 gpx1 gpy1 v1 x0 y0 gate_driver_pb\nXneg rf_p rf_n x0 y0 gnd negative_clamp\n")
+    netlist, _ = sizing.block_netlist(netlist=write(tmp_path, text + DRIVERS + CLAMP))
+    print(netlist)
+    assert ".subckt negative_clamp x y kx ky gnd" in netlist
+    assert "XM1 kx kx gnd gnd sg13_lv_nmos w=10u l=0.13u ng=1 m=1" in netlist
+    refused(lambda: sizing.block_netlist(netlist=write(tmp_path, text + DRIVERS)), "negative_clamp",
+            error=sizing.SizingError)
+
+
 def test_resizes_one_cell_only(tmp_path):
     netlist, sizes = sizing.block_netlist({"nb": (1.0, 0.5)}, {"pb": 15.0}, write(tmp_path, BLOCK + DRIVERS))
     print(sizes)

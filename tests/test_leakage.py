@@ -175,7 +175,7 @@ def test_bias_current_of_a_resistor_matches_ohms_law(tmp_path):
 def test_deck_places_every_driver_on_its_own_bias_source(block):
     state = states.read(ROOT / states.FOLDER / "tt.toml")
     taps = {tap: 0.1 + 0.01 * index for index, tap in enumerate(states.TAPS)}
-    swings = {node: {"amplitude": 0.2, "phase": 0.0} for node in states.XY_NODES}
+    swings = {node: {"amplitude": 0.2, "phase": 0.0} for node in states.xy_nodes(states.BLOCK)}
     lines, ics, instances, loads = leakage.bench_lines(block.read_text(), state, taps, swings)
     print("\n".join(lines) + "\n" + ics)
     drivers = leakage.drivers(block.read_text())

@@ -94,7 +94,7 @@ def test_peer_run_has_no_first_step_and_starts_at_its_state(peer, tmp_path):
 
     # Compare the first point with the state and the source with its level
     nets = dict(zip(warm.record_nets(states.PEER), first_row(tmp_path / "run" / warm.NETS_FILE,
-                                                             len(states.NODES) + 1)[1:]))
+                                                             len(states.stage_nodes(states.PEER)) + 1)[1:]))
     print(f"stage outputs and x and y against the state, worst {worst(nets, nodes) * 1e6:.4f} uV")
     assert worst(nets, nodes) <= VOLT_TOLERANCE
     peak = float(np.interp(operating.PERIOD / 4, run["time"], run["vrf"]))

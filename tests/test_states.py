@@ -291,3 +291,20 @@ def test_ic_lines_hold_every_value():
     assert len(text.splitlines()) == math.ceil(9 / 4)
     found = dict(re.findall(r"v\((\w+)\)=(\S+)", text))
     assert {name: float(value) for name, value in found.items()} == pytest.approx(values, rel=1e-8, abs=1e-12)
+
+
+def test_a_level_is_kept_only_when_its_file_fits_the_netlist(block, tmp_path):
+    from minrect import record
+    text = block.read_text()
+    fitting = write_state(tmp_path / "fits.toml", text)
+    assert record.fits(fitting, block)
+
+    # A file without the outer nodes, as written before the block had them
+    stale = tmp_path / "stale.toml"
+    stale.write_text(re.sub(r'(?m)^"xdut\.[xy][05]" = .*\n', "", fitting.read_text()))
+    other = write_state(tmp_path / "other.toml", text + "\nR1 a b 1k\n")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("corner = [\n")
+    for path in (stale, other, garbled, tmp_path / "missing.toml"):
+        print(path.name, problems(path, block))
+        assert not record.fits(path, block)

@@ -7,7 +7,7 @@ E {}
 T {driven_gate_rectifier: four driven-gate stages with their bias chain} -400 -700 0 0 0.5 0.5 {}
 T {Section II, Figure 2, and Section III.B, Figure 5, of "A High-Efficiency CMOS Rectifier for Low-Power RFID Tags"} -400 -650 0 0 0.25 0.25 {}
 T {MN 10 fingers of 1 um, MP 10 fingers of 2 um, L = 0.13 um; Cr = 1 pF on stages 2 to 4; stage 1 has x = rf_p, y = rf_n} -400 -625 0 0 0.25 0.25 {}
-T {NMOS drivers of stages 1 to 3 clamp from x and y of the stage above, PMOS drivers of stages 2 to 4 from x and y of the stage below} -400 -600 0 0 0.25 0.25 {}
+T {NMOS drivers clamp from x and y of the stage above, PMOS drivers from x and y of the stage below; Xneg makes x0 and y0 below gnd and Xpos x5 and y5 above vdc from rf_p and rf_n for the edge stages} -400 -600 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -380 -560 0 0 {name=p1 lab=rf_p sim_pinnumber=1}
 C {devices/iopin.sym} -380 -530 0 0 {name=p2 lab=rf_n sim_pinnumber=2}
 C {devices/iopin.sym} -380 -500 0 0 {name=p3 lab=vdc sim_pinnumber=3}
@@ -77,7 +77,11 @@ N 520 50 520 70 {lab=gnd}
 C {devices/lab_pin.sym} 520 70 1 0 {name=l15 lab=gnd}
 N 520 20 540 20 {lab=gnd}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l16 lab=gnd}
-C {gate_driver_p.sym} 160 260 0 0 {name=Xdp1}
+C {gate_driver_pb.sym} 160 260 0 0 {name=Xdp1}
+N 50 225 70 225 {lab=x0}
+C {devices/lab_pin.sym} 50 225 0 0 {name=l202 lab=x0}
+N 50 295 70 295 {lab=y0}
+C {devices/lab_pin.sym} 50 295 0 0 {name=l203 lab=y0}
 N 50 245 70 245 {lab=rf_p}
 C {devices/lab_pin.sym} 50 245 0 0 {name=l17 lab=rf_p}
 N 50 275 70 275 {lab=rf_n}
@@ -90,6 +94,17 @@ N 250 275 270 275 {lab=gpy1}
 C {devices/lab_pin.sym} 270 275 0 1 {name=l21 lab=gpy1}
 N 160 175 160 195 {lab=v1}
 C {devices/lab_pin.sym} 160 175 3 0 {name=l22 lab=v1}
+C {negative_clamp.sym} 160 500 0 0 {name=Xneg}
+N 50 485 70 485 {lab=rf_p}
+C {devices/lab_pin.sym} 50 485 0 0 {name=l204 lab=rf_p}
+N 50 515 70 515 {lab=rf_n}
+C {devices/lab_pin.sym} 50 515 0 0 {name=l205 lab=rf_n}
+N 250 485 270 485 {lab=x0}
+C {devices/lab_pin.sym} 270 485 0 1 {name=l206 lab=x0}
+N 250 515 270 515 {lab=y0}
+C {devices/lab_pin.sym} 270 515 0 1 {name=l207 lab=y0}
+N 160 565 160 585 {lab=gnd}
+C {devices/lab_pin.sym} 160 585 1 0 {name=l208 lab=gnd}
 C {gate_driver_nb.sym} 560 260 0 0 {name=Xdn1}
 N 450 225 470 225 {lab=x2}
 C {devices/lab_pin.sym} 450 225 0 0 {name=l200 lab=x2}
@@ -447,7 +462,11 @@ N 2950 275 2970 275 {lab=gpy4}
 C {devices/lab_pin.sym} 2970 275 0 1 {name=l117 lab=gpy4}
 N 2860 175 2860 195 {lab=vdc}
 C {devices/lab_pin.sym} 2860 175 3 0 {name=l118 lab=vdc}
-C {gate_driver_n.sym} 3260 260 0 0 {name=Xdn4}
+C {gate_driver_nb.sym} 3260 260 0 0 {name=Xdn4}
+N 3150 225 3170 225 {lab=x5}
+C {devices/lab_pin.sym} 3150 225 0 0 {name=l209 lab=x5}
+N 3150 295 3170 295 {lab=y5}
+C {devices/lab_pin.sym} 3150 295 0 0 {name=l210 lab=y5}
 N 3150 245 3170 245 {lab=x4}
 C {devices/lab_pin.sym} 3150 245 0 0 {name=l119 lab=x4}
 N 3150 275 3170 275 {lab=y4}
@@ -460,6 +479,17 @@ N 3350 275 3370 275 {lab=gny4}
 C {devices/lab_pin.sym} 3370 275 0 1 {name=l123 lab=gny4}
 N 3260 325 3260 345 {lab=v3}
 C {devices/lab_pin.sym} 3260 345 1 0 {name=l124 lab=v3}
+C {positive_clamp.sym} 3260 500 0 0 {name=Xpos}
+N 3150 485 3170 485 {lab=rf_p}
+C {devices/lab_pin.sym} 3150 485 0 0 {name=l211 lab=rf_p}
+N 3150 515 3170 515 {lab=rf_n}
+C {devices/lab_pin.sym} 3150 515 0 0 {name=l212 lab=rf_n}
+N 3350 485 3370 485 {lab=x5}
+C {devices/lab_pin.sym} 3370 485 0 1 {name=l213 lab=x5}
+N 3350 515 3370 515 {lab=y5}
+C {devices/lab_pin.sym} 3370 515 0 1 {name=l214 lab=y5}
+N 3260 565 3260 585 {lab=vdc}
+C {devices/lab_pin.sym} 3260 585 1 0 {name=l215 lab=vdc}
 C {bias_chain.sym} 3900 0 0 0 {name=Xbias}
 N 3780 -60 3800 -60 {lab=vdc}
 C {devices/lab_pin.sym} 3780 -60 0 0 {name=l125 lab=vdc}

@@ -164,13 +164,17 @@ The driven-gate block is drawn in xschem as `xschem/driven_gate_rectifier.sch`, 
 |---|---|---|
 | `gate_driver_nb` | x y vb gx gy vl kx ky | C1 (y to gx) = C2 (x to gy) = 150 fF, NMOS pair W 0.5 um, L 0.75 um, gates on kx and ky, bodies on vl |
 | `gate_driver_pb` | x y vb gx gy vh kx ky | C1 = C2 = 220 fF, PMOS pair W 7 um, L 0.25 um, gates on kx and ky, bodies on vh |
-| `gate_driver_n` | x y vb gx gy vl | C1 = C2 = 150 fF, cross-coupled NMOS pair W 3 um, L 0.75 um, bodies on vl |
-| `gate_driver_p` | x y vb gx gy vh | C1 = C2 = 220 fF, cross-coupled PMOS pair W 5 um, L 0.25 um, bodies on vh |
+| `negative_clamp` | x y kx ky gnd | C1 (x to kx) = C2 (y to ky) = 150 fF, NMOS diodes W 10 um, L 0.13 um from kx and ky to gnd |
+| `positive_clamp` | x y kx ky vh | C1 (x to kx) = C2 (y to ky) = 150 fF, PMOS diodes W 10 um, L 0.13 um from kx and ky to vh |
+| `gate_driver_n` | x y vb gx gy vl | C1 = C2 = 150 fF, cross-coupled NMOS pair W 3 um, L 0.75 um, bodies on vl; not used by the block |
+| `gate_driver_p` | x y vb gx gy vh | C1 = C2 = 220 fF, cross-coupled PMOS pair W 5 um, L 0.25 um, bodies on vh; not used by the block |
 | `bias_chain` | vdc v3 v2 v1 gnd vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 | the tap network, fed from vdc, 32 transistors and a reservoir on every tap |
 | `driven_gate_rectifier` | rf_p rf_n vdc gnd | the block |
 | `four_transistor_rectifier` | rf_p rf_n vdc gnd | the peer: the block's rectifier transistors and Cr with each gate cross-connected to the other node of its stage, no drivers and no chain |
 
-The NMOS drivers of stages 1 to 3 and the PMOS drivers of stages 2 to 4 are boosted cells. Each takes the gates of its clamp pair from x and y of the neighbouring stage (the stage above for an NMOS driver, the stage below for a PMOS driver, so rf_p and rf_n for stage 2), which lets them charge within 0.1 us at ss_cold. Stage 4's NMOS driver and stage 1's PMOS driver keep the cross-coupled cells. At ss_cold the stage-1 PMOS driver does not charge on its own, so no bench may start it uncharged.
+Every driver is a boosted cell. Each takes the gates of its clamp pair from x and y of the neighbouring stage (the stage above for an NMOS driver, the stage below for a PMOS driver, so rf_p and rf_n for stage 2), which are in phase with its own stage's x and y and lie one stage voltage further out. The edge stages have no such neighbour, so the block makes one from rf_p and rf_n: `negative_clamp` couples them onto x0 and y0 and holds the top of each near gnd, for the stage-1 PMOS driver, and `positive_clamp` couples them onto x5 and y5 and holds the bottom of each near vdc, for the stage-4 NMOS driver. No driver is cross-coupled, so none can latch, and each output's level is set by its own clamp. The cross-coupled cells `gate_driver_n` and `gate_driver_p` stay in the library and in `signoff/rectifier.toml`, but the block does not use them.
+
+Every rectifier bench runs with `reltol=1e-4 vntol=1e-6`, the `[spice]` options of `signoff/rectifier.toml` and the default of `minrect.spice.corner_header` for the runs outside `signoff`. The kit's transistors are compiled OSDI models, for which ngspice tests no branch current, so a time step is accepted on its node voltages alone. At `vntol=1e-4` that left an error of about a nA on the block's high-impedance nodes (driver outputs, taps, the clamp nodes), which at ss_cold is more than the clamps and the chain carry. At a vntol of 1e-6, 1e-7 and 1e-8 the same runs agree, and at tt and ff_hot the two tolerances give the same figures within a few mV (`doc/rectifier.rst`).
 
 ### Warm operating bench
 
@@ -197,11 +201,11 @@ These are the runs of `make states` on the netlist of this tree, as the state fi
 
 | Corner | Output first at 0.90 V | Output 2 us after the switch | State taken from |
 |---|---|---|---|
-| tt | 0.822 us | 1.1784 V | the zero-state start, then two warm runs (the second settled at cycle 207, 1.2212 V, 64.06 %) |
-| ss_cold | 7.057 us | 1.0370 V | the zero-state start, then six warm runs, none settled within 250 cycles; the state of the fourth, which settled at cycle 398 (1.1478 V, 74.01 %) |
-| ff_hot | 0.198 us | 1.1569 V | the zero-state start, then one warm run (settled at cycle 217, 1.1823 V, 38.42 %) |
+| tt | 0.972 us | 1.1859 V | the zero-state start, then two warm runs (the second settled at cycle 236, 1.2289 V, 62.78 %) |
+| ss_cold | not within 20 us (0.2812 V at 20 us) | no value | five warm runs from estimates; the fifth settled at cycle 200 (1.1582 V, 77.31 %) |
+| ff_hot | 0.197 us | 1.1625 V | the zero-state start, then one warm run (settled at cycle 200, 1.1904 V, 37.52 %) |
 
-So every corner starts from zero and holds after the switch, and `make states` fails at ss_cold only because no warm run there settles within 250 cycles (finding R23).
+So tt and ff_hot start from zero and hold after the switch. `make states` fails at ss_cold, because its zero-state start does not reach the switch within 20 us, so the ss_cold file has no `[switch]` table. The warm state that the file holds is one that the warm bench holds. At ss_cold no warm run at 0.30, 0.375 or 0.38 V settled within 250 cycles of its own start, and those files say so.
 
 The sweep and sensitivity benches run the warm bench at other RF levels, and the sensitivity bench runs the peer too, so `make states` then records a state file for each design at each level of `benches/points.toml` (`benches/states/CORNER-DESIGN-MV.toml`, such as `tt-peer-465.toml`, with `design` and `vrf` in the file). The block walks out from its operating state at 0.40 V, one level after the other, so that each level starts from the end of its neighbour. The peer starts at its highest level from even shares of 0.90 V and walks down. Each level reruns warm runs of 4,000 cycles until one settles within 250 cycles of its own start, six runs at most, and a void rerun (a DC point that converged only by ngspice's transient fallback) keeps the state of the run before. `python3 -m minrect.record --levels-only --levels-missing --cores 2-4` records only the levels that have no state file from the netlist just built. The peer has no taps, so its warm runs have no first step, and the second holds `.ic` on the stage outputs and the x and y nodes alone. `benches/operating.sp` holds only the source and the load, and `python3 -m minrect.warm` adds the design under test as `Xdut` and the level as the parameter `vrf`.
 
@@ -215,36 +219,67 @@ The start from zero is judged by three `command` benches, `python3 -m minrect.st
 | `startup` | zero state, sink behind the switch, until the means reach 90 % of the state file's output and 2 us have passed since the switch, 20 us at most | `switch_time`, `t90` (us), `vdc_hold` (V) 2 us after the switch, and at the switch each stage's `share_i`, `vos_n_i`, `vos_p_i` and `tap_lag` (mV) |
 | `switch` | from the labelled nets of the state file's `[switch]` table, source in phase, sink on, 2 us | `vdc_hold` (V) |
 
-`t90` is printed only when the output holds after the switch. A run that never reaches 0.90 V prints no value. These are the figures on the schematic from `signoff run signoff/rectifier.toml` on the tree of the commit that widened the chain's replicas, run on three cores on 2026-12-24 (in `build/signoff/rectifier/spec/`). The start time of each corner is `switch_time`, the time at which the output first reaches 0.90 V.
+`t90` is printed only when the output holds after the switch. A run that never reaches 0.90 V prints no value. These are the figures on the schematic from `signoff run signoff/rectifier.toml` on this tree with its state files, run on two cores on 2026-12-25 (in `build/signoff/rectifier/spec/`). The start time of each corner is `switch_time`, the time at which the output first reaches 0.90 V.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| start time (`startup.switch_time`) | 0.822 us | 7.057 us | 0.198 us |
-| `startup.t90` (stretch `startup_90`, 10 us at most) | 1.078 us | 9.083 us | 0.276 us |
-| `startup.vdc_hold` (`startup_hold`, 0.90 V at least) | 1.1784 V | 1.0370 V | 1.1569 V |
-| `switch.vdc_hold` (`switch_hold`, 0.90 V at least) | 1.1784 V | 1.0356 V | 1.1569 V |
-| `start.margin` (`start_margin`, 10 nA at least) | 5049 nA | 1073 nA | 18469 nA |
-| `startup.tap_lag` | 200 mV (vbp1) | 164 mV (vbn4) | 136 mV (vbp1) |
+| start time (`startup.switch_time`) | 0.972 us | no value | 0.197 us |
+| `startup.t90` (stretch `startup_90`, 10 us at most) | 1.397 us | no value | 0.277 us |
+| `startup.vdc_hold` (`startup_hold`, 0.90 V at least) | 1.1859 V | no value | 1.1625 V |
+| `switch.vdc_hold` (`switch_hold`, 0.90 V at least) | 1.1859 V | no value | 1.1625 V |
+| `start.margin` (`start_margin`, 10 nA at least) | 4472 nA | no value | 18983 nA |
+| `startup.tap_lag` | 181 mV (vbp1) | | 132 mV (vbp1) |
+
+At ss_cold the zero-state start does not reach 0.90 V within the benches' 20 us (0.2812 V at 20 us), so the start and startup benches print no value, `make states` records no `[switch]` table there and the switch bench fails, and all three rows fail at ss_cold. The long runs below follow that start to 70 us at finer steps, where its outcome changes with the step.
 
 The design of the chain's reservoirs for this start, with every attempt at ss_cold, is in `doc/rectifier.rst`.
 
+### Long runs
+
+The benches of CI run for microseconds, while the block's slow nodes move over tens of microseconds at ss_cold. `make longrun` (`python3 -m minrect.longrun`) therefore runs the zero-state start of `benches/startup.sp` (the 4 uA sink behind the latching switch at 0.90 V) for 64,050 RF cycles, which is 70 us, for every case of `benches/longrun.toml`, outside CI. Each case runs in its own folder under `build/longrun/` on its own core (`make longrun LONGRUN_CORES=0-7`), and the target then writes `doc/longrun.txt` from their figures, failing when a case misses a row.
+
+| Case | Corner | Largest step | Source | Mismatch seed |
+|---|---|---|---|---|
+| `ss_cold_20ps`, `ss_cold_10ps`, `ss_cold_5ps` | ss_cold | 20, 10 and 5 ps | on at once | none |
+| `ss_cold_ramp` | ss_cold | 20 ps | amplitude rising from 0 to 0.40 V over 10 us | none |
+| `ss_cold_seed1` to `ss_cold_seed4` | ss_cold | 20 ps | on at once | 1 to 4 |
+| `tt_20ps`, `ff_hot_20ps` | tt, ff_hot | 20 ps | on at once | none |
+
+Waveforms of 3.5 million steps would fill files of gigabytes, so the deck integrates the output, the switch, the source power and the recorded nets in ngspice and writes one point a cycle, from which every one-cycle mean is exact. ngspice still holds the saved vectors in memory during a run, about 1 GB for a case with its nets recorded. It prints `switch_time` (us), `hold` (V, the first whole cycle 2 us after the switch), `low` (V, the lowest one-cycle mean from there to the end), `vdc` (V) and `pce` (%) over the last 400 cycles, and `drift` (mV, the move of the one-cycle mean over the last 20 cycles). A case holds when `vdc`, `pce` and `drift` meet `vdc_400`, `pce_400` and `settled`, and `hold` and `low` meet `startup_hold`. Every 2,000 cycles a line gives vdc, pce, x0, y0, x5 and y5, and each driver output's offset from its tap. A test holds the reduction to the power of a resistor and the mean of a known node in a second ngspice run.
+
+These are the long runs of this netlist, run on 2026-12-25, the first five cases of the table file by `make longrun LONGRUN_CORES=3-7` and the others one by one with `python3 -m minrect.longrun --one CASE` (the command that `make longrun` runs for each case) and written to `doc/longrun.txt` with `python3 -m minrect.longrun --report` and the names below. `ss_cold_5ps` had not finished when this was written, so the report leaves it out.
+
+| Case | Output first at 0.90 V | `hold` | `low` | `vdc` | `pce` | `drift` | Verdict |
+|---|---|---|---|---|---|---|---|
+| `ss_cold_20ps` | 22.07 us | 0.504 V | -0.814 V | -0.8137 V | -90.47 % | 0.001 mV | fails pce_400, startup_hold, vdc_400 |
+| `ss_cold_10ps` | 8.99 us | 1.101 V | 1.101 V | 1.1423 V | 69.79 % | 0.031 mV | holds every row |
+| `ss_cold_ramp` | 28.53 us | 0.562 V | 0.562 V | 1.0136 V | 67.22 % | 0.050 mV | fails startup_hold |
+| `ss_cold_seed1` | 22.11 us | 0.550 V | 0.550 V | 1.0115 V | 67.02 % | 0.054 mV | fails startup_hold |
+| `ss_cold_seed2` | 21.52 us | 0.531 V | -0.814 V | -0.8138 V | -99.42 % | 0.004 mV | fails pce_400, startup_hold, vdc_400 |
+| `ss_cold_seed3` | 21.89 us | 0.540 V | -0.814 V | -0.8136 V | -87.96 % | 0.015 mV | fails pce_400, startup_hold, vdc_400 |
+| `ss_cold_seed4` | 22.08 us | 0.506 V | -0.814 V | -0.8137 V | -87.64 % | 0.003 mV | fails pce_400, startup_hold, vdc_400 |
+| `tt_20ps` | 0.96 us | 1.188 V | 1.188 V | 1.2226 V | 63.39 % | 0.017 mV | holds every row |
+| `ff_hot_20ps` | 0.20 us | 1.162 V | 1.162 V | 1.1902 V | 37.60 % | 0.037 mV | holds every row |
+
+At ss_cold the outcome changes with the largest step and does not converge. The 17.5 us cases of `benches/longrun_steps.toml` (`python3 -m minrect.longrun CASE --cases-file benches/longrun_steps.toml`) first reach 0.90 V at 6.75 us at 5 ps (1.001 V 2 us later) and at 10.05 us at 2.5 ps (0.827 V 2 us later, 1.116 V at 17.5 us), and mismatch samples 1 and 2 at 10 ps hold (1.074 and 1.106 V). So at ss_cold `startup_hold`, and from the zero-state start `vdc_400`, `pce_400` and `settled`, are not met: the 10 ps start meets them, but the 20 ps start and three of its four mismatch samples collapse, and the 2.5 ps start misses `startup_hold`. `doc/rectifier.rst` (Start at ss_cold) gives the step study and the attempts. At tt and ff_hot every case holds every row.
+
 ### Figures
 
-These are the block's figures at schematic level from the same `signoff run signoff/rectifier.toml` (warm operating bench of 1,000 cycles, 30 mismatch samples at each corner), in `build/signoff/rectifier/spec/`. The nominal rows and the mismatch rows at tt are met and gate CI. The `_mismatch_extremes` rows stay open in `signoff/pending`, because most ss_cold samples do not settle.
+These are the block's figures at schematic level from the same `signoff run signoff/rectifier.toml` (warm operating bench of 1,000 cycles, 30 mismatch samples at each corner), in `build/signoff/rectifier/spec/`. The nominal rows and the mismatch rows at tt are met in this warm bench and gate CI; from the zero-state start at ss_cold `vdc_400`, `pce_400` and `settled` are not met (Long runs, above). The `_mismatch_extremes` rows stay open in `signoff/pending`, because most ss_cold samples do not settle.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdc, nominal run (`vdc_400`, 0.90 V at least) | 1.2208 V | 1.1464 V | 1.1821 V |
-| pce, nominal run (`pce_400`, 25 % at least) | 63.80 % | 72.83 % | 38.42 % |
-| settled at cycle, nominal run | 200 | 689 | 200 |
-| drift, nominal run (`settled`, 1 mV at most) | 0.007 mV | 0.070 mV | 0.003 mV |
-| mismatch samples settled | 30 of 30, at cycles 200 to 722 | 5 of 30, at cycles 544 to 970 | 30 of 30, at cycles 200 to 303 |
-| vdc and pce of the settled samples | 1.2074 to 1.2280 V, 59.34 to 66.67 % | 1.1355 to 1.1491 V, 72.09 to 74.63 % | 1.1792 to 1.1828 V, 35.33 to 40.89 % |
-| vdc at the end of the unsettled samples | | 1.1003 to 1.1802 V | |
+| vdc, nominal run (`vdc_400`, 0.90 V at least) | 1.2285 V | 1.1594 V | 1.1903 V |
+| pce, nominal run (`pce_400`, 25 % at least) | 62.55 % | 77.70 % | 37.66 % |
+| settled at cycle, nominal run | 200 | 200 | 200 |
+| drift, nominal run (`settled`, 1 mV at most) | 0.009 mV | 0.073 mV | 0.003 mV |
+| mismatch samples settled | 30 of 30, at cycles 200 to 949 | 5 of 30, at cycles 238 to 385 | 30 of 30, at cycles 200 to 392 |
+| vdc and pce of the settled samples | 1.2049 to 1.2350 V, 53.78 to 66.86 % | 1.1579 to 1.1626 V, 76.39 to 77.65 % | 1.1857 to 1.1912 V, 31.56 to 41.40 % |
+| vdc at the end of the unsettled samples | | 1.0626 to 1.2206 V | |
 | chain_current (`bias_current`, 100 nA at most) | 34.15 nA | 14.58 nA | 84.82 nA |
-| block_current (stretch `standby_current`, 100 nA at most) | 14.30 nA | 0.59 nA | 178.18 nA |
+| block_current (stretch `standby_current`, 100 nA at most) | 14.44 nA | 0.65 nA | 178.32 nA |
 
-Every settled run held `vdc` at 1.1355 V or more and `pce` at 35.33 % or more, with a drift of 0.070 mV or less. The ss_cold samples that do not settle are still moving by 1.0 to 8.3 mV per 200 cycles at cycle 1,000. This is finding R23: a sample starts from the nominal state, its chain's own offsets move its operating point, and on the way the reservoirs drag the taps with the output faster than the chain's followers, which carry about a nA at ss_cold, can restore them. Widening the chain's replicas eight times cut the spread of the taps over the samples from 13 to 39 mV to 2 to 13 mV, which settled every tt sample and narrowed the ss_cold spread, and `doc/rectifier.rst` gives the attempts. With the first replicas 23 of 30 tt samples and 6 of 30 ss_cold samples settled. The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
+Every settled run held `vdc` at 1.1579 V or more and `pce` at 31.56 % or more, with a drift of 0.091 mV or less. The ss_cold samples that do not settle are still moving by 1.2 to 17.2 mV per 200 cycles at cycle 1,000. This is finding R23: a sample starts from the nominal state, its chain's own offsets move its operating point, and on the way the reservoirs drag the taps with the output faster than the chain's followers, which carry about a nA at ss_cold, can restore them. `doc/rectifier.rst` gives the attempts. The warm state of ss_cold comes from warm runs started from estimates, because its zero-state start does not reach 0.90 V within 20 us (State files, above). The quiescent bench (`benches/quiescent.sp`) prints `chain_current` and `block_current` in nA. Tests hold PCE to V^2/2R, ripple to I/(2fC) and the chain current to a resistor network, each on a stand-in simulated with ngspice.
 
 To run one bench at one corner while you design, use `signoff sim signoff/rectifier.toml operating --corner ss_cold --schematic --samples 0 --out build/signoff/NAME`. Without `--samples 0` it also runs the 30 mismatch samples.
 
@@ -270,21 +305,22 @@ The peer `four_transistor_rectifier` (`xschem/four_transistor_rectifier.sch`, wr
 | `sweep` (`python3 -m minrect.sweep`) | the block at 0.30, 0.375 and 0.45 V with the 4 uA load, from the state files | one line per level, `pce_peak`, `vrf_peak`, `vdc_300` and `drift` |
 | `leakage` (`python3 -m minrect.leakage`) | the block's eight drivers, each with its x and y on fitted sines, its rail held and its bias node on a DC source at its tap, 3,000 cycles | `bias_node` (nA), the largest one-cycle mean tap current once every driver moves less than 0.1 nA across 200 cycles |
 
-These are the figures on the schematic. The sensitivity figures are from `signoff sim signoff/rectifier.toml sensitivity --schematic` at each corner on 2026-12-25, the others from the `.ci/run` of commit 4d5afe5 (Run times).
+These are the figures on the schematic from the `signoff run signoff/rectifier.toml` of this tree on 2026-12-25 (in `build/signoff/rectifier/spec/`).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `sensitivity.vrf_driven` | no value (0.335 V run not settled) | no value (0.365 and 0.38 V runs not settled) | 0.3294 V |
+| `sensitivity.vrf_driven` | 0.3397 V | no value (0.38 V run not settled) | 0.3268 V |
 | `sensitivity.vrf_peer` | 0.4689 V | 0.5788 V | 0.3786 V |
-| `sensitivity.margin` (`sensitivity`, 50 mV at least) | no value | no value | 49.18 mV |
-| `sweep.pce_peak` (stretch, 40 % at least) | 68.52 % at 0.375 V | no value (bench void) | 54.85 % at 0.30 V |
-| `sweep.vdc_300` (stretch, 0.60 V at least) | -0.700 V | no value (bench void) | 0.749 V |
-| `sweep.drift` (`sweep_settled`, 1 mV at most) | 0.006 mV | no value (bench void) | 0.026 mV |
-| `leakage.bias_node` (stretch `bias_leakage`, 8 nA at most) | 0.106 nA | 0.455 nA | 0.084 nA |
+| `sensitivity.margin` (`sensitivity`, 50 mV at least) | 129.23 mV | no value | 51.72 mV |
+| `sensitivity.drift` (`sensitivity_settled`, 1 mV at most) | 0.093 mV | no value | 0.007 mV |
+| `sweep.pce_peak` (stretch, 40 % at least) | 67.91 % at 0.375 V | no value (bench void) | 54.94 % at 0.30 V |
+| `sweep.vdc_300` (stretch, 0.60 V at least) | -0.700 V | no value (bench void) | 0.767 V |
+| `sweep.drift` (`sweep_settled`, 1 mV at most) | 0.004 mV | no value (bench void) | 0.010 mV |
+| `leakage.bias_node` (stretch `bias_leakage`, 8 nA at most) | 0.011 nA | 0.104 nA | 0.070 nA |
 
-The block collapses at 0.30 V at tt and ss_cold with the 4 uA load, and at ss_cold the DC point of that collapsed state does not converge, so the sweep bench voids its run there. `sensitivity` misses at ff_hot by 0.8 mV, and at tt and ss_cold the block's runs near its crossing do not settle within 1,000 cycles (finding R23); `doc/rectifier.rst` gives every run.
+The block collapses at 0.30 V at tt and ss_cold with the 4 uA load, and at ss_cold the DC point of that collapsed state does not converge, so the sweep bench voids its run there. `sensitivity` is met at tt and ff_hot. At ss_cold the block's run at 0.38 V, next to its crossing, does not settle within 1,000 cycles (0.6877 V at the end, rising 21.5 mV per 200 cycles; finding R23), so the bench has no bracket; `doc/rectifier.rst` gives every run.
 
-`make sweep` runs both designs from 0.25 to 0.70 V in steps of 25 mV outside CI and writes `doc/sweep.txt`, with the command, the netlists' hashes and how its walks were run. This is the block's part of it at every 50 mV (vdc and PCE; "not settled" means that no run of the level settled within three runs of 2,000 cycles):
+`make sweep` runs both designs from 0.25 to 0.70 V in steps of 25 mV outside CI and writes `doc/sweep.txt`, with the command, the netlists' hashes and how its walks were run. Its table was made on the netlist before the clamps (cross-coupled stage-1 PMOS and stage-4 NMOS drivers) at `vntol=1e-4` and was not rerun for this one. This is the block's part of it at every 50 mV (vdc and PCE; "not settled" means that no run of the level settled within three runs of 2,000 cycles):
 
 | VRF | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -313,6 +349,7 @@ The block has no limiter. From VRF 0.50 V with the 4 uA sink (1.608 V at ss_cold
 | `make check-states` | Holds every state file in `benches/states/` to the block's netlist just built |
 | `make states` | Records the state of every corner and of every level of `benches/points.toml` into `benches/states/`, outside CI (above) |
 | `make sweep` | Sweeps both designs from 0.25 to 0.70 V and writes `doc/sweep.txt`, outside CI (below) |
+| `make longrun` | Runs the 70 us zero-state starts of `benches/longrun.toml` and writes `doc/longrun.txt`, outside CI (Long runs, above); set `LONGRUN_CORES` |
 | `make check-rings` | Runs the closed-ring check on the GDS of every cell (below) |
 | `make check-rules` | Runs the latch-up tie check and the wide-metal spacing check on the GDS of every cell (below) |
 | `make mim-density` | Prints the capacitance and the area per pF of each MIM array, from the last `signoff run signoff/primitives.toml` |
@@ -396,7 +433,7 @@ The extracted capacitance includes 1 to 7 fF of wiring between the plates, which
 
 The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs of the via and ring cells. `signoff` refuses to judge the lvs of a cell whose schematic holds no device. A via stack is metal alone, so `make check-vias` stands in for it. That check passes when the metal of the cell forms one net from the bottom to the top layer, with a cut on every via layer between and the port label on the top metal. A guard ring is a tap and its metal alone, so `make check-rings` stands in for it with its `--rings` test.
 
-`signoff run signoff/rectifier.toml` holds the rectifier's seven cells, the block, its five cells and the peer, at schematic level (`layout = ""`). It runs the warm operating bench, the quiescent bench, the start, startup and switch benches and the sensitivity, sweep and leakage benches at tt, ss_cold and ff_hot, with the 30 mismatch samples of each mismatch row, and it plants the three rectifier faults in the schematics. The verdict is SIGNOFF OPEN. The schematic meets `vdc_400`, `pce_400`, `settled`, `start_margin`, `startup_hold`, `switch_hold` and `bias_current` at every corner and the mismatch rows at tt, and those items gate CI. The `_mismatch_extremes` rows, `sensitivity` and `sweep_settled` stay open in `signoff/pending` with their best figures. `driver_c1_cut` and `vbn_short_vdc` are caught by `vdc_400` and gate CI, and `bias_chain_open` stays open until its `sensitivity` row is met without it. With no layout, `signoff` judges nothing under the locked rows `rectifier:drc:*` and `rectifier:lvs:*` and refuses a row under which nothing fails, so both rows were dropped, and the first layout of the rectifier must come in DRC- and LVS-clean.
+`signoff run signoff/rectifier.toml` holds the rectifier's nine cells at schematic level (`layout = ""`): the block, its gate drivers and clamps (with the unused cross-coupled `gate_driver_n` and `gate_driver_p`), the chain and the peer. It runs the warm operating bench, the quiescent bench, the start, startup and switch benches and the sensitivity, sweep and leakage benches at tt, ss_cold and ff_hot, with the 30 mismatch samples of each mismatch row, and it plants the three rectifier faults in the schematics. The verdict is SIGNOFF OPEN. The schematic meets `vdc_400`, `pce_400`, `settled` and `bias_current` at every corner in the warm bench and the mismatch rows at tt, and those items gate CI. `start_margin`, `startup_hold` and `switch_hold` are met at tt and ff_hot, but each row is one item over the three corners, and at ss_cold the zero-state start does not reach 0.90 V within the benches' 20 us, so all three stay open in `signoff/pending` with the long runs above. `start_spread` is open because the perturbed starts of the operating bench are not built. The `_mismatch_extremes` rows, `sensitivity` (met at tt and ff_hot, no value at ss_cold) and `sweep_settled` stay open with their best figures. `driver_c1_cut` and `vbn_short_vdc` are caught by `vdc_400` and gate CI, and `bias_chain_open` stays open until its `sensitivity` row is met without it. With no layout, `signoff` judges nothing under the locked rows `rectifier:drc:*` and `rectifier:lvs:*` and refuses a row under which nothing fails, so both rows were dropped, and the first layout of the rectifier must come in DRC- and LVS-clean.
 
 ## Run times
 
