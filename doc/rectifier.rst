@@ -745,10 +745,11 @@ cases of ``benches/longrun_steps.toml`` (``python3 -m minrect.longrun CASE
      - 8.99 us
      - 1.101 V
      - 1.1423 V, 69.79 %, drift 0.031 mV at 70 us
-   * - 5 ps (``c5``)
+   * - 5 ps (``ss_cold_5ps``)
      - 6.75 us
      - 1.001 V
-     - 1.0229 V, 52.58 % at 17.5 us, down from 1.0922 V at 10.9 us
+     - 0.9822 V, 51.22 %, drift 0.275 mV at 70 us, down from 1.0922 V at
+       10.9 us and still falling about 0.6 mV per us
    * - 2.5 ps (``c2p5``)
      - 10.05 us
      - 0.827 V
@@ -849,8 +850,9 @@ None of them holds at that step. With these attempts and the step study,
 ``startup_hold``, ``start_margin`` and ``switch_hold`` stay unmet at ss_cold,
 and from the zero-state start so do ``vdc_400``, ``pce_400`` and ``settled``:
 the 20 ps and 54 ps starts collapse, and the 10 ps start, the best, holds
-1.101 V after the switch and 1.1423 V and 69.79 % at 70 us, but a finer step
-does not repeat it. A start that holds needs stage 4 and the edge taps to
+1.101 V after the switch and 1.1423 V and 69.79 % at 70 us, and the 5 ps
+start holds 1.001 V and ends at 0.9822 V and 51.22 %, still falling, but the
+2.5 ps start misses the hold (0.827 V). A start that holds needs stage 4 and the edge taps to
 carry their share before the output reaches 0.90 V, with a margin that no
 step of the integration can undo, which the chain cannot give within the
 ``bias_current`` row, and is not designed yet.
@@ -1264,5 +1266,8 @@ naming both cells adds the peer's nine runs, about 1.5 minutes of one core.
 The ``make signoff`` of this tree on 2026-12-25, held to two cores while the
 long runs filled the other six, reported the rectifier's spec check at 2946 s
 and its faults at 308 s; at ss_cold each start bench now runs its full 20 us.
+The ``.ci/run`` of commit 71dcd2d on a fresh clone, held to two cores
+(``taskset -c 0,1``), took 40 min 0 s, with the rectifier's spec check at
+1724 s and its faults at 232 s.
 The verdict is SIGNOFF OPEN, with every failing item under a row of
 ``signoff/pending``.

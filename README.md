@@ -247,12 +247,13 @@ The benches of CI run for microseconds, while the block's slow nodes move over t
 
 Waveforms of 3.5 million steps would fill files of gigabytes, so the deck integrates the output, the switch, the source power and the recorded nets in ngspice and writes one point a cycle, from which every one-cycle mean is exact. ngspice still holds the saved vectors in memory during a run, about 1 GB for a case with its nets recorded. It prints `switch_time` (us), `hold` (V, the first whole cycle 2 us after the switch), `low` (V, the lowest one-cycle mean from there to the end), `vdc` (V) and `pce` (%) over the last 400 cycles, and `drift` (mV, the move of the one-cycle mean over the last 20 cycles). A case holds when `vdc`, `pce` and `drift` meet `vdc_400`, `pce_400` and `settled`, and `hold` and `low` meet `startup_hold`. Every 2,000 cycles a line gives vdc, pce, x0, y0, x5 and y5, and each driver output's offset from its tap. A test holds the reduction to the power of a resistor and the mean of a known node in a second ngspice run.
 
-These are the long runs of this netlist, run on 2026-12-25, the first five cases of the table file by `make longrun LONGRUN_CORES=3-7` and the others one by one with `python3 -m minrect.longrun --one CASE` (the command that `make longrun` runs for each case) and written to `doc/longrun.txt` with `python3 -m minrect.longrun --report` and the names below. `ss_cold_5ps` had not finished when this was written, so the report leaves it out.
+These are the long runs of this netlist, run on 2026-12-25, the first five cases of the table file by `make longrun LONGRUN_CORES=3-7` and the others one by one with `python3 -m minrect.longrun --one CASE` (the command that `make longrun` runs for each case) and written to `doc/longrun.txt` with `python3 -m minrect.longrun --report`.
 
 | Case | Output first at 0.90 V | `hold` | `low` | `vdc` | `pce` | `drift` | Verdict |
 |---|---|---|---|---|---|---|---|
 | `ss_cold_20ps` | 22.07 us | 0.504 V | -0.814 V | -0.8137 V | -90.47 % | 0.001 mV | fails pce_400, startup_hold, vdc_400 |
 | `ss_cold_10ps` | 8.99 us | 1.101 V | 1.101 V | 1.1423 V | 69.79 % | 0.031 mV | holds every row |
+| `ss_cold_5ps` | 6.75 us | 1.001 V | 0.982 V | 0.9822 V | 51.22 % | 0.275 mV | holds every row |
 | `ss_cold_ramp` | 28.53 us | 0.562 V | 0.562 V | 1.0136 V | 67.22 % | 0.050 mV | fails startup_hold |
 | `ss_cold_seed1` | 22.11 us | 0.550 V | 0.550 V | 1.0115 V | 67.02 % | 0.054 mV | fails startup_hold |
 | `ss_cold_seed2` | 21.52 us | 0.531 V | -0.814 V | -0.8138 V | -99.42 % | 0.004 mV | fails pce_400, startup_hold, vdc_400 |
@@ -261,7 +262,7 @@ These are the long runs of this netlist, run on 2026-12-25, the first five cases
 | `tt_20ps` | 0.96 us | 1.188 V | 1.188 V | 1.2226 V | 63.39 % | 0.017 mV | holds every row |
 | `ff_hot_20ps` | 0.20 us | 1.162 V | 1.162 V | 1.1902 V | 37.60 % | 0.037 mV | holds every row |
 
-At ss_cold the outcome changes with the largest step and does not converge. The 17.5 us cases of `benches/longrun_steps.toml` (`python3 -m minrect.longrun CASE --cases-file benches/longrun_steps.toml`) first reach 0.90 V at 6.75 us at 5 ps (1.001 V 2 us later) and at 10.05 us at 2.5 ps (0.827 V 2 us later, 1.116 V at 17.5 us), and mismatch samples 1 and 2 at 10 ps hold (1.074 and 1.106 V). So at ss_cold `startup_hold`, and from the zero-state start `vdc_400`, `pce_400` and `settled`, are not met: the 10 ps start meets them, but the 20 ps start and three of its four mismatch samples collapse, and the 2.5 ps start misses `startup_hold`. `doc/rectifier.rst` (Start at ss_cold) gives the step study and the attempts. At tt and ff_hot every case holds every row.
+At ss_cold the outcome changes with the largest step and does not converge. The 17.5 us cases of `benches/longrun_steps.toml` (`python3 -m minrect.longrun CASE --cases-file benches/longrun_steps.toml`) first reach 0.90 V at 10.05 us at 2.5 ps (0.827 V 2 us later, 1.116 V at 17.5 us), and mismatch samples 1 and 2 at 10 ps hold (1.074 and 1.106 V). So at ss_cold `startup_hold`, and from the zero-state start `vdc_400`, `pce_400` and `settled`, are not met: the 10 ps and 5 ps starts meet them (the 5 ps output still falling about 0.6 mV per us at 70 us), but the 20 ps start and three of its four mismatch samples collapse, and the 2.5 ps start misses `startup_hold`. `doc/rectifier.rst` (Start at ss_cold) gives the step study and the attempts. At tt and ff_hot every case holds every row.
 
 ### Figures
 
@@ -437,10 +438,12 @@ The verdict is SIGNOFF OPEN. The only open rows of the configuration are the lvs
 
 ## Run times
 
-These times were measured on 2026-12-25 on a fresh clone of commit 4d5afe5, with `.ci/run` held to two cores by `taskset -c 6,7` while other runs shared the remaining cores. Python, klayout and pytest were already installed.
+These times were measured on 2026-12-25 on a fresh clone of commit 71dcd2d, with `.ci/run` held to two cores by `taskset -c 0,1` while one long run of `make longrun` used a third core. Python, klayout and pytest were already installed.
 
 | Command | Time |
 |---|---|
-| `env HOME=$(mktemp -d) bash .ci/run` | 42 min 31 s |
+| `env HOME=$(mktemp -d) bash .ci/run` | 40 min 0 s |
 
-In that run `signoff` reported drc 154 s, lvs 144 s, pex 144 s, spec 258 s and faults 70 s for the primitives, whose checks run side by side, and spec 1744 s and faults 268 s for the rectifier. The rectifier's spec check is 93 warm operating runs of 1,000 cycles (1.09 us each, after the DC step), three quiescent runs, at each corner a start, a startup and a switch run (about 22 us of simulated time at ss_cold, 7 us at tt and 6 us at ff_hot), the sensitivity bench (six warm runs of 1,000 cycles), the sweep bench (three) and the leakage bench (a recorded warm run of 60 cycles and 3,000 cycles of the eight drivers, about 130 s of one core). In that run the sensitivity bench failed on the peer, which its netlist did not hold; the bench now names both cells, which adds the peer's nine runs, about 1.5 minutes of one core. The `.ci/run` of commit af20ef2, before the peer and its benches, took 36 min 4 s on the same two cores, and the one of commit fd84b4f, before the chain's replicas were widened, 33 min 22 s on two cores.
+In that run the tests took 133 s, `signoff` reported drc 120 s, lvs 112 s, pex 112 s, spec 213 s and faults 64 s for the primitives, and spec 1724 s and faults 232 s for the rectifier. At ss_cold each start bench of the rectifier runs its full 20 us, because its start does not reach 0.90 V there.
+
+The earlier `.ci/run` of commit 4d5afe5, on a fresh clone held to two cores by `taskset -c 6,7` while other runs shared the remaining cores, took 42 min 31 s. In that run `signoff` reported drc 154 s, lvs 144 s, pex 144 s, spec 258 s and faults 70 s for the primitives, whose checks run side by side, and spec 1744 s and faults 268 s for the rectifier. The rectifier's spec check is 93 warm operating runs of 1,000 cycles (1.09 us each, after the DC step), three quiescent runs, at each corner a start, a startup and a switch run (about 22 us of simulated time at ss_cold, 7 us at tt and 6 us at ff_hot), the sensitivity bench (six warm runs of 1,000 cycles), the sweep bench (three) and the leakage bench (a recorded warm run of 60 cycles and 3,000 cycles of the eight drivers, about 130 s of one core). In that run the sensitivity bench failed on the peer, which its netlist did not hold; the bench now names both cells, which adds the peer's nine runs, about 1.5 minutes of one core. The `.ci/run` of commit af20ef2, before the peer and its benches, took 36 min 4 s on the same two cores, and the one of commit fd84b4f, before the chain's replicas were widened, 33 min 22 s on two cores.
