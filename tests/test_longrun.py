@@ -101,7 +101,7 @@ def test_deck_reduces_every_series_to_one_point_a_cycle():
     assert len(longrun.nets(False)) == 3
 
 
-# Figures, checked by hand
+# Figures, against the values that the synthetic cycle means give by arithmetic
 
 def test_figures_of_a_steady_run():
     found = longrun.figures(means())
